@@ -1,0 +1,131 @@
+Design review
+=============
+
+The failing cases found in review of the plan (the project's architecture), each with its severity, the
+fix taken into the plan, and the test or run that covers it. A row stays open until that test or run
+exists and passes; its row in ``signoff/pending`` says what is missing.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 1
+     - Carry rails rippling by abutment meet the tap in row 1, not the next bit: every carry hop open.
+     - serious
+     - Carry hops are routed like every other net between leaf cells; no net relies on abutment.
+     - macro LVS in ``signoff run``; smoke8 and exh4 mismatches
+     - open: no macro yet
+   * - 2
+     - Inputs held only until DONE rises: the next operation fires a footed input stage's second rail
+       and flips ifr_donesel while REQ is high.
+     - serious
+     - Inputs stable from a setup time before REQ rises to a hold time after REQ falls; both in the
+       macro's Liberty; every bench moves inputs exactly there.
+     - rand8 and exh4 rail_clashes and extra_edges; the macro's setup and hold arcs
+     - open: no macro yet
+   * - 3
+     - exh4 over 8192 operations at two corners costs 5 to 20 CPU hours.
+     - serious
+     - Lean cells, decks that save only measured nets, 3104 operations, budget redone on the first
+       extracted ifr_alu4; any excess over CI's hour stays an unmet figure.
+     - timing of the first extracted ifr_alu4; CI time of each landing
+     - open: no macro yet
+   * - 4
+     - No single evaluate leaves every dynamic node high, so unprobed = 0 was unmeetable, and a small
+       fixed pulse let keeper_removed pass.
+     - serious
+     - Four evaluates that together leave every labelled node high; a pulse of 0.3 x C x VDD in 100 ps;
+       judged on the end level after a 1 us hold and on flips.
+     - keeper bench; keeper_removed fault
+     - open: no bench yet
+   * - 5
+     - The macros' Liberty must match the slowest side state, but a sampled state rarely holds the full
+       carry chain.
+     - serious
+     - Worst-case macro Liberty, with ``vectors`` holding the full-chain ADC and a logical state.
+     - signoff's arcs check on ifr_alu4 and ifr_alu8
+     - open: no macro yet
+   * - 6
+     - A 0.15 um hvt keeper holds a 4-high stack of 0.36 um nfets at 1.10 V at ss, 100 C: it never
+       evaluates.
+     - serious
+     - Keeper L sized so every stack evaluates at ss, 100 C and 125 C.
+     - signoff's logic check at ss; exh4 at ss; keeper bench at 125 C
+     - open: no keeper cell yet
+   * - 7
+     - ``nfet_01v8`` has no model below W = 0.42 um.
+     - minor
+     - Below 0.42 um the schematic names ``sky130_fd_pr__special_nfet_01v8``, as Magic extracts it under
+       areaid.standardc; an Hdl21 ExternalModule names it.
+     - ``ifripple.circuits.devices.nfet`` picks the name (``tests/test_circuits.py``); LVS and the
+       characteriser's simulation of a cell that uses it
+     - open: no cell uses a 0.36 um nfet yet
+   * - 8
+     - DONE's falling edge followed the first carry rail to reset; tree nodes with unused inputs tied
+       high never fall.
+     - serious
+     - ifr_ctree is a C-element with unused inputs tied to used ones; ifr_donesel delays each edge.
+     - reset_margin_ps and done_margin_ps in exh4 and rand8
+     - open: no macro yet
+   * - 9
+     - About 0.77 MB a transistor a run: 8 parallel ifr_alu8 runs need about 9.6 GB.
+     - serious
+     - jobs = min(cores, free memory / (0.8 MB x transistors + 50 MB)).
+     - peak memory logged by the bench runner
+     - open: no bench runner yet
+   * - 10
+     - ``make alu N=32`` had no stated benches and its cost grows faster than N.
+     - serious
+     - Drawn checks and a short bench (64 random, five chain lengths twice, energy at tt) with about 3
+       jobs.
+     - a timed ``make alu N=32`` report
+     - open: no macro yet
+   * - 11
+     - md_short is caught only if the matched delay has no spare stage.
+     - minor
+     - k is the fewest stages that meet the margin at every corner.
+     - md_short fault on smoke8 done_margin_ps
+     - open: no ifr_mdslice yet
+   * - 12
+     - A keeper gate beside a pfet_01v8 gate needs the hvtp spacing, more than a 0.46 um gate pitch.
+     - minor
+     - The stick compiler spaces them by the hvtp rules.
+     - signoff's drc on every cell with a keeper
+     - open: no keeper cell yet
+
+Not examined in the first review: how signoff's logic check drives dual-rail inputs while PC is low (the
+cells keep their feet unless that check passes a footless cell), and charge sharing in series stacks,
+which the logic check at ss and exh4 exercise.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 1
+     - The done and reset margins are specified and simulated with no load on Y. A user who loads Y with
+       100 fF and DONE with little sees Y settle about 400 ps after DONE rises, and DONE fall while Y is
+       still high; every margin row still passes.
+     - serious
+     - A maximum load on Y, COT and COF, stated in Liberty as max_capacitance; every margin bench runs
+       with those outputs at that load and DONE unloaded, and both delay chains are sized there
+       (doc/cells.md, ifr_outmux, ifr_donesel, ifr_mdslice).
+     - done_margin_ps and reset_margin_ps in exh4, rand8 and smoke8 at the stated load
+     - open: the cells and benches are not built (``brief:review:output_load``)

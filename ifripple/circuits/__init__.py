@@ -1,0 +1,3 @@
+from .cells import CELLS
+from .devices import SpecialNfet, nfet, pfet
+from .netlist import spice

@@ -1,0 +1,119 @@
+import os
+
+import gdstk
+import pytest
+
+from ifripple import template
+from ifripple.sticks import StickError, build, compile_stick, read
+from ifripple.tech import rule
+
+HERE = os.path.dirname(__file__)
+CASES = os.path.join(HERE, "cases", "sticks")
+CELLS = os.path.join(HERE, "..", "cells")
+
+
+def case(name):
+    return os.path.join(CASES, name + ".stick")
+
+
+def compiled(name):
+    return compile_stick(read(case(name)))
+
+
+def stops(name, words):
+    path = case(name)
+    with pytest.raises(StickError) as caught:
+        compile_stick(read(path))
+    message = str(caught.value)
+    assert message.startswith(f"{path}:{caught.value.line}:")
+    assert caught.value.line > 0
+    assert words in message
+    return caught.value
+
+
+# limits: at the limit compiles, just under stops
+
+def test_device_width_at_limit():
+    layout = compiled("narrow_at_limit")
+    assert layout.transistors == 2
+
+
+def test_device_width_just_under_limit():
+    error = stops("narrow_under_limit", "difftap.2")
+    assert error.line == 8
+
+
+def test_gate_length_at_limit():
+    assert compiled("length_at_limit").transistors == 2
+
+
+def test_gate_length_just_under_limit():
+    error = stops("length_under_limit", "poly.1a")
+    assert error.line == 5
+
+
+def test_gates_on_shared_diffusion_sit_at_poly_spacing():
+    layout = compiled("series_pair")
+    gates = sorted({(s.x0, s.x1) for s in layout.shapes if s.layer == "poly" and s.x1 - s.x0 < 0.16})
+    assert len(gates) == 2
+    assert gates[1][0] - gates[0][1] == pytest.approx(rule("poly.2"), abs=1e-6)
+
+
+def test_one_site_too_few_stops():
+    error = stops("too_few_sites", "need 4 sites")
+    assert error.line == 3
+
+
+# garbled input
+
+def test_unknown_glyph():
+    error = stops("unknown_glyph", "unknown glyph 'B$'")
+    assert error.line == 9
+
+
+def test_missing_file():
+    path = case("no_such_cell")
+    with pytest.raises(StickError) as caught:
+        read(path)
+    assert str(caught.value).startswith(f"{path}:0:")
+    assert "cannot read" in str(caught.value)
+
+
+@pytest.mark.parametrize("name, line, words", [
+    ("garbled_columns", 7, "4 columns where the grid has 5"),
+    ("garbled_keyword", 8, "unknown row kind 'wel'"),
+    ("no_grid_end", 5, "grid without 'end'"),
+    ("bad_width", 3, "needs a width"),
+])
+def test_garbled_line(name, line, words):
+    error = stops(name, words)
+    assert error.line == line
+
+
+# compiled cells keep the template
+
+def library_cells():
+    return sorted(name[:-6] for name in os.listdir(CELLS) if name.endswith(".stick"))
+
+
+@pytest.mark.parametrize("name", library_cells())
+def test_cell_keeps_template(name, tmp_path):
+    path = os.path.join(CELLS, name + ".stick")
+    out = tmp_path / (name + ".gds")
+    layout = build(path, str(out))
+    sites = layout.width / template.SITE_WIDTH
+    assert sites == pytest.approx(round(sites), abs=1e-9)
+    for shape in layout.shapes:
+        assert 0 <= shape.x0 and shape.x1 <= layout.width, shape
+        if shape.layer == "diff" and shape.kind == "n":
+            assert shape.y1 <= template.NDIFF_TOP + 1e-9
+        if shape.layer == "diff" and shape.kind == "p":
+            assert shape.y0 >= template.PDIFF_BOTTOM - 1e-9
+    library = gdstk.read_gds(str(out))
+    assert [cell.name for cell in library.top_level()] == [name]
+
+
+def test_cdone_devices_and_pins():
+    layout = compile_stick(read(os.path.join(CELLS, "ifr_cdone.stick")))
+    assert layout.transistors == 6
+    assert sorted(layout.ports) == ["CF", "CT", "D"]

@@ -1,0 +1,54 @@
+# ifripple
+
+A SKY130 standard-cell library of dual-rail domino cells, and a self-timed ripple ALU macro tiled from
+them, after "A CMOS VLSI Implementation of an Asynchronous ALU" (Garside). Cells are written twice and
+apart: a circuit in Hdl21 (`ifripple/circuits/`) and a stick diagram (`cells/CELL.stick`, format in
+doc/sticks.md) that `ifripple.sticks` compiles to layout. LVS ties the two.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds the library's views: netlists, layouts (build/gds), LEF, Verilog |
+| `make check` | runs the tests, rebuilds the committed views into build/, and runs the whole sign-off |
+
+`make venv` creates the two virtual environments that both commands need (`.venv` with gdstk, numpy and
+pytest; `.venv-hdl21` with hdl21 7.0.0 and sky130-hdl21 7.0.0). `.ci/run` does all of this on a clean
+machine.
+
+## Tools
+
+The project needs, on PATH: `signoff` (the sign-off command), Magic, Netgen, ngspice, KLayout, Python
+3.11 and GNU make, and the sky130A kit under `$PDK_ROOT`. A missing tool or venv stops `make` with a
+message.
+
+## Sign-off
+
+`signoff run signoff/ifripple.toml` judges the library: DRC, abutment, LVS, extraction, LEF, originality,
+logic, Liberty, arcs, the specification's benches, rebuilt views and planted faults. Only a run whose
+last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list, and nothing more.
+
+The specification's limits are locked in `signoff/ifripple.limits.toml`, an equal copy of the locked
+file; `signoff run` compares the two.
+
+## Open items
+
+`signoff/pending` lists, a row each, what is not built or not met yet, with the reason. A key
+`ifripple:CHECK:ITEM` is an item of signoff's own checks (`ifripple:lvs:ifr_carry` is the LVS of a cell
+not drawn yet); a key `brief:...` is one of the project's own items (a planted fault, the wrapper, a study
+or a budget). CI prints the list after the sign-off. No release is cut while it holds a row.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `ifripple/tech.py`, `ifripple/template.py` | rule values by the kit's names, layer numbers; the 5.10 um row template |
+| `ifripple/sticks/` | stick-diagram reader and compiler (gdstk) |
+| `ifripple/circuits/` | Hdl21 circuits of the cells |
+| `ifripple/views/` | LEF and Verilog writers |
+| `cells/` | stick diagrams, one a cell |
+| `netlists/`, `lef/`, `verilog/` | committed views, generated |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `doc/`, `reports/` | the stick format, the design review table, cell reports |
+| `tests/` | pytest; `tests/cases/` holds the inputs the tests use |

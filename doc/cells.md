@@ -1,0 +1,36 @@
+# Cells
+
+The library's cells, as the specification lists them (architecture, section 2). Dual-rail signals are
+`xT`/`xF`; a pair is null (both low) in precharge and one-hot after evaluate. `PC` low precharges, high
+evaluates. Ports follow sky130_fd_sc_hd: inputs, then VGND VNB VPB VPWR, then outputs.
+
+| cell | ports | function | built |
+|---|---|---|---|
+| `ifr_tap` | VGND VPWR | nwell tie to VPWR, substrate tie to VGND | yes |
+| `ifr_fill_1/2/4/8` | VGND VNB VPB VPWR | fill, 1 to 8 sites | yes |
+| `ifr_cdone` | CT CF -> D | D = CT \| CF, static (NOR2 and inverter) | yes |
+| `ifr_instage` | D INV ZERO PC -> T F | T = !ZERO & (D ^ INV), F = ZERO \| !(D ^ INV) | no |
+| `ifr_carry` | AT AF BT BF CIT CIF PC ADD -> COT COF XT XF ST SF | dual-rail carry, X = A ^ B, S = X ^ CI when ADD | no |
+| `ifr_mdslice` | PC LOG -> MD | matched delay of the logical path, k equal stages | no |
+| `ifr_logic` | AT AF BT BF PC LOG -> NT NF OT OF | N = A & B, O = A \| B when LOG | no |
+| `ifr_outmux` | ST SF XT XF NT NF OT OF FADD FXOR FAND FOR -> Y | result select and bus driver | no |
+| `ifr_ctree` | D0 D1 D2 D3 -> Z | C-element node of the completion tree | no |
+| `ifr_pcbuf` | REQ ADD -> PC PCA | precharge buffer | no |
+| `ifr_opdec` | OP[3:0] CIN -> AINV AZERO BINV ADD LOG FADD FXOR FAND FOR CSEL | opcode decoder, Table 1 of the Garside paper | no |
+| `ifr_donesel` | TREE MD ADD -> DONE | DONE = ADD ? TREE : MD, each edge delayed | no |
+| `ifr_inv_1/2/4`, `ifr_buf_1/2/4` | A -> Y | static inverter, buffer | no |
+| `ifr_tie` | -> HI LO | tie cell | no |
+
+## Output loads
+
+The done and reset margins hold only at a stated load on the outputs that DONE vouches for. The macro's
+outputs carry these limits, stated in its Liberty as max_capacitance:
+
+| output | max_capacitance |
+|---|---|
+| Y[i] | 50 fF |
+| COT, COF | 20 fF |
+
+Every bench that measures done_margin_ps or reset_margin_ps loads Y, COT and COF with these values and
+leaves DONE with no load but the probe, and the delay chains of `ifr_donesel` and `ifr_mdslice` are sized
+there. `ifr_outmux` is sized to drive 50 fF.

@@ -1,0 +1,80 @@
+# Stick diagrams
+
+A cell's layout is written as a stick diagram, `cells/CELL.stick`, and compiled by
+`python -m ifripple.sticks cells/CELL.stick -o build/gds` into `build/gds/CELL.gds`. The file is a grid
+of tokens: columns are contacts and gates, rows are the bands of the template. No coordinate is written;
+the compiler spaces columns and rows by the rule values in `ifripple/tech.py` and rounds the width up to
+whole 0.46 um sites.
+
+## Example
+
+The completion OR node, D = CT | CF, as a NOR2 and an inverter:
+
+```
+cell ifr_cdone
+ports CT CF -> D
+grid
+#         0    1    2     3    4    5    6
+p 0.84    D    nor  VPWR  CT   ~    CF   nor
+w         D    nor  ~     ~    ~    ~    nor
+well
+w         D*   |    .     CT*  |    CF*  .
+n 0.42    D    nor  VGND  CT   nor  CF   VGND
+end
+```
+
+Read across, the P row holds the inverter's pfet (D, gate nor, VPWR) and the NOR's series pfets (VPWR,
+gate CT, bare diffusion, gate CF, nor); the N row holds the inverter's nfet and the NOR's parallel
+nfets. The wire row under the P row contacts the poly of column 1 (nor) and runs li1 from there to
+column 6; the wire row above the N row holds the input contacts CT and CF, and `|` carries D, nor and the
+poly lines through it.
+
+## Header
+
+| line | meaning |
+|---|---|
+| `cell NAME` | the cell; the file's name must match |
+| `sites N` | optional: the width in sites; fewer than the columns need is an error |
+| `ports IN ... -> OUT ...` | signal ports and their directions, for LEF; each needs a `*` mark in the grid |
+| `grid` ... `end` | the rows, top to bottom as drawn |
+
+A cell with no grid (the fill cells) is the bare template: rails, well, implants and boundary.
+
+## Rows
+
+| row | meaning |
+|---|---|
+| `p W`, `n W` | a diffusion row of pfets or nfets of width W um |
+| `ntap W`, `ptap W` | a tap row: the nwell tie above the well line, the substrate tie below it |
+| `w` | a wire row: li1 wires and poly contacts |
+| `well` | the nwell edge: rows above it are stacked down from VPWR, rows below it up from VGND |
+
+Columns alternate: even columns (0, 2, ...) are contact columns, odd columns are gate columns. Every row
+has the same odd number of columns.
+
+## Tokens
+
+| token | contact column | gate column |
+|---|---|---|
+| `NET` in a diffusion row | diffusion contact to NET, with li1 over it | a transistor, gate on NET |
+| `NET/L` in a diffusion row | | a transistor of gate length L um (the default is 0.15) |
+| `NET!` in a p row | | a keeper: pfet_01v8_hvt, with hvtp over it |
+| `NET` in a wire row | li1 on NET | a poly contact: the column's poly joined to li1 |
+| `~` in a diffusion row | bare diffusion between two gates, no contact | |
+| `~` in a wire row | li1 continuing the wire on its left | li1 over the column, poly passing under it |
+| `|` | li1 passing through the row | poly passing through the row |
+| `.` | nothing | nothing |
+| `NET*` | marks the pin of port NET here | |
+
+Two tokens in one column of neighbouring rows that carry the same net are joined: by li1 in a contact
+column, by poly in a gate column. A contact column whose top row carries VPWR, or whose bottom row
+carries VGND, is joined to that rail's li1 strap. Nets named `X_...` are dynamic nodes and get an li1
+label for benches, without a pin.
+
+## What the compiler checks
+
+A fault stops the compiler with the file and line: an unknown glyph or row, a row with the wrong number
+of columns, a device narrower than difftap.2 (0.36 um under areaid.standardc) or shorter than poly.1a, a
+diffusion that starts or ends without a contact, a `|` that joins nothing, a cell too narrow for its
+columns, a port with no pin mark, and rows that do not fit between the rails or keep ndiff and pdiff
+out of their bands. Spacing is computed, not checked: DRC in `signoff run` is the judge of the result.
