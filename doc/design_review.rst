@@ -59,16 +59,18 @@ First review
        evaluates.
      - serious
      - Keeper L sized so every stack evaluates at ss, 100 C and 125 C.
-     - signoff's logic check at ss; exh4 at ss; keeper bench at 125 C
-     - open: no keeper cell yet
+     - signoff's logic check at ss, 100 C on ifr_instage; ``python -m ifripple.bench.domino
+       ifr_instage`` at ss, 100 C and 125 C (reports/cells.md, Keeper length); exh4 at ss and the
+       keeper bench at 125 C once the macro exists
+     - covered for ifr_instage (three-nfet stacks, L 0.7 um); open for ifr_carry
    * - 7
      - ``nfet_01v8`` has no model below W = 0.42 um.
      - minor
      - Below 0.42 um the schematic names ``sky130_fd_pr__special_nfet_01v8``, as Magic extracts it under
        areaid.standardc; an Hdl21 ExternalModule names it.
-     - ``ifripple.circuits.devices.nfet`` picks the name (``tests/test_circuits.py``); LVS and the
-       characteriser's simulation of a cell that uses it
-     - open: no cell uses a 0.36 um nfet yet
+     - ``ifripple.circuits.devices.nfet`` picks the name (``tests/test_circuits.py``); signoff's lvs
+       and logic checks of ifr_cdone, whose nfets are 0.36 um
+     - covered
    * - 8
      - DONE's falling edge followed the first carry rail to reset; tree nodes with unused inputs tied
        high never fall.
@@ -99,8 +101,9 @@ First review
      - A keeper gate beside a pfet_01v8 gate needs the hvtp spacing, more than a 0.46 um gate pitch.
      - minor
      - The stick compiler spaces them by the hvtp rules.
-     - signoff's drc on every cell with a keeper
-     - open: no keeper cell yet
+     - ``tests/test_sticks.py`` (keeper and pfet gates on one diffusion sit 0.36 um apart, hvtp
+       islands keep 0.18 um from plain pfet gates); signoff's drc on ifr_instage
+     - covered for ifr_instage; every later keeper cell adds its own drc
 
 Not examined in the first review: how signoff's logic check drives dual-rail inputs while PC is low (the
 cells keep their feet unless that check passes a footless cell), and charge sharing in series stacks,

@@ -14,6 +14,12 @@ class CellFunction:
 
 
 FUNCTIONS = {
+    "ifr_instage": CellFunction(
+        inputs=["D", "INV", "ZERO", "PC"],
+        outputs={"T": "PC & ~ZERO & (D ^ INV)", "F": "PC & (ZERO | ~(D ^ INV))"},
+        precharge="!PC",
+        about="conditional inversion to dual rail; both rails low in precharge",
+    ),
     "ifr_cdone": CellFunction(
         inputs=["CT", "CF"],
         outputs={"D": "CT | CF"},

@@ -17,6 +17,7 @@ PORTS = {
     "ifr_fill_4": ["VGND", "VNB", "VPB", "VPWR"],
     "ifr_fill_8": ["VGND", "VNB", "VPB", "VPWR"],
     "ifr_cdone": ["CT", "CF", "VGND", "VNB", "VPB", "VPWR", "D"],
+    "ifr_instage": ["D", "INV", "ZERO", "PC", "VGND", "VNB", "VPB", "VPWR", "T", "F"],
 }
 
 

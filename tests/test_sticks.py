@@ -117,3 +117,58 @@ def test_cdone_devices_and_pins():
     layout = compile_stick(read(os.path.join(CELLS, "ifr_cdone.stick")))
     assert layout.transistors == 6
     assert sorted(layout.ports) == ["CF", "CT", "D"]
+
+
+# keepers
+
+def hvtp_and_gates(layout):
+    islands = [s for s in layout.shapes if s.layer == "hvtp"]
+    gates = [s for s in layout.shapes if s.layer == "gate" and s.kind == "p"]
+    return islands, gates
+
+
+def test_keeper_gate_sits_hvtp_spacing_from_pfet_gate():
+    islands, gates = hvtp_and_gates(compiled("keeper"))
+    keeper = [g for g in gates if g.keeper]
+    plain = [g for g in gates if not g.keeper]
+    assert len(keeper) == 1 and len(plain) == 1
+    assert keeper[0].x1 - keeper[0].x0 == pytest.approx(0.5)
+    assert keeper[0].x0 - plain[0].x1 == pytest.approx(rule("hvtp.3") + rule("hvtp.4"), abs=1e-6)
+    assert len(islands) == 1
+    assert islands[0].x0 - plain[0].x1 == pytest.approx(rule("hvtp.4"), abs=1e-6)
+
+
+def test_plain_gate_between_keepers_splits_hvtp():
+    islands, gates = hvtp_and_gates(compiled("two_keepers"))
+    plain = [g for g in gates if not g.keeper]
+    assert len(islands) == 2
+    for island in islands:
+        assert island.x1 - island.x0 >= rule("hvtp.1")
+        for gate in plain:
+            gap = max(island.x0 - gate.x1, gate.x0 - island.x1)
+            assert gap >= rule("hvtp.4") - 1e-9
+
+
+# channel routing
+
+def test_crossed_gates_split_their_nets():
+    stick = read(case("channel_crossed"))
+    metal = [row for row in stick.rows if row.kind == "m"]
+    runs = {}
+    for number, row in enumerate(metal):
+        for token in row.tokens:
+            if token.contact:
+                runs.setdefault(token.net, set()).add(number)
+    assert len(runs["S"]) == 2 and len(runs["SN"]) == 2
+    assert len(runs["A"]) == 1
+    assert compile_stick(stick).transistors == 6
+
+
+def test_channel_that_cannot_order_stops():
+    error = stops("channel_stuck", "cannot order nets A, B")
+    assert error.line == 6
+
+
+def test_net_meeting_channel_once_stops():
+    error = stops("channel_dangling", "net Q meets the channel in column 3 only")
+    assert error.line == 6

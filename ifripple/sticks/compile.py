@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from ifripple import template
 from ifripple.sticks.parse import DIFFUSION_KINDS, StickError, is_gate_column
-from ifripple.tech import rule, snap
+from ifripple.tech import GRID, rule, snap
 
 LICON = rule("licon.1")
 HALF_LICON = LICON / 2
@@ -16,6 +16,12 @@ LI_PAD_HALF_Y = HALF_LICON + rule("li.5")
 NPC_HALF = HALF_LICON + rule("npc.5")
 PC_ROW_HEIGHT = 2 * max(POLY_PAD_HALF_Y, LI_PAD_HALF_Y)
 WIRE_ROW_HEIGHT = rule("li.1")
+MCON_HALF = rule("ct.1") / 2
+MET1_PAD_HALF_X = MCON_HALF + rule("m1.4")
+MET1_PAD_HALF_Y = MCON_HALF + rule("m1.5")
+METAL_ROW_HEIGHT = 2 * MET1_PAD_HALF_Y
+KEEPER_EDGE = rule("hvtp.3") + rule("hvtp.2") / 2
+KEEPER_SPACE = rule("hvtp.3") + rule("hvtp.4")
 RAILS = {"p": "VPWR", "n": "VGND"}
 
 
@@ -31,14 +37,15 @@ class Shape:
     kind: str = None      # diffusion kind: n p ntap ptap
     row: int = None
     column: int = None
+    keeper: bool = False
 
     def moved(self, dx=0.0, dy=0.0):
         return Shape(self.layer, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy,
-                     self.net, self.group, self.kind, self.row, self.column)
+                     self.net, self.group, self.kind, self.row, self.column, self.keeper)
 
     def flipped(self, height):
         return Shape(self.layer, self.x0, height - self.y1, self.x1, height - self.y0,
-                     self.net, self.group, self.kind, self.row, self.column)
+                     self.net, self.group, self.kind, self.row, self.column, self.keeper)
 
 
 @dataclass
@@ -91,9 +98,20 @@ def spacing(a, b):
     if pair == {"npc", "licon"}:
         return rule("npc.4")
     if pair == {"npc"}:
-        return rule("npc.2")
+        return None
     if pair == {"hvtp"}:
         return rule("hvtp.2")
+    if pair == {"gate"}:
+        if a.kind == b.kind == "p" and a.keeper != b.keeper:
+            return KEEPER_SPACE
+        return None
+    if pair == {"hvtp", "gate"}:
+        gate = a if a.layer == "gate" else b
+        return rule("hvtp.4") if gate.kind == "p" and not gate.keeper else None
+    if pair == {"met1"}:
+        return None if a.net == b.net else rule("m1.2")
+    if pair == {"mcon"}:
+        return rule("ct.2")
     return None
 
 
@@ -111,6 +129,8 @@ def _gap(a0, a1, b0, b1):
 class Cell:
     """A token's meaning after '~' and '|' are resolved."""
     li: str = None        # net on li1 at this place
+    met1: str = None      # net on met1 at this place
+    mcon: bool = False
     poly: str = None      # net on poly at this place
     contact: bool = False  # diffusion or poly contact
     gate: bool = False
@@ -156,6 +176,15 @@ def resolve(stick):
                         cell.diffusion = True
                     elif text == "~":
                         cell.diffusion = True
+            elif row.kind == "m":
+                if token.net:
+                    cell.met1 = token.net
+                    if token.contact:
+                        cell.li = token.net
+                        cell.mcon = True
+                        if gate:
+                            cell.poly = token.net
+                            cell.contact = True
             else:
                 if gate and token.net:
                     cell.poly = token.net
@@ -174,10 +203,20 @@ def resolve(stick):
                     raise StickError(stick.path, row.line, f"'~' in column {c} has no wire to its left")
                 grid[r][c].li = grid[r][c - 1].li
 
+    # '-' in met1 rows: met1 from the left
+    for r, row in enumerate(rows):
+        if row.kind != "m":
+            continue
+        for c, token in enumerate(row.tokens):
+            if token.text in ("-", "-|"):
+                if c == 0 or grid[r][c - 1].met1 is None:
+                    raise StickError(stick.path, row.line, f"'{token.text}' in column {c} has no met1 to its left")
+                grid[r][c].met1 = grid[r][c - 1].met1
+
     # '|': the net above, else below
     for c in range(stick.columns):
         for r, row in enumerate(rows):
-            if row.tokens[c].text != "|":
+            if row.tokens[c].text not in ("|", "-|"):
                 continue
             layer = "poly" if is_gate_column(c) else "li"
             net = _nearest(grid, rows, r, c, layer, -1) or _nearest(grid, rows, r, c, layer, 1)
@@ -185,20 +224,34 @@ def resolve(stick):
                 raise StickError(stick.path, row.line, f"'|' in column {c} joins nothing")
             setattr(grid[r][c], layer, net)
 
-    # poly passes under '~' in wire rows where its line continues
+    # poly passes under '~' and '-' where its line continues
     for c in range(1, stick.columns, 2):
         for r, row in enumerate(rows):
-            if row.kind == "w" and row.tokens[c].text == "~":
-                above = _nearest(grid, rows, r, c, "poly", -1, through="~")
-                below = _nearest(grid, rows, r, c, "poly", 1, through="~")
+            if row.tokens[c].text in ("~", "-"):
+                above = _nearest(grid, rows, r, c, "poly", -1, through=("~", "-"))
+                below = _nearest(grid, rows, r, c, "poly", 1, through=("~", "-"))
                 if above and above == below:
                     grid[r][c].poly = above
 
-    # gate lengths along a poly column
+    # one gate length along each poly line
     for c in range(1, stick.columns, 2):
-        lengths = {grid[r][c].length for r in range(len(rows)) if grid[r][c].gate}
-        if len(lengths) > 1:
-            raise StickError(stick.path, rows[0].line, f"gate column {c} has lengths {sorted(lengths)}")
+        r = 0
+        while r < len(rows):
+            net = grid[r][c].poly
+            if net is None:
+                r += 1
+                continue
+            end = r
+            while end + 1 < len(rows) and grid[end + 1][c].poly == net:
+                end += 1
+            lengths = {grid[k][c].length for k in range(r, end + 1) if grid[k][c].gate}
+            if len(lengths) > 1:
+                raise StickError(stick.path, rows[r].line, f"poly line in column {c} has gate lengths "
+                                 f"{sorted(lengths)}")
+            length = lengths.pop() if lengths else rule("poly.1a")
+            for k in range(r, end + 1):
+                grid[k][c].length = length
+            r = end + 1
 
     # diffusion segments
     for r, row in enumerate(rows):
@@ -234,12 +287,12 @@ def resolve(stick):
     return grid
 
 
-def _nearest(grid, rows, r, c, layer, step, through="|"):
+def _nearest(grid, rows, r, c, layer, step, through=("|", "-|")):
     k = r + step
     while 0 <= k < len(rows):
         text = rows[k].tokens[c].text
         value = getattr(grid[k][c], layer)
-        if text == through and value is None:
+        if text in through and value is None:
             k += step
             continue
         return value
@@ -251,6 +304,8 @@ def _nearest(grid, rows, r, c, layer, step, through="|"):
 def row_height(row, cells):
     if row.kind in DIFFUSION_KINDS:
         return row.width
+    if row.kind == "m":
+        return max(METAL_ROW_HEIGHT, PC_ROW_HEIGHT) if any(cell.contact for cell in cells) else METAL_ROW_HEIGHT
     if any(cell.contact for cell in cells):
         return PC_ROW_HEIGHT
     return WIRE_ROW_HEIGHT
@@ -259,7 +314,7 @@ def row_height(row, cells):
 def token_shapes(stick, r, c, cell, height, lengths):
     row = stick.rows[r]
     gate_column = is_gate_column(c)
-    length = lengths.get(c, rule("poly.1a"))
+    length = cell.length or rule("poly.1a")
     shapes = []
 
     def add(layer, x0, y0, x1, y1, net=None, group=None, kind=None):
@@ -295,6 +350,8 @@ def token_shapes(stick, r, c, cell, height, lengths):
                                  f"gate length {cell.length} um is under {rule('poly.1a')} um (poly.1a)")
             add("poly", -length / 2, -rule("poly.8"), length / 2, width + rule("poly.8"), net=cell.poly)
             add("diff", -length / 2, 0, length / 2, width, group=group, kind=row.kind)
+            add("gate", -length / 2, 0, length / 2, width, kind=row.kind)
+            shapes[-1].keeper = cell.keeper
         elif cell.contact:
             count = max(1, int((width - 2 * rule("licon.5c") + rule("licon.2")) // (LICON + rule("licon.2"))))
             pitch = LICON + rule("licon.2")
@@ -316,8 +373,30 @@ def token_shapes(stick, r, c, cell, height, lengths):
                 add("poly", -length / 2, 0, length / 2, width, net=cell.poly)
         return shapes
 
-    # wire row
+    # met1 row
     middle = height / 2
+    if row.kind == "m":
+        if gate_column and cell.contact:
+            add("pcon", -HALF_LICON, middle - HALF_LICON, HALF_LICON, middle + HALF_LICON)
+            add("poly", -POLY_PAD_HALF_X, middle - POLY_PAD_HALF_Y, POLY_PAD_HALF_X, middle + POLY_PAD_HALF_Y,
+                net=cell.poly)
+            add("li", -LI_HALF, middle - LI_PAD_HALF_Y, LI_HALF, middle + LI_PAD_HALF_Y, net=cell.li)
+            add("mcon", -MCON_HALF, middle - MCON_HALF, MCON_HALF, middle + MCON_HALF)
+            add("met1", -MET1_PAD_HALF_X, middle - MET1_PAD_HALF_Y, MET1_PAD_HALF_X, middle + MET1_PAD_HALF_Y,
+                net=cell.met1)
+            return shapes
+        if cell.met1:
+            half = MET1_PAD_HALF_X if cell.mcon or not gate_column else rule("m1.1") / 2
+            add("met1", -half, middle - MET1_PAD_HALF_Y, half, middle + MET1_PAD_HALF_Y, net=cell.met1)
+        if cell.mcon:
+            add("mcon", -MCON_HALF, middle - MCON_HALF, MCON_HALF, middle + MCON_HALF)
+        if cell.li:
+            add("li", -LI_HALF, 0, LI_HALF, height, net=cell.li)
+        if cell.poly:
+            add("poly", -length / 2, 0, length / 2, height, net=cell.poly)
+        return shapes
+
+    # wire row
     if gate_column and cell.contact:
         add("pcon", -HALF_LICON, middle - HALF_LICON, HALF_LICON, middle + HALF_LICON)
         add("poly", -POLY_PAD_HALF_X, middle - POLY_PAD_HALF_Y, POLY_PAD_HALF_X, middle + POLY_PAD_HALF_Y,
@@ -338,11 +417,10 @@ def place_columns(stick, rows_shapes):
     count = stick.columns
     x = [0.0] * count
     for j in range(count):
-        least = 0.0
+        least = x[j - 1] + GRID if j else 0.0
         for shapes in rows_shapes:
             for shape in shapes[j]:
-                margin = template.edge_margin(shape.layer) if shape.layer in _EDGE_LAYERS else 0.0
-                least = max(least, margin - shape.x0)
+                least = max(least, _edge(shape) - shape.x0)
         for i in range(j):
             for r, shapes in enumerate(rows_shapes):
                 for a in shapes[i]:
@@ -360,27 +438,32 @@ def place_columns(stick, rows_shapes):
     for shapes in rows_shapes:
         for j in range(count):
             for shape in shapes[j]:
-                margin = template.edge_margin(shape.layer) if shape.layer in _EDGE_LAYERS else 0.0
-                right = max(right, x[j] + shape.x1 + margin)
+                right = max(right, x[j] + shape.x1 + _edge(shape))
     return x, right
 
 
-_EDGE_LAYERS = {"diff", "tap", "poly", "licon", "pcon", "li", "npc", "hvtp"}
+_EDGE_LAYERS = {"diff", "tap", "poly", "licon", "pcon", "li", "npc", "hvtp", "met1", "mcon"}
+
+
+def _edge(shape):
+    if shape.layer == "gate":
+        return KEEPER_EDGE if shape.keeper else 0.0
+    return template.edge_margin(shape.layer) if shape.layer in _EDGE_LAYERS else 0.0
 
 
 def stack(stick, order, shapes_of, heights, rail):
     """Row bases, climbing from the rail edge; shapes are in the edge's frame."""
     strap = Shape("li", -1e3, -template.STRAP_WIDTH / 2, 1e3, template.STRAP_WIDTH / 2, net=rail)
-    placed = [strap]
+    metal = Shape("met1", -1e3, -template.RAIL_WIDTH / 2, 1e3, template.RAIL_WIDTH / 2, net=rail)
+    placed = [strap, metal]
     bases = {}
+    floor = 0.0
     for r in order:
         shapes = shapes_of[r]
-        base = 0.0
+        base = floor
         for shape in shapes:
-            if shape.layer == "li":
-                if shape.net == rail:
-                    continue
-                margin = template.STRAP_WIDTH / 2 + rule("li.3")
+            if shape.layer in ("li", "met1"):
+                continue
             elif shape.layer == "island":
                 margin = template.ISLAND_EDGE
             else:
@@ -398,6 +481,7 @@ def stack(stick, order, shapes_of, heights, rail):
                 base = max(base, a.y1 + need - b.y0)
         base = snap(base)
         bases[r] = base
+        floor = base + heights[r]
         placed.extend(shape.moved(dy=base) for shape in shapes)
     return bases
 
@@ -459,6 +543,7 @@ def compile_stick(stick):
     layout = Layout(name=stick.name, width=width)
     for r in placed:
         layout.shapes.extend(placed[r])
+    layout.shapes.extend(_npc_fill([shape for r in placed for shape in placed[r] if shape.layer == "npc"]))
     layout.shapes.extend(_joins(stick, grid, xs, placed, lengths))
     layout.transistors = sum(1 for r in range(len(rows)) for c in range(stick.columns) if grid[r][c].gate)
     _labels(stick, grid, placed, layout)
@@ -469,7 +554,8 @@ def _row_extras(stick, r, grid, xs, height, width):
     """Shapes that belong to a row as a whole: npc strips, tap islands, hvtp."""
     row = stick.rows[r]
     extras = []
-    pcs = [c for c in range(stick.columns) if row.kind == "w" and grid[r][c].contact and is_gate_column(c)]
+    pcs = [c for c in range(stick.columns)
+           if row.kind in ("w", "m") and grid[r][c].contact and is_gate_column(c)]
     if pcs:
         middle = height / 2
         extras.append(Shape("npc", xs[pcs[0]] - NPC_HALF, middle - NPC_HALF, xs[pcs[-1]] + NPC_HALF,
@@ -479,12 +565,37 @@ def _row_extras(stick, r, grid, xs, height, width):
         extra = max(0.0, (template.ISLAND_MIN - (row.width + 2 * reach)) / 2)
         extras.append(Shape("island", 0, -reach - extra, width, row.width + reach + extra,
                             kind=row.kind, group=("island", r), row=r))
-    keepers = [c for c in range(stick.columns) if grid[r][c].keeper]
-    if keepers:
-        reach = rule("hvtp.3")
-        extras.append(Shape("hvtp", xs[keepers[0]] - reach, -reach, xs[keepers[-1]] + reach,
-                            row.width + reach, group=("hvtp", r), row=r))
+    # hvtp islands, one over each run of keepers with no other gate between
+    runs = []
+    current = None
+    for c in range(1, stick.columns, 2):
+        if grid[r][c].keeper:
+            if current is None:
+                current = [c, c]
+                runs.append(current)
+            current[1] = c
+        elif grid[r][c].gate:
+            current = None
+    reach = rule("hvtp.3")
+    for first, last in runs:
+        extras.append(Shape("hvtp", xs[first] - grid[r][first].length / 2 - reach, -reach,
+                            xs[last] + grid[r][last].length / 2 + reach, row.width + reach,
+                            group=("hvtp", r, first), row=r))
     return extras
+
+
+def _npc_fill(strips):
+    """Strips of npc closer than npc.2 are merged: npc may not be spaced any less."""
+    fill = []
+    strips = sorted(strips, key=lambda shape: shape.y0)
+    for i, lower in enumerate(strips):
+        for upper in strips[i + 1:]:
+            gap_y = upper.y0 - lower.y1
+            gap_x = _gap(lower.x0, lower.x1, upper.x0, upper.x1)
+            if gap_y < rule("npc.2") and gap_x < rule("npc.2") and (gap_y > 0 or gap_x > 0):
+                fill.append(Shape("npc", min(lower.x0, upper.x0), min(lower.y1, upper.y0),
+                                  max(lower.x1, upper.x1), max(lower.y1, upper.y0)))
+    return fill
 
 
 def _check_parts(stick, placed, n_rows, p_rows):
@@ -535,12 +646,12 @@ def _joins(stick, grid, xs, placed, lengths):
     for c in range(stick.columns):
         gate_column = is_gate_column(c)
         layer = "poly" if gate_column else "li"
-        half = lengths.get(c, rule("poly.1a")) / 2 if gate_column else LI_HALF
         for r in range(len(rows) - 1):
             upper, lower = grid[r][c], grid[r + 1][c]
             net = getattr(upper, layer)
             if net is None or net != getattr(lower, layer):
                 continue
+            half = upper.length / 2 if gate_column else LI_HALF
             top = extent(r, c, layer)
             bottom = extent(r + 1, c, layer)
             if top is None or bottom is None:
@@ -567,6 +678,21 @@ def _joins(stick, grid, xs, placed, lengths):
                 joins.append(Shape("diff", min(s.x0 for s in parts), min(s.y0 for s in parts),
                                    max(s.x1 for s in parts), max(s.y1 for s in parts), group=group,
                                    kind=row.kind, row=r))
+        if row.kind == "m":
+            c = 0
+            while c < stick.columns:
+                net = grid[r][c].met1
+                if net is None:
+                    c += 1
+                    continue
+                end = c
+                while end + 1 < stick.columns and grid[r][end + 1].met1 == net:
+                    end += 1
+                if end > c:
+                    middle = (extent(r, c, "met1")[0] + extent(r, c, "met1")[1]) / 2
+                    joins.append(Shape("met1", xs[c] - MET1_PAD_HALF_X, middle - MET1_PAD_HALF_Y,
+                                       xs[end] + MET1_PAD_HALF_X, middle + MET1_PAD_HALF_Y, net=net, row=r))
+                c = end + 1
         if row.kind == "w":
             c = 0
             while c < stick.columns:

@@ -14,6 +14,8 @@ SHAPE_LAYERS = {
     "li": "li1",
     "npc": "npc",
     "hvtp": "hvtp",
+    "met1": "met1",
+    "mcon": "mcon",
 }
 
 
@@ -42,6 +44,8 @@ def build_cell(layout):
     # compiled shapes
     islands = {"ptap": [], "ntap": []}
     for shape in layout.shapes:
+        if shape.layer == "gate":
+            continue
         if shape.layer == "island":
             islands[shape.kind].append(_rect(shape.x0, shape.y0, shape.x1, shape.y1, "nsdm"))
             continue

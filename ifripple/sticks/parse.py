@@ -3,11 +3,12 @@
 import re
 from dataclasses import dataclass, field
 
-ROW_KINDS = {"n", "p", "ntap", "ptap", "w"}
+ROW_KINDS = {"n", "p", "ntap", "ptap", "w", "m"}
 DIFFUSION_KINDS = {"n", "p", "ntap", "ptap"}
 NET = r"[A-Za-z][A-Za-z0-9_]*"
 NET_TOKEN = re.compile(rf"^({NET})(\*)?$")
-GATE_TOKEN = re.compile(rf"^({NET})(?:/([0-9]*\.?[0-9]+))?(!)?$")
+GATE_TOKEN = re.compile(rf"^({NET})(!)?(?:/([0-9]*\.?[0-9]+))?$")
+METAL_TOKEN = re.compile(rf"^({NET})(\+)?(\*)?$")
 NUMBER = re.compile(r"^[0-9]*\.?[0-9]+$")
 
 
@@ -28,6 +29,7 @@ class Token:
     pin: bool = False     # marked with '*'
     length: float = None  # gate length, '/L'
     keeper: bool = False  # hvt gate, '!'
+    contact: bool = False  # met1 row: mcon down to li1, '+'
 
 
 @dataclass
@@ -115,11 +117,13 @@ def read(path):
         if words == ["end"]:
             ended = True
             continue
-        if words == ["well"]:
+        if words in (["well"], ["channel"]):
             if well_seen:
-                raise StickError(path, number, "a second 'well' line")
+                raise StickError(path, number, "a second 'well' or 'channel' line")
             well_seen = True
             part = "n"
+            if words == ["channel"]:
+                stick.rows.append(Row(kind="channel", width=None, tokens=[], line=number, part=None))
             continue
         kind = words[0]
         if kind not in ROW_KINDS:
@@ -136,9 +140,10 @@ def read(path):
         row = Row(kind=kind, width=width, tokens=[], line=number, part=part)
         for column, text_token in enumerate(cells):
             row.tokens.append(_token(path, number, kind, column, text_token))
-        if stick.rows and len(row.tokens) != stick.columns:
+        width_rows = [other for other in stick.rows if other.kind != "channel"]
+        if width_rows and len(row.tokens) != len(width_rows[0].tokens):
             raise StickError(path, number,
-                             f"{len(row.tokens)} columns where the grid has {stick.columns}")
+                             f"{len(row.tokens)} columns where the grid has {len(width_rows[0].tokens)}")
         if len(row.tokens) % 2 == 0:
             raise StickError(path, number, "a row needs an odd number of columns, with contact columns at both ends")
         if kind in ("ntap", "ptap") and kind[0] != ("n" if part == "p" else "p"):
@@ -153,20 +158,33 @@ def read(path):
         raise StickError(path, len(lines), "grid without 'end'")
     if stick.rows and not well_seen:
         raise StickError(path, len(lines), "grid without a 'well' line")
+    for index, row in enumerate(list(stick.rows)):
+        if row.kind == "channel":
+            from ifripple.sticks.channel import expand  # channel builds on this module
+            expand(stick, index)
+            break
     return stick
 
 
 def _token(path, line, kind, column, text):
     gate = is_gate_column(column)
+    if kind == "m":
+        if text in (".", "|", "-", "-|"):
+            return Token(text=text, column=column)
+        match = METAL_TOKEN.match(text)
+        if not match:
+            raise StickError(path, line, f"unknown glyph {text!r} in column {column} of a met1 row")
+        return Token(text=text, column=column, net=match.group(1), contact=bool(match.group(2)),
+                     pin=bool(match.group(3)))
     if text in (".", "~", "|"):
         return Token(text=text, column=column)
     if gate and kind in ("n", "p"):
         match = GATE_TOKEN.match(text)
         if not match:
             raise StickError(path, line, f"unknown glyph {text!r} in gate column {column}")
-        length = float(match.group(2)) if match.group(2) else None
+        length = float(match.group(3)) if match.group(3) else None
         return Token(text=text, column=column, net=match.group(1), length=length,
-                     keeper=bool(match.group(3)))
+                     keeper=bool(match.group(2)))
     match = NET_TOKEN.match(text)
     if not match:
         raise StickError(path, line, f"unknown glyph {text!r} in column {column}")

@@ -1,0 +1,1 @@
+"""Benches: ngspice decks on extracted netlists, and their measurements."""

@@ -1,0 +1,140 @@
+"""Precharge and evaluate delays of a domino cell, from its extracted netlist."""
+
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+from ifripple.bench import ngspice
+from ifripple.bench.waves import WaveError, crossing, read_table, value_at
+
+# PC edges, ns; inputs are set before PC rises and held
+PC_RISE = 1.0
+PC_FALL = 3.0
+STOP = 4.0
+EDGE = 0.05          # PC ramp, 0 to 100 %
+LOAD_FF = 2.0        # on each output
+STEP_PS = 2
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    inputs: tuple     # static input levels, (port, 0 or 1)
+    rises: str        # the output that must evaluate high
+    stays: str        # the output that must stay low
+
+
+CELLS = {
+    "ifr_instage": {
+        "ports": "D INV ZERO PC VGND VNB VPB VPWR T F",
+        "outputs": ["T", "F"],
+        "cases": [
+            Case("true", (("D", 1), ("INV", 0), ("ZERO", 0)), "T", "F"),
+            Case("true_inverted", (("D", 0), ("INV", 1), ("ZERO", 0)), "T", "F"),
+            Case("false", (("D", 0), ("INV", 0), ("ZERO", 0)), "F", "T"),
+            Case("false_zero", (("D", 1), ("INV", 0), ("ZERO", 1)), "F", "T"),
+        ],
+    },
+}
+
+
+def deck(cell, netlist, corner, case):
+    spec = CELLS[cell]
+    lines = [f"* {cell} precharge and evaluate, case {case.name}, corner {corner}",
+             ngspice.header(corner).rstrip(),
+             f".include {os.path.abspath(netlist)}",
+             "Vpwr VPWR 0 {vdd}", "Vpb VPB 0 {vdd}", "Vgnd VGND 0 0", "Vnb VNB 0 0"]
+    for port, level in case.inputs:
+        lines.append(f"V{port} {port} 0 {{{level}*vdd}}")
+    lines.append(f"Vpc PC 0 PWL(0 0 {PC_RISE}n 0 {PC_RISE + EDGE}n {{vdd}} {PC_FALL}n {{vdd}} "
+                 f"{PC_FALL + EDGE}n 0)")
+    for output in spec["outputs"]:
+        lines.append(f"Cload_{output} {output} 0 {LOAD_FF}f")
+    lines.append(f"Xdut {spec['ports']} {cell}")
+    names = ["pc"] + [output.lower() for output in spec["outputs"]]
+    lines += [".control", "set num_threads=1", f"tran {STEP_PS}p {STOP}n",
+              "wrdata wave.txt " + " ".join(f"v({name})" for name in names), ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def measure(table, case, vdd):
+    """Delays in ps from PC at 50 % to the rising rail at 50 %, and back; checks of the other rail."""
+    half = vdd / 2
+    times = [t * 1e9 for t in table["time"]]
+    pc = table["pc"]
+    rise = table[case.rises.lower()]
+    stay = table[case.stays.lower()]
+    pc_up = crossing(times, pc, half, True, 0, PC_FALL)
+    pc_down = crossing(times, pc, half, False, PC_FALL, STOP)
+    evaluate = crossing(times, rise, half, True, pc_up, pc_down) - pc_up
+    precharge = crossing(times, rise, half, False, pc_down, STOP) - pc_down
+    settled = value_at(times, rise, PC_FALL)
+    highest_other = max(stay)
+    return {
+        "evaluate_ps": evaluate * 1e3,
+        "precharge_ps": precharge * 1e3,
+        "settled_pct": 100 * settled / vdd,
+        "other_peak_pct": 100 * highest_other / vdd,
+    }
+
+
+def worst(results, key):
+    """Largest figure over (case, figures) pairs, with the case that gave it."""
+    if not results:
+        raise ValueError("no results to pick from")
+    case, figures = max(results, key=lambda item: item[1][key])
+    return figures[key], case
+
+
+def run_case(cell, netlist, corner, case, folder):
+    text, names = deck(cell, netlist, corner, case)
+    work = os.path.join(folder, f"{corner}_{case.name}")
+    ngspice.run(text, work)
+    table = read_table(os.path.join(work, "wave.txt"), names)
+    return measure(table, case, ngspice.CORNERS[corner]["vdd"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ifripple.bench.domino")
+    parser.add_argument("cell", choices=sorted(CELLS))
+    parser.add_argument("--netlist", required=True, help="extracted netlist, from signoff extract")
+    parser.add_argument("--out", default="build/bench", help="run folders")
+    parser.add_argument("--corners", default="tt,ss,ss_125")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+    corners = args.corners.split(",")
+    unknown = [corner for corner in corners if corner not in ngspice.CORNERS]
+    if unknown:
+        parser.error(f"unknown corner {', '.join(unknown)}")
+    print(f"# python -m ifripple.bench.domino {args.cell} --netlist {args.netlist}: ngspice, "
+          f"{LOAD_FF:g} fF on each output, PC edge {EDGE * 1e3:g} ps, delays 50 % to 50 %")
+    cases = CELLS[args.cell]["cases"]
+    jobs = [(corner, case) for corner in corners for case in cases]
+    folder = os.path.join(args.out, args.cell)
+    failed = False
+    results = {}
+    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, len(jobs)))) as pool:
+        futures = {job: pool.submit(run_case, args.cell, args.netlist, job[0], job[1], folder) for job in jobs}
+    for (corner, case), future in futures.items():
+        try:
+            figures = future.result()
+        except (WaveError, ngspice.SimulationError) as error:
+            print(f"error: {corner} {case.name}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        for key, value in figures.items():
+            print(f"{corner}.{case.name}.{key} = {value:.4g}")
+        results.setdefault((corner, case.rises), []).append((case, figures))
+
+    # worst over cases, by corner and rail
+    for (corner, rail), items in sorted(results.items()):
+        for key in ("evaluate_ps", "precharge_ps"):
+            value, case = worst(items, key)
+            print(f"{corner}.{rail}.{key} = {value:.4g}  # worst, case {case.name}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -44,9 +44,10 @@ or a budget). CI prints the list after the sign-off. No release is cut while it 
 | path | contents |
 |---|---|
 | `ifripple/tech.py`, `ifripple/template.py` | rule values by the kit's names, layer numbers; the 5.10 um row template |
-| `ifripple/sticks/` | stick-diagram reader and compiler (gdstk) |
+| `ifripple/sticks/` | stick-diagram reader, channel router and compiler (gdstk) |
 | `ifripple/circuits/` | Hdl21 circuits of the cells |
 | `ifripple/views/` | LEF and Verilog writers |
+| `ifripple/bench/` | ngspice benches on extracted netlists and their measurements |
 | `cells/` | stick diagrams, one a cell |
 | `netlists/`, `lef/`, `verilog/` | committed views, generated |
 | `signoff/` | sign-off configuration, locked limits, pending list |

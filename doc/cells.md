@@ -9,7 +9,7 @@ evaluates. Ports follow sky130_fd_sc_hd: inputs, then VGND VNB VPB VPWR, then ou
 | `ifr_tap` | VGND VPWR | nwell tie to VPWR, substrate tie to VGND | yes |
 | `ifr_fill_1/2/4/8` | VGND VNB VPB VPWR | fill, 1 to 8 sites | yes |
 | `ifr_cdone` | CT CF -> D | D = CT \| CF, static (NOR2 and inverter) | yes |
-| `ifr_instage` | D INV ZERO PC -> T F | T = !ZERO & (D ^ INV), F = ZERO \| !(D ^ INV) | no |
+| `ifr_instage` | D INV ZERO PC -> T F | T = !ZERO & (D ^ INV), F = ZERO \| !(D ^ INV) | yes |
 | `ifr_carry` | AT AF BT BF CIT CIF PC ADD -> COT COF XT XF ST SF | dual-rail carry, X = A ^ B, S = X ^ CI when ADD | no |
 | `ifr_mdslice` | PC LOG -> MD | matched delay of the logical path, k equal stages | no |
 | `ifr_logic` | AT AF BT BF PC LOG -> NT NF OT OF | N = A & B, O = A \| B when LOG | no |

@@ -47,7 +47,9 @@ A cell with no grid (the fill cells) is the bare template: rails, well, implants
 | `p W`, `n W` | a diffusion row of pfets or nfets of width W um |
 | `ntap W`, `ptap W` | a tap row: the nwell tie above the well line, the substrate tie below it |
 | `w` | a wire row: li1 wires and poly contacts |
+| `m` | a met1 row: met1 wires over everything but the rails, with contacts down to li1 or poly |
 | `well` | the nwell edge: rows above it are stacked down from VPWR, rows below it up from VGND |
+| `channel` | between a p row and an n row: the compiler writes the met1 rows that join them (below), and the well edge lies in its middle |
 
 Columns alternate: even columns (0, 2, ...) are contact columns, odd columns are gate columns. Every row
 has the same odd number of columns.
@@ -65,11 +67,32 @@ has the same odd number of columns.
 | `|` | li1 passing through the row | poly passing through the row |
 | `.` | nothing | nothing |
 | `NET*` | marks the pin of port NET here | |
+| `NET+` in a met1 row | met1 with an mcon onto the li1 of NET passing here | met1 with a stack (licon, li1, mcon) onto the column's poly |
+| `NET` in a met1 row | met1 of NET, no contact | met1 of NET, no contact |
+| `-` in a met1 row | met1 continuing the wire on its left | the same, poly passing under where its line continues |
+| `-|` in a met1 row | met1 continuing, li1 passing under it | met1 continuing, poly passing under it |
 
 Two tokens in one column of neighbouring rows that carry the same net are joined: by li1 in a contact
 column, by poly in a gate column. A contact column whose top row carries VPWR, or whose bottom row
 carries VGND, is joined to that rail's li1 strap. Nets named `X_...` are dynamic nodes and get an li1
 label for benches, without a pin.
+
+## Channels
+
+A `channel` line between a p row and an n row asks the compiler for the met1 rows between them. Every
+net that meets the channel in more than one column, and every port, gets a met1 run in one row, with a
+stack wherever it meets the channel: n-row gates and contacts reach up to their run, p-row ones reach
+down, and a column where both rows carry the same net is one line through the channel. Where a column
+holds an n-row net and another p-row net, the first runs lower. Runs are packed left edge first. A
+transmission gate's crossed gates make a cycle; a net on it with a full line (its inverter's input or
+output) is split into a low and a high run on that line. A cycle with no such net, or an inner net that
+meets the channel in one column only, stops the compiler. `cells/ifr_instage.stick` is written this way.
+
+## Keepers
+
+`NET!` marks a keeper: the compiler draws hvtp over it, 0.18 um beyond the gate (hvtp.3), one island
+over each run of keepers with no other gate between, and keeps its gate 0.36 um from any plain pfet gate
+(hvtp.3 plus hvtp.4) and 0.37 um from the cell's sides. A keeper usually has a long gate, `T!/0.7`.
 
 ## What the compiler checks
 

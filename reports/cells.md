@@ -13,11 +13,51 @@ SIZE. Our template is 5.10 um tall, so a one-site cell is 1.875 times the kit's.
 | ifr_fill_4 | 1.84 x 5.10 | 9.384 | 0 | fill_4 | 5.005 |
 | ifr_fill_8 | 3.68 x 5.10 | 18.768 | 0 | fill_8 | 10.010 |
 | ifr_cdone | 2.30 x 5.10 | 11.730 | 6 | or2_1 (2.30 x 2.72) | 6.256 |
+| ifr_instage | 11.96 x 5.10 | 60.996 | 27 | xor2_1 (3.22 x 2.72), which makes only D ^ INV | 8.758 |
 
 ifr_cdone has the kit's or2_1 width; the rest of its height is the template's, which is sized for the
-dual-rail domino cells and their tall nfet stacks.
+dual-rail domino cells. Its nfets are 0.36 um, so its schematic names `sky130_fd_pr__special_nfet_01v8`
+and LVS and the logic check simulate that device.
+
+ifr_instage is laid out in one n row and one p row with a routed met1 channel between them; it is wide
+(26 sites). Its circuit: inverters of D, INV, X and ZERO (8), a transmission-gate XOR X = D ^ INV (4),
+and two footed domino rails, T pulled down by ZN and X (3 nfets), F by ZERO or XN (two branches, each
+on its own foot, 4 nfets); each rail has a precharge pfet, a pfet_01v8_hvt keeper and an output
+inverter (4). The architecture's transistor budget, at most 120 a bit slice, holds two input stages:
+54 of the 120 go to them.
+
+## ifr_instage delay
+
+From `python -m ifripple.bench.domino ifr_instage --netlist build/extracted/ifr_instage.spice`, on the
+netlist that `signoff extract` wrote from the layout (2026-12-20, ngspice 45, the kit's combined
+models; full output in reports/ifr_instage_delay.txt). Inputs D, INV, ZERO are held; PC rises and falls
+with a 50 ps ramp; each output carries 2 fF. Delays are 50 % of PC to 50 % of the output, the worst of
+the four input cases (two for each rail).
+
+| corner | PC rise to T rise (ps) | PC rise to F rise (ps) | PC fall to T fall (ps) | PC fall to F fall (ps) |
+|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 235.0 | 198.6 | 157.1 | 154.1 |
+| ss, 1.60 V, 100 C | 395.3 | 320.0 | 236.7 | 235.8 |
+| ss, 1.60 V, 125 C | 397.9 | 319.7 | 233.3 | 232.4 |
+
+In every case and corner the rising rail reached 100 % of VDD before PC fell, and the other rail stayed
+under 3 % of VDD (2.9 % at most).
+
+## Keeper length
+
+The keepers are pfet_01v8_hvt, W 0.42 um, L 0.7 um. The deepest stack in the cell is three nfets (ZN, X
+and the foot), and it evaluates at ss, 1.60 V, 100 C and 125 C (table above); signoff's logic check
+passes the cell at ss, 100 C as well.
+
+L was first 0.5 um. At the ss corner the kit's pfet_01v8_hvt model for W 0.42 um is not monotonic in L
+between 0.35 and 0.5 um: drain current at Vgs = -1.6 V, Vds = -0.8 V, 100 C is 39 uA at L 0.40, 13 uA
+at L 0.49, 25 uA at L 0.50 and 8.5 uA at L 0.51, against 26 uA at L 0.15 (single-device ngspice
+operating points, ss, 2026-12-20). At L 0.5 ngspice's BSIM4 parameter check stops with negative Dsub
+and Pclm; the kit's ngspice set-up (`set ng_nomodcheck`) skips that check, so simulations ran on the
+faulty bin without a word. From L 0.51 up the current falls smoothly (7.5 uA at 0.7, 5.0 uA at 1.0), so
+keepers use L 0.7 um, out of that range.
 
 ## Build time
 
-`make gds` for these six cells takes 0.23 s on this machine (three runs of `/usr/bin/time make gds`:
-0.26, 0.23, 0.23 s); the issue's bound is 10 s.
+`make gds` for the seven cells takes 0.5 to 0.6 s on this machine (three runs of
+`/usr/bin/time make gds`: 0.51, 0.58, 0.64 s); the bound is 10 s.
