@@ -14,6 +14,12 @@ class CellFunction:
 
 
 FUNCTIONS = {
+    "ifr_mdslice": CellFunction(
+        inputs=["PC", "LOG"],
+        outputs={"MD": "PC & LOG"},
+        precharge="!PC",
+        about="matched delay of the logical path; rises in evaluate when LOG is high",
+    ),
     "ifr_instage": CellFunction(
         inputs=["D", "INV", "ZERO", "PC"],
         outputs={"T": "PC & ~ZERO & (D ^ INV)", "F": "PC & (ZERO | ~(D ^ INV))"},

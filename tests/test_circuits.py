@@ -18,6 +18,7 @@ PORTS = {
     "ifr_fill_8": ["VGND", "VNB", "VPB", "VPWR"],
     "ifr_cdone": ["CT", "CF", "VGND", "VNB", "VPB", "VPWR", "D"],
     "ifr_instage": ["D", "INV", "ZERO", "PC", "VGND", "VNB", "VPB", "VPWR", "T", "F"],
+    "ifr_mdslice": ["PC", "LOG", "VGND", "VNB", "VPB", "VPWR", "MD"],
 }
 
 
@@ -92,3 +93,13 @@ def test_checked_in_netlists_are_current(tmp_path):
     generated = generate(tmp_path)
     for name, text in generated.items():
         assert (ROOT / "netlists" / name).read_bytes() == text, f"regenerate netlists/{name}"
+
+
+def test_mdslice_stages_follow_the_parameter():
+    from ifripple.circuits.cells import mdslice
+
+    def devices(stages):
+        return sum(1 for line in spice(mdslice(stages)).splitlines() if line.startswith("X"))
+
+    assert devices(1) == 25
+    assert devices(3) == devices(1) + 8

@@ -172,3 +172,48 @@ def test_channel_that_cannot_order_stops():
 def test_net_meeting_channel_once_stops():
     error = stops("channel_dangling", "net Q meets the channel in column 3 only")
     assert error.line == 6
+
+
+# repeats and params
+
+def test_repeat_writes_out_k_slices():
+    stick = read(case("repeated"))
+    assert stick.params == {"k": 3}
+    assert compile_stick(stick).transistors == 4 + 4 * 3
+    nets = {token.net for row in stick.rows for token in row.tokens if token.net}
+    assert "Y" in nets and "D3" not in nets and "D2" in nets
+
+
+def test_param_value_from_the_caller():
+    stick = read(case("repeated"), values={"k": 1})
+    assert compile_stick(stick).transistors == 8
+
+
+def test_repeat_of_zero_stops():
+    error = stops("repeat_zero", "param k must be 1 or more")
+    assert error.line == 3
+
+
+def test_repeat_of_unknown_param_stops():
+    error = stops("repeat_unknown", "no param n")
+    assert error.line == 11
+
+
+# two n rows
+
+def test_lower_row_joins_up_and_feeds_through():
+    stick = read(case("two_rows"))
+    layout = compile_stick(stick)
+    assert layout.transistors == 4
+    # B's poly runs unbroken from the lower row's gate to the p row's
+    spans = sorted((s.y0, s.y1) for s in layout.shapes if s.layer == "poly" and s.net == "B")
+    reach = spans[0][1]
+    for low, high in spans[1:]:
+        assert low <= reach + 1e-9, f"B's poly breaks at {reach}"
+        reach = max(reach, high)
+    diffusion = sorted(s.y0 for s in layout.shapes if s.layer == "diff")
+    assert spans[0][0] < diffusion[0] and reach > diffusion[-1]
+
+    # m's li joins the two n rows
+    m_li = sorted((s.y0, s.y1) for s in layout.shapes if s.layer == "li" and s.net == "m")
+    assert all(a[1] >= b[0] - 1e-9 for a, b in zip(m_li, m_li[1:]))

@@ -22,11 +22,19 @@ STEP_PS = 2
 class Case:
     name: str
     inputs: tuple     # static input levels, (port, 0 or 1)
-    rises: str        # the output that must evaluate high
-    stays: str        # the output that must stay low
+    rises: str        # the output that must evaluate high, or None
+    stays: str        # the output that must stay low, or None
 
 
 CELLS = {
+    "ifr_mdslice": {
+        "ports": "PC LOG VGND VNB VPB VPWR MD",
+        "outputs": ["MD"],
+        "cases": [
+            Case("logical", (("LOG", 1),), "MD", None),
+            Case("add", (("LOG", 0),), None, "MD"),
+        ],
+    },
     "ifr_instage": {
         "ports": "D INV ZERO PC VGND VNB VPB VPWR T F",
         "outputs": ["T", "F"],
@@ -64,20 +72,17 @@ def measure(table, case, vdd):
     half = vdd / 2
     times = [t * 1e9 for t in table["time"]]
     pc = table["pc"]
-    rise = table[case.rises.lower()]
-    stay = table[case.stays.lower()]
     pc_up = crossing(times, pc, half, True, 0, PC_FALL)
     pc_down = crossing(times, pc, half, False, PC_FALL, STOP)
-    evaluate = crossing(times, rise, half, True, pc_up, pc_down) - pc_up
-    precharge = crossing(times, rise, half, False, pc_down, STOP) - pc_down
-    settled = value_at(times, rise, PC_FALL)
-    highest_other = max(stay)
-    return {
-        "evaluate_ps": evaluate * 1e3,
-        "precharge_ps": precharge * 1e3,
-        "settled_pct": 100 * settled / vdd,
-        "other_peak_pct": 100 * highest_other / vdd,
-    }
+    figures = {}
+    if case.rises:
+        rise = table[case.rises.lower()]
+        figures["evaluate_ps"] = (crossing(times, rise, half, True, pc_up, pc_down) - pc_up) * 1e3
+        figures["precharge_ps"] = (crossing(times, rise, half, False, pc_down, STOP) - pc_down) * 1e3
+        figures["settled_pct"] = 100 * value_at(times, rise, PC_FALL) / vdd
+    if case.stays:
+        figures["other_peak_pct"] = 100 * max(table[case.stays.lower()]) / vdd
+    return figures
 
 
 def worst(results, key):
@@ -126,7 +131,8 @@ def main(argv=None):
             continue
         for key, value in figures.items():
             print(f"{corner}.{case.name}.{key} = {value:.4g}")
-        results.setdefault((corner, case.rises), []).append((case, figures))
+        if case.rises:
+            results.setdefault((corner, case.rises), []).append((case, figures))
 
     # worst over cases, by corner and rail
     for (corner, rail), items in sorted(results.items()):

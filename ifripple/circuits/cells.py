@@ -95,6 +95,68 @@ class ifr_instage:
     f_out_pfet = pfet(0.42)(d=F, g=X_F, s=VPWR, b=VPB)
 
 
+# Delay stages of the matched-delay slice; the stick diagram's param k is the same.
+MDSLICE_STAGES = 2
+
+
+def mdslice(stages=MDSLICE_STAGES) -> h.Module:
+    """The logical path's matched delay: two domino stages, a NAND and driver, and buffers."""
+    module = h.Module(name="ifr_mdslice")
+    module.PC = h.Input()
+    module.LOG = h.Input()
+    for name in ("VGND", "VNB", "VPB", "VPWR"):
+        setattr(module, name, h.Inout())
+    module.MD = h.Output()
+    m = module
+    for name in ("X_S1", "S1", "X_S2", "S2", "s1_a", "s1_b", "s2_a", "s2_b", "s2_c", "D0A", "D0", "nand"):
+        setattr(m, name, h.Signal())
+
+    # input stage copy: three nfets in series, all on PC
+    m.s1_precharge = pfet(0.42)(d=m.X_S1, g=m.PC, s=m.VPWR, b=m.VPB)
+    m.s1_keeper = pfet(0.42, KEEPER_LENGTH, keeper=True)(d=m.X_S1, g=m.S1, s=m.VPWR, b=m.VPB)
+    m.s1_top = nfet(0.42)(d=m.X_S1, g=m.PC, s=m.s1_a, b=m.VNB)
+    m.s1_middle = nfet(0.42)(d=m.s1_a, g=m.PC, s=m.s1_b, b=m.VNB)
+    m.s1_foot = nfet(0.42)(d=m.s1_b, g=m.PC, s=m.VGND, b=m.VNB)
+    m.s1_out_nfet = nfet(0.42)(d=m.S1, g=m.X_S1, s=m.VGND, b=m.VNB)
+    m.s1_out_pfet = pfet(0.42)(d=m.S1, g=m.X_S1, s=m.VPWR, b=m.VPB)
+
+    # logic gate copy: LOG and two data nfets over the foot
+    m.s2_precharge = pfet(0.42)(d=m.X_S2, g=m.PC, s=m.VPWR, b=m.VPB)
+    m.s2_keeper = pfet(0.42, KEEPER_LENGTH, keeper=True)(d=m.X_S2, g=m.S2, s=m.VPWR, b=m.VPB)
+    m.s2_log = nfet(0.42)(d=m.X_S2, g=m.LOG, s=m.s2_a, b=m.VNB)
+    m.s2_first = nfet(0.42)(d=m.s2_a, g=m.S1, s=m.s2_b, b=m.VNB)
+    m.s2_second = nfet(0.42)(d=m.s2_b, g=m.S1, s=m.s2_c, b=m.VNB)
+    m.s2_foot = nfet(0.42)(d=m.s2_c, g=m.PC, s=m.VGND, b=m.VNB)
+    m.s2_out_nfet = nfet(0.42)(d=m.S2, g=m.X_S2, s=m.VGND, b=m.VNB)
+    m.s2_out_pfet = pfet(0.42)(d=m.S2, g=m.X_S2, s=m.VPWR, b=m.VPB)
+
+    # output mux copy: NAND and driver
+    m.nand_top = nfet(0.42)(d=m.D0A, g=m.S2, s=m.nand, b=m.VNB)
+    m.nand_bottom = nfet(0.42)(d=m.nand, g=m.S2, s=m.VGND, b=m.VNB)
+    m.nand_left = pfet(0.42)(d=m.D0A, g=m.S2, s=m.VPWR, b=m.VPB)
+    m.nand_right = pfet(0.42)(d=m.D0A, g=m.S2, s=m.VPWR, b=m.VPB)
+    m.driver_nfet = nfet(0.42)(d=m.D0, g=m.D0A, s=m.VGND, b=m.VNB)
+    m.driver_pfet = pfet(0.42)(d=m.D0, g=m.D0A, s=m.VPWR, b=m.VPB)
+
+    # delay stages, two inverters each
+    previous = m.D0
+    for index in range(1, stages + 1):
+        middle = h.Signal(name=f"M{index}")
+        output = m.MD if index == stages else h.Signal(name=f"D{index}")
+        m.add(middle)
+        if index != stages:
+            m.add(output)
+        m.add(nfet(0.42)(d=middle, g=previous, s=m.VGND, b=m.VNB), name=f"stage{index}_first_nfet")
+        m.add(pfet(0.42)(d=middle, g=previous, s=m.VPWR, b=m.VPB), name=f"stage{index}_first_pfet")
+        m.add(nfet(0.42)(d=output, g=middle, s=m.VGND, b=m.VNB), name=f"stage{index}_second_nfet")
+        m.add(pfet(0.42)(d=output, g=middle, s=m.VPWR, b=m.VPB), name=f"stage{index}_second_pfet")
+        previous = output
+    return module
+
+
+ifr_mdslice = mdslice()
+
+
 CELLS = {
     module.name: module
     for module in (
@@ -105,5 +167,6 @@ CELLS = {
         ifr_fill_8,
         ifr_cdone,
         ifr_instage,
+        ifr_mdslice,
     )
 }

@@ -13,9 +13,14 @@ LOW, HIGH, FULL = "n", "p", "full"
 
 
 def _terminals(upper, lower, rails):
+    """Nets meeting the channel: every token of the row below; of the row above, all of a p row,
+    and of an n row only feedthroughs and nets that the row below carries too."""
+    below = {token.net for token in lower.tokens if token.net}
     terminals = {}
     for column, (top, bottom) in enumerate(zip(upper.tokens, lower.tokens)):
         top_net = top.net if top.net not in rails else None
+        if top_net and upper.kind == "n" and not top.feed and top_net not in below:
+            top_net = None
         bottom_net = bottom.net if bottom.net not in rails else None
         if top_net and top_net == bottom_net:
             terminals.setdefault(top_net, []).append((column, FULL))
@@ -69,18 +74,20 @@ def _cycle(pairs):
     return on_cycle
 
 
-def route(path, line, upper, lower, ports, rails=("VPWR", "VGND")):
-    """Met1 rows, top to bottom, for a channel between two diffusion rows."""
+def route(path, line, upper, lower, ports, rails=("VPWR", "VGND"), pinned=None, elsewhere=()):
+    """Met1 rows, top to bottom, for a channel between two diffusion rows. Ports not yet in pinned
+    get a run and a pin mark; a net met in one column only is fine if it is met elsewhere too."""
+    pinned = set() if pinned is None else pinned
     columns = len(upper.tokens)
     terminals = _terminals(upper, lower, rails)
     parts = {}
     verticals = []
     for net, items in terminals.items():
-        if len({column for column, _ in items}) > 1 or net in ports:
+        if len({column for column, _ in items}) > 1 or (net in ports and net not in pinned):
             parts[net] = items
         elif items[0][1] == FULL:
             verticals.append((items[0][0], net))
-        else:
+        elif net not in elsewhere:
             raise StickError(path, line, f"net {net} meets the channel in column {items[0][0]} only")
 
     # a net on a cycle with a full line splits into a low run and a high run, both on that line
@@ -109,7 +116,8 @@ def route(path, line, upper, lower, ports, rails=("VPWR", "VGND")):
         for name in sorted(parts, key=lambda n: (spans[n][0], spans[n][1], n)):
             if name in rows:
                 continue
-            if any(high == name and rows.get(low, level) >= level for low, high in pairs):
+            # a run whose column also holds a lower run keeps a row between, so their poly stacks part
+            if any(high == name and rows.get(low, level) >= level - 1 for low, high in pairs):
                 continue
             first, last = spans[name]
             if all(last + 1 < a or b + 1 < first for a, b in used):
@@ -128,7 +136,6 @@ def route(path, line, upper, lower, ports, rails=("VPWR", "VGND")):
             lines.append((column, name.split("#")[0], low, high))
     lines += [(column, net, 0, top + 1) for column, net in verticals]
 
-    pinned = set()
     result = []
     for level in range(top, 0, -1):
         tokens = []
@@ -152,19 +159,36 @@ def route(path, line, upper, lower, ports, rails=("VPWR", "VGND")):
     return result
 
 
-def expand(stick, channel_index):
-    """Replace a channel row by its met1 rows, the upper half above the well line."""
-    rows = stick.rows
-    row = rows[channel_index]
-    if channel_index == 0 or channel_index == len(rows) - 1:
-        raise StickError(stick.path, row.line, "a channel needs a diffusion row above and below")
-    upper, lower = rows[channel_index - 1], rows[channel_index + 1]
-    if upper.kind != "p" or lower.kind != "n":
-        raise StickError(stick.path, row.line, "a channel runs between a p row above and an n row below")
-    routed = route(stick.path, row.line, upper, lower, set(stick.ports))
-    half = (len(routed) + 1) // 2
-    for k, new in enumerate(routed):
-        new.part = "p" if k < half else "n"
-    stick.rows[channel_index:channel_index + 1] = routed
-    return len(routed)
+def expand_all(stick):
+    """Replace each channel row by its met1 rows, top down; a channel between a p row and an n row
+    puts its upper half above the well line."""
+    pinned = set()
+    while True:
+        index = next((k for k, row in enumerate(stick.rows) if row.kind == "channel"), None)
+        if index is None:
+            return
+        rows = stick.rows
+        row = rows[index]
+        if index == 0 or index == len(rows) - 1:
+            raise StickError(stick.path, row.line, "a channel needs a diffusion row above and below")
+        upper, lower = rows[index - 1], rows[index + 1]
+        if upper.kind not in ("p", "n") or lower.kind != "n":
+            raise StickError(stick.path, row.line, "a channel runs between a p or n row above and an n row below")
+        elsewhere = _met_elsewhere(stick, upper, lower)
+        routed = route(stick.path, row.line, upper, lower, set(stick.ports), pinned=pinned,
+                       elsewhere=elsewhere)
+        half = (len(routed) + 1) // 2 if upper.kind == "p" else 0
+        for k, new in enumerate(routed):
+            new.part = "p" if k < half else "n"
+        stick.rows[index:index + 1] = routed
+
+
+def _met_elsewhere(stick, upper, lower):
+    """Nets that diffusion rows other than these two carry."""
+    nets = set()
+    for row in stick.rows:
+        if row is upper or row is lower or row.kind not in ("n", "p"):
+            continue
+        nets.update(token.net for token in row.tokens if token.net)
+    return nets
 

@@ -94,7 +94,7 @@ def spacing(a, b):
     if pair <= {"licon", "pcon"}:
         return rule("licon.2")
     if pair == {"li"}:
-        return None if a.net == b.net else rule("li.3")
+        return None if _joined(a, b) else rule("li.3")
     if pair == {"npc", "licon"}:
         return rule("npc.4")
     if pair == {"npc"}:
@@ -109,10 +109,19 @@ def spacing(a, b):
         gate = a if a.layer == "gate" else b
         return rule("hvtp.4") if gate.kind == "p" and not gate.keeper else None
     if pair == {"met1"}:
-        return None if a.net == b.net else rule("m1.2")
+        return None if _joined(a, b) else rule("m1.2")
     if pair == {"mcon"}:
         return rule("ct.2")
     return None
+
+
+def _joined(a, b):
+    """Shapes of one net that the compiler joins: one column, or one row."""
+    if a.net is None or a.net != b.net:
+        return False
+    same_column = a.column is not None and a.column == b.column
+    same_row = a.row is not None and a.row == b.row
+    return same_column or same_row or a.row is None or b.row is None
 
 
 def _overlap(a, b):
@@ -131,6 +140,7 @@ class Cell:
     li: str = None        # net on li1 at this place
     met1: str = None      # net on met1 at this place
     mcon: bool = False
+    lone: bool = False    # met1 with no met1 of its net beside it
     poly: str = None      # net on poly at this place
     contact: bool = False  # diffusion or poly contact
     gate: bool = False
@@ -159,6 +169,13 @@ def resolve(stick):
                         cell.li = token.net
                         cell.contact = True
                         cell.diffusion = True
+                    continue
+                if token.feed:
+                    if gate:
+                        cell.poly = token.net
+                    else:
+                        cell.li = token.net
+                        cell.diffusion = token.feed == "~"
                     continue
                 if gate:
                     if token.net:
@@ -212,6 +229,13 @@ def resolve(stick):
                 if c == 0 or grid[r][c - 1].met1 is None:
                     raise StickError(stick.path, row.line, f"'{token.text}' in column {c} has no met1 to its left")
                 grid[r][c].met1 = grid[r][c - 1].met1
+
+    for r, row in enumerate(rows):
+        if row.kind == "m":
+            for c in range(stick.columns):
+                net = grid[r][c].met1
+                beside = [grid[r][k].met1 for k in (c - 1, c + 1) if 0 <= k < stick.columns]
+                grid[r][c].lone = net is not None and net not in beside
 
     # '|': the net above, else below
     for c in range(stick.columns):
@@ -366,6 +390,8 @@ def token_shapes(stick, r, c, cell, height, lengths):
             add("diff", -reach, 0, reach, width, group=group, kind=row.kind)
         elif cell.diffusion:
             add("diff", 0, 0, 0, width, group=group, kind=row.kind)
+            if cell.li:
+                add("li", -LI_HALF, 0, LI_HALF, width, net=cell.li)
         else:
             if cell.li:
                 add("li", -LI_HALF, 0, LI_HALF, width, net=cell.li)
@@ -373,8 +399,11 @@ def token_shapes(stick, r, c, cell, height, lengths):
                 add("poly", -length / 2, 0, length / 2, width, net=cell.poly)
         return shapes
 
-    # met1 row
+    # met1 row; a lone pad grows to the least met1 area
     middle = height / 2
+    met1_half = MET1_PAD_HALF_X
+    if row.kind == "m" and cell.lone:
+        met1_half = max(met1_half, snap(rule("m1.6") / (2 * MET1_PAD_HALF_Y) / 2))
     if row.kind == "m":
         if gate_column and cell.contact:
             add("pcon", -HALF_LICON, middle - HALF_LICON, HALF_LICON, middle + HALF_LICON)
@@ -382,11 +411,11 @@ def token_shapes(stick, r, c, cell, height, lengths):
                 net=cell.poly)
             add("li", -LI_HALF, middle - LI_PAD_HALF_Y, LI_HALF, middle + LI_PAD_HALF_Y, net=cell.li)
             add("mcon", -MCON_HALF, middle - MCON_HALF, MCON_HALF, middle + MCON_HALF)
-            add("met1", -MET1_PAD_HALF_X, middle - MET1_PAD_HALF_Y, MET1_PAD_HALF_X, middle + MET1_PAD_HALF_Y,
+            add("met1", -met1_half, middle - MET1_PAD_HALF_Y, met1_half, middle + MET1_PAD_HALF_Y,
                 net=cell.met1)
             return shapes
         if cell.met1:
-            half = MET1_PAD_HALF_X if cell.mcon or not gate_column else rule("m1.1") / 2
+            half = met1_half if cell.mcon or not gate_column else rule("m1.1") / 2
             add("met1", -half, middle - MET1_PAD_HALF_Y, half, middle + MET1_PAD_HALF_Y, net=cell.met1)
         if cell.mcon:
             add("mcon", -MCON_HALF, middle - MCON_HALF, MCON_HALF, middle + MCON_HALF)
@@ -544,6 +573,7 @@ def compile_stick(stick):
     for r in placed:
         layout.shapes.extend(placed[r])
     layout.shapes.extend(_npc_fill([shape for r in placed for shape in placed[r] if shape.layer == "npc"]))
+    layout.shapes.extend(_same_net_fill(layout.shapes))
     layout.shapes.extend(_joins(stick, grid, xs, placed, lengths))
     layout.transistors = sum(1 for r in range(len(rows)) for c in range(stick.columns) if grid[r][c].gate)
     _labels(stick, grid, placed, layout)
@@ -595,6 +625,35 @@ def _npc_fill(strips):
             if gap_y < rule("npc.2") and gap_x < rule("npc.2") and (gap_y > 0 or gap_x > 0):
                 fill.append(Shape("npc", min(lower.x0, upper.x0), min(lower.y1, upper.y0),
                                   max(lower.x1, upper.x1), max(lower.y1, upper.y0)))
+    return fill
+
+
+_FILL_SPACING = {"poly": "poly.2", "li": "li.3", "met1": "m1.2"}
+
+
+def _same_net_fill(shapes):
+    """Fill gaps narrower than the spacing rule between shapes of one net, which would be notches."""
+    fill = []
+    for layer, name in _FILL_SPACING.items():
+        space = rule(name)
+        pieces = [s for s in shapes if s.layer == layer and s.net is not None]
+        for i, a in enumerate(pieces):
+            for b in pieces[i + 1:]:
+                if a.net != b.net:
+                    continue
+                gap_x = _gap(a.x0, a.x1, b.x0, b.x1)
+                gap_y = _gap(a.y0, a.y1, b.y0, b.y1)
+                if a.column is None or a.column != b.column or not (gap_x < 0 and 1e-6 < gap_y < space - 1e-6):
+                    continue
+                low, high = min(a.y1, b.y1), max(a.y0, b.y0)
+                left, right = max(a.x0, b.x0), min(a.x1, b.x1)
+                bridged = any(c.net == a.net and c.x0 <= left and c.x1 >= right and c.y0 <= low
+                              and c.y1 >= high for c in pieces)
+                narrow = min(a.x1 - a.x0, b.x1 - b.x0) <= min(c.x1 - c.x0 for c in pieces
+                                                              if c.column == a.column and c.net == a.net)
+                if bridged and narrow:
+                    continue
+                fill.append(Shape(layer, left, low, right, high, net=a.net, column=a.column))
     return fill
 
 

@@ -9,6 +9,7 @@ NET = r"[A-Za-z][A-Za-z0-9_]*"
 NET_TOKEN = re.compile(rf"^({NET})(\*)?$")
 GATE_TOKEN = re.compile(rf"^({NET})(!)?(?:/([0-9]*\.?[0-9]+))?$")
 METAL_TOKEN = re.compile(rf"^({NET})(\+)?(\*)?$")
+FEED_TOKEN = re.compile(rf"^({NET})([\^~])$")
 NUMBER = re.compile(r"^[0-9]*\.?[0-9]+$")
 
 
@@ -30,6 +31,7 @@ class Token:
     length: float = None  # gate length, '/L'
     keeper: bool = False  # hvt gate, '!'
     contact: bool = False  # met1 row: mcon down to li1, '+'
+    feed: str = None      # diffusion row: '^' passes through a gap, '~' passes over bare diffusion
 
 
 @dataclass
@@ -48,6 +50,7 @@ class Stick:
     sites: int = None     # None: as few as the columns need
     sites_line: int = 0
     ports_line: int = 0
+    params: dict = field(default_factory=dict)
     rows: list = field(default_factory=list)
     ports: list = field(default_factory=list)
     inputs: list = field(default_factory=list)
@@ -62,23 +65,22 @@ def is_gate_column(column):
     return column % 2 == 1
 
 
-def read(path):
-    """Parse a stick file; every fault stops with its file and line."""
+def read(path, values=None):
+    """Parse a stick file; every fault stops with its file and line. values override its params."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise StickError(path, 0, f"cannot read: {error.strerror}") from None
+    numbered, params, renames = _expand(path, lines, values or {})
 
     stick = None
     in_grid = False
     ended = False
     part = "p"
     well_seen = False
-    for number, raw in enumerate(lines, start=1):
-        text = raw.split("#", 1)[0].strip()
-        if not text:
-            continue
+    slices = []
+    for number, text in numbered:
         words = text.split()
         if ended:
             raise StickError(path, number, "text after 'end'")
@@ -117,9 +119,20 @@ def read(path):
         if words == ["end"]:
             ended = True
             continue
+        if words == ["next"]:
+            if not stick.rows or not well_seen:
+                raise StickError(path, number, "'next' before a whole slice")
+            slices.append(stick.rows)
+            stick.rows = []
+            part = "p"
+            well_seen = False
+            continue
+        if words == ["channel"] and stick.rows and stick.rows[-1].kind == "n":
+            stick.rows.append(Row(kind="channel", width=None, tokens=[], line=number, part="n"))
+            continue
         if words in (["well"], ["channel"]):
             if well_seen:
-                raise StickError(path, number, "a second 'well' or 'channel' line")
+                raise StickError(path, number, "a second 'well' line, or a channel between two p rows")
             well_seen = True
             part = "n"
             if words == ["channel"]:
@@ -158,12 +171,100 @@ def read(path):
         raise StickError(path, len(lines), "grid without 'end'")
     if stick.rows and not well_seen:
         raise StickError(path, len(lines), "grid without a 'well' line")
-    for index, row in enumerate(list(stick.rows)):
-        if row.kind == "channel":
-            from ifripple.sticks.channel import expand  # channel builds on this module
-            expand(stick, index)
-            break
+    if slices:
+        stick.rows = _join(path, slices + [stick.rows])
+    for row in stick.rows:
+        for token in row.tokens:
+            if token.net in renames:
+                token.text = renames[token.net] + token.text[len(token.net):]
+                token.net = renames[token.net]
+    stick.params = params
+    from ifripple.sticks.channel import expand_all  # channel builds on this module
+    expand_all(stick)
     return stick
+
+
+PARAM = re.compile(r"^param\s+([a-z]+)\s+([0-9]+)$")
+REPEAT = re.compile(r"^repeat\s+([a-z]+)$")
+RENAME = re.compile(r"^rename\s+(\S+)\s+(\S+)$")
+
+
+def _expand(path, lines, values):
+    """Comments dropped, params read, repeat blocks written out; lines keep their numbers."""
+    params = {}
+    renames = {}
+    kept = []
+    for number, raw in enumerate(lines, start=1):
+        text = raw.split("#", 1)[0].strip()
+        if not text:
+            continue
+        match = PARAM.match(text)
+        if match:
+            params[match.group(1)] = int(values.get(match.group(1), match.group(2)))
+            if params[match.group(1)] < 1:
+                raise StickError(path, number, f"param {match.group(1)} must be 1 or more")
+            continue
+        kept.append((number, text))
+
+    def substitute(number, text, index):
+        def value(match):
+            name, minus = match.group(1), match.group(2)
+            if name == "i":
+                return str(index - (1 if minus else 0))
+            if name not in params:
+                raise StickError(path, number, f"no param {name}")
+            return str(params[name] - (1 if minus else 0))
+        return re.sub(r"\{([a-z]+)(-1)?\}", value, text)
+
+    out = []
+    k = 0
+    while k < len(kept):
+        number, text = kept[k]
+        match = REPEAT.match(text)
+        if match:
+            name = match.group(1)
+            if name not in params:
+                raise StickError(path, number, f"no param {name}")
+            block = []
+            k += 1
+            while k < len(kept) and kept[k][1] not in ("next", "end"):
+                block.append(kept[k])
+                k += 1
+            if not block:
+                raise StickError(path, number, "repeat with nothing to repeat")
+            for index in range(1, params[name] + 1):
+                if index > 1:
+                    out.append((number, "next"))
+                out += [(line, substitute(line, body, index)) for line, body in block]
+            continue
+        rename = RENAME.match(text)
+        if rename:
+            renames[substitute(number, rename.group(1), 0)] = rename.group(2)
+            k += 1
+            continue
+        out.append((number, substitute(number, text, 0) if "{" in text else text))
+        k += 1
+    return out, params, renames
+
+
+def _join(path, slices):
+    """Slices side by side, a gate column of '.' between neighbours."""
+    first = slices[0]
+    for other in slices[1:]:
+        shape = [(row.kind, row.width) for row in other]
+        if shape != [(row.kind, row.width) for row in first]:
+            raise StickError(path, other[0].line, "a slice whose rows differ from the first slice's")
+    rows = []
+    for index, row in enumerate(first):
+        tokens = []
+        for number, piece in enumerate(slices):
+            if number:
+                tokens.append(Token(text=".", column=len(tokens)))
+            for token in piece[index].tokens:
+                token.column = len(tokens)
+                tokens.append(token)
+        rows.append(Row(kind=row.kind, width=row.width, tokens=tokens, line=row.line, part=row.part))
+    return rows
 
 
 def _token(path, line, kind, column, text):
@@ -178,6 +279,11 @@ def _token(path, line, kind, column, text):
                      pin=bool(match.group(3)))
     if text in (".", "~", "|"):
         return Token(text=text, column=column)
+    feed = FEED_TOKEN.match(text) if kind in ("n", "p") else None
+    if feed:
+        if gate and feed.group(2) == "~":
+            raise StickError(path, line, f"'{text}': bare diffusion lies in contact columns")
+        return Token(text=text, column=column, net=feed.group(1), feed=feed.group(2))
     if gate and kind in ("n", "p"):
         match = GATE_TOKEN.match(text)
         if not match:

@@ -11,7 +11,7 @@ evaluates. Ports follow sky130_fd_sc_hd: inputs, then VGND VNB VPB VPWR, then ou
 | `ifr_cdone` | CT CF -> D | D = CT \| CF, static (NOR2 and inverter) | yes |
 | `ifr_instage` | D INV ZERO PC -> T F | T = !ZERO & (D ^ INV), F = ZERO \| !(D ^ INV) | yes |
 | `ifr_carry` | AT AF BT BF CIT CIF PC ADD -> COT COF XT XF ST SF | dual-rail carry, X = A ^ B, S = X ^ CI when ADD | no |
-| `ifr_mdslice` | PC LOG -> MD | matched delay of the logical path, k equal stages | no |
+| `ifr_mdslice` | PC LOG -> MD | matched delay of the logical path, k equal stages | yes, k = 2 |
 | `ifr_logic` | AT AF BT BF PC LOG -> NT NF OT OF | N = A & B, O = A \| B when LOG | no |
 | `ifr_outmux` | ST SF XT XF NT NF OT OF FADD FXOR FAND FOR -> Y | result select and bus driver | no |
 | `ifr_ctree` | D0 D1 D2 D3 -> Z | C-element node of the completion tree | no |
@@ -20,6 +20,15 @@ evaluates. Ports follow sky130_fd_sc_hd: inputs, then VGND VNB VPB VPWR, then ou
 | `ifr_donesel` | TREE MD ADD -> DONE | DONE = ADD ? TREE : MD, each edge delayed | no |
 | `ifr_inv_1/2/4`, `ifr_buf_1/2/4` | A -> Y | static inverter, buffer | no |
 | `ifr_tie` | -> HI LO | tie cell | no |
+
+## The matched-delay slice
+
+ifr_mdslice copies the logical path stage by stage: a domino stage with three nfets in series like the
+input stage's true rail (all on PC), a domino stage with LOG, two data nfets and the foot like the
+logic cell's AND rail, a NAND and driver like the output mux, then k buffers of two inverters, which
+delay both edges alike. ifr_logic and ifr_outmux are to keep those structures, or the copy follows
+them. k is the stick diagram's `param k` and the circuit's `MDSLICE_STAGES`; it is to be the fewest
+stages that meet the done margins at every corner, which only the macro's benches can tell.
 
 ## Output loads
 

@@ -33,6 +33,8 @@ poly lines through it.
 
 | line | meaning |
 |---|---|
+| `param NAME N` | a whole-number parameter, written `{NAME}` in the grid; a caller may give another value |
+| `rename FROM TO` | a net renamed after the grid is written out, `rename D{k} MD` |
 | `cell NAME` | the cell; the file's name must match |
 | `sites N` | optional: the width in sites; fewer than the columns need is an error |
 | `ports IN ... -> OUT ...` | signal ports and their directions, for LEF; each needs a `*` mark in the grid |
@@ -49,7 +51,8 @@ A cell with no grid (the fill cells) is the bare template: rails, well, implants
 | `w` | a wire row: li1 wires and poly contacts |
 | `m` | a met1 row: met1 wires over everything but the rails, with contacts down to li1 or poly |
 | `well` | the nwell edge: rows above it are stacked down from VPWR, rows below it up from VGND |
-| `channel` | between a p row and an n row: the compiler writes the met1 rows that join them (below), and the well edge lies in its middle |
+| `channel` | between a p row and an n row, or two n rows: the compiler writes the met1 rows that join them (below); between a p row and an n row the well edge lies in its middle |
+| `next` | ends a slice: slices stand side by side, each with the same rows, a gap column between them |
 
 Columns alternate: even columns (0, 2, ...) are contact columns, odd columns are gate columns. Every row
 has the same odd number of columns.
@@ -67,6 +70,8 @@ has the same odd number of columns.
 | `|` | li1 passing through the row | poly passing through the row |
 | `.` | nothing | nothing |
 | `NET*` | marks the pin of port NET here | |
+| `NET^` in a diffusion row | li1 of NET passes through a gap in the row | poly of NET passes through a gap in the row |
+| `NET~` in a diffusion row | bare diffusion, with li1 of NET passing over it | |
 | `NET+` in a met1 row | met1 with an mcon onto the li1 of NET passing here | met1 with a stack (licon, li1, mcon) onto the column's poly |
 | `NET` in a met1 row | met1 of NET, no contact | met1 of NET, no contact |
 | `-` in a met1 row | met1 continuing the wire on its left | the same, poly passing under where its line continues |
@@ -87,6 +92,15 @@ holds an n-row net and another p-row net, the first runs lower. Runs are packed 
 transmission gate's crossed gates make a cycle; a net on it with a full line (its inverter's input or
 output) is split into a low and a high run on that line. A cycle with no such net, or an inner net that
 meets the channel in one column only, stops the compiler. `cells/ifr_instage.stick` is written this way.
+
+Between two n rows, the upper row takes part with its feedthroughs and with the nets that the lower
+row carries too; its other nets belong to the channel above it. A lower row's contact can climb over
+the upper row's bare diffusion (`NET~`), and its gate through a gap (`NET^`).
+
+## Repeats
+
+`repeat NAME` before a slice writes that slice out NAME times, side by side, with `{i}` the count from 1
+and `{i-1}` the one before. `cells/ifr_mdslice.stick` writes its k delay stages this way.
 
 ## Keepers
 

@@ -14,6 +14,7 @@ SIZE. Our template is 5.10 um tall, so a one-site cell is 1.875 times the kit's.
 | ifr_fill_8 | 3.68 x 5.10 | 18.768 | 0 | fill_8 | 10.010 |
 | ifr_cdone | 2.30 x 5.10 | 11.730 | 6 | or2_1 (2.30 x 2.72) | 6.256 |
 | ifr_instage | 11.96 x 5.10 | 60.996 | 27 | xor2_1 (3.22 x 2.72), which makes only D ^ INV | 8.758 |
+| ifr_mdslice (k = 2) | 13.80 x 5.10 | 70.380 | 29 | none: a delay line | |
 
 ifr_cdone has the kit's or2_1 width; the rest of its height is the template's, which is sized for the
 dual-rail domino cells. Its nfets are 0.36 um, so its schematic names `sky130_fd_pr__special_nfet_01v8`
@@ -36,12 +37,26 @@ the four input cases (two for each rail).
 
 | corner | PC rise to T rise (ps) | PC rise to F rise (ps) | PC fall to T fall (ps) | PC fall to F fall (ps) |
 |---|---|---|---|---|
-| tt, 1.80 V, 25 C | 235.0 | 198.6 | 157.1 | 154.1 |
-| ss, 1.60 V, 100 C | 395.3 | 320.0 | 236.7 | 235.8 |
-| ss, 1.60 V, 125 C | 397.9 | 319.7 | 233.3 | 232.4 |
+| tt, 1.80 V, 25 C | 238.0 | 186.2 | 159.1 | 146.1 |
+| ss, 1.60 V, 100 C | 400.0 | 300.7 | 239.8 | 223.1 |
+| ss, 1.60 V, 125 C | 402.6 | 300.8 | 236.4 | 219.8 |
 
 In every case and corner the rising rail reached 100 % of VDD before PC fell, and the other rail stayed
-under 3 % of VDD (2.9 % at most).
+under 3 % of VDD (2.8 % at most).
+
+## ifr_mdslice delay
+
+The same bench, `python -m ifripple.bench.domino ifr_mdslice --netlist build/extracted/ifr_mdslice.spice`
+(2026-12-20; output in reports/ifr_mdslice_delay.txt), with LOG held high, and again with LOG low:
+
+| corner | PC rise to MD rise (ps) | PC fall to MD fall (ps) | MD with LOG low, peak |
+|---|---|---|---|
+| tt, 1.80 V, 25 C | 964.5 | 507.5 | under 0.001 % of VDD |
+| ss, 1.60 V, 100 C | 1619 | 797.4 | under 0.001 % of VDD |
+| ss, 1.60 V, 125 C | 1616 | 785.5 | under 0.001 % of VDD |
+
+These are the slice alone with 2 fF on MD. Whether k = 2 meets the done margin, and whether one stage
+fewer fails it, is for the macro's benches (smoke8, exh4 and rand8) to show.
 
 ## Keeper length
 
