@@ -7,7 +7,7 @@ PY          := $(VENV)/bin/python
 PY_HDL      := $(VENV_HDL)/bin/python
 TOOLS       := magic netgen ngspice signoff
 
-CELLS       := ifr_tap ifr_fill_1 ifr_fill_2 ifr_fill_4 ifr_fill_8 ifr_cdone ifr_instage ifr_mdslice
+CELLS       := ifr_tap ifr_fill_1 ifr_fill_2 ifr_fill_4 ifr_fill_8 ifr_cdone ifr_instage ifr_mdslice ifr_carry
 GDS_DIR     ?= build/gds
 NETLIST_DIR ?= netlists
 LEF_DIR     ?= lef

@@ -59,11 +59,10 @@ First review
        evaluates.
      - serious
      - Keeper L sized so every stack evaluates at ss, 100 C and 125 C.
-     - signoff's logic check at ss, 100 C on ifr_instage and ifr_mdslice; ``python -m
-       ifripple.bench.domino`` on both at ss, 100 C and 125 C (reports/cells.md); exh4 at ss and the
-       keeper bench at 125 C once the macro exists
-     - covered for ifr_instage (three-nfet stacks) and ifr_mdslice (four), keepers L 0.7 um; open for
-       ifr_carry
+     - signoff's logic check at ss, 100 C on ifr_instage, ifr_mdslice and ifr_carry; ``python -m
+       ifripple.bench.domino`` on all three at ss, 100 C and 125 C (reports/cells.md); exh4 at ss and
+       the keeper bench at 125 C once the macro exists
+     - covered for ifr_instage (three-nfet stacks), ifr_mdslice and ifr_carry (four), keepers L 0.7 um
    * - 7
      - ``nfet_01v8`` has no model below W = 0.42 um.
      - minor
@@ -104,7 +103,7 @@ First review
      - The stick compiler spaces them by the hvtp rules.
      - ``tests/test_sticks.py`` (keeper and pfet gates on one diffusion sit 0.36 um apart, hvtp
        islands keep 0.18 um from plain pfet gates); signoff's drc on ifr_instage
-     - covered for ifr_instage and ifr_mdslice; every later keeper cell adds its own drc
+     - covered for ifr_instage, ifr_mdslice and ifr_carry; every later keeper cell adds its own drc
 
 Not examined in the first review: how signoff's logic check drives dual-rail inputs while PC is low (the
 cells keep their feet unless that check passes a footless cell), and charge sharing in series stacks,

@@ -13,7 +13,24 @@ class CellFunction:
     supplies: list = field(default_factory=lambda: ["VGND", "VNB", "VPB", "VPWR"])
 
 
+_X_TRUE = "((AT & BF) | (AF & BT))"
+_X_FALSE = "((AT & BT) | (AF & BF))"
+
 FUNCTIONS = {
+    "ifr_carry": CellFunction(
+        inputs=["AT", "AF", "BT", "BF", "CIT", "CIF", "PC", "ADD"],
+        outputs={
+            "COT": f"PC & (({_X_TRUE} & CIT) | ({_X_FALSE} & AT & ADD))",
+            "COF": f"PC & (({_X_TRUE} & CIF) | ({_X_FALSE} & AF & ADD))",
+            "XT": f"PC & {_X_TRUE}",
+            "XF": f"PC & {_X_FALSE}",
+            "ST": f"PC & (({_X_TRUE} & CIF) | ({_X_FALSE} & CIT))",
+            "SF": f"PC & (({_X_TRUE} & CIT) | ({_X_FALSE} & CIF))",
+        },
+        precharge="!PC",
+        legal="(AT ^ AF) & (BT ^ BF) & !(CIT & CIF)",
+        about="dual-rail carry, X = A ^ B and sum; the carry-in rails are null unless ADD",
+    ),
     "ifr_mdslice": CellFunction(
         inputs=["PC", "LOG"],
         outputs={"MD": "PC & LOG"},

@@ -19,6 +19,8 @@ PORTS = {
     "ifr_cdone": ["CT", "CF", "VGND", "VNB", "VPB", "VPWR", "D"],
     "ifr_instage": ["D", "INV", "ZERO", "PC", "VGND", "VNB", "VPB", "VPWR", "T", "F"],
     "ifr_mdslice": ["PC", "LOG", "VGND", "VNB", "VPB", "VPWR", "MD"],
+    "ifr_carry": ["AT", "AF", "BT", "BF", "CIT", "CIF", "PC", "ADD", "VGND", "VNB", "VPB", "VPWR",
+                  "COT", "COF", "XT", "XF", "ST", "SF"],
 }
 
 

@@ -54,7 +54,8 @@ def test_gate_length_just_under_limit():
 
 def test_gates_on_shared_diffusion_sit_at_poly_spacing():
     layout = compiled("series_pair")
-    gates = sorted({(s.x0, s.x1) for s in layout.shapes if s.layer == "poly" and s.x1 - s.x0 < 0.16})
+    gates = sorted({(round(s.x0, 3), round(s.x1, 3)) for s in layout.shapes
+                    if s.layer == "poly" and s.x1 - s.x0 < 0.16})
     assert len(gates) == 2
     assert gates[1][0] - gates[0][1] == pytest.approx(rule("poly.2"), abs=1e-6)
 
@@ -217,3 +218,13 @@ def test_lower_row_joins_up_and_feeds_through():
     # m's li joins the two n rows
     m_li = sorted((s.y0, s.y1) for s in layout.shapes if s.layer == "li" and s.net == "m")
     assert all(a[1] >= b[0] - 1e-9 for a, b in zip(m_li, m_li[1:]))
+
+
+def test_long_gate_meets_pad_no_wider_than_pad():
+    layout = compiled("keeper")
+    column = [s for s in layout.shapes if s.layer == "poly" and s.net == "K"]
+    pad = min(s.x1 - s.x0 for s in column if s.row is not None)
+    joins = [s for s in column if s.row is None]
+    assert joins
+    assert max(s.x1 - s.x0 for s in joins) <= 0.5 + 1e-9
+    assert min(s.x1 - s.x0 for s in joins) <= pad + 1e-9

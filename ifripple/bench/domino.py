@@ -35,6 +35,19 @@ CELLS = {
             Case("add", (("LOG", 0),), None, "MD"),
         ],
     },
+    "ifr_carry": {
+        "ports": "AT AF BT BF CIT CIF PC ADD VGND VNB VPB VPWR COT COF XT XF ST SF",
+        "outputs": ["COT", "COF", "XT", "XF", "ST", "SF"],
+        "cases": [
+            Case("generate", (("AT", 1), ("BT", 1), ("ADD", 1)), "COT", "COF"),
+            Case("kill", (("AF", 1), ("BF", 1), ("ADD", 1)), "COF", "COT"),
+            Case("propagate", (("AT", 1), ("BF", 1), ("CIT", 1), ("ADD", 1)), "COT", "COF"),
+            Case("sum_true", (("AT", 1), ("BF", 1), ("CIF", 1), ("ADD", 1)), "ST", "SF"),
+            Case("sum_false", (("AF", 1), ("BF", 1), ("CIF", 1), ("ADD", 1)), "SF", "ST"),
+            Case("xor", (("AF", 1), ("BT", 1)), "XT", "XF"),
+            Case("logical", (("AT", 1), ("BT", 1)), "XF", "COT"),
+        ],
+    },
     "ifr_instage": {
         "ports": "D INV ZERO PC VGND VNB VPB VPWR T F",
         "outputs": ["T", "F"],

@@ -95,6 +95,54 @@ class ifr_instage:
     f_out_pfet = pfet(0.42)(d=F, g=X_F, s=VPWR, b=VPB)
 
 
+def domino_rail(module, dynamic, output, branches, prefix):
+    """A footed domino rail: precharge, keeper and output inverter on the dynamic node, and nfet
+    branches, each a list of gate nets from the dynamic node down, ending on its own PC foot."""
+    m = module
+    node = getattr(m, dynamic)
+    out = getattr(m, output)
+    m.add(pfet(0.42)(d=node, g=m.PC, s=m.VPWR, b=m.VPB), name=f"{prefix}_precharge")
+    m.add(pfet(0.42, KEEPER_LENGTH, keeper=True)(d=node, g=out, s=m.VPWR, b=m.VPB), name=f"{prefix}_keeper")
+    m.add(nfet(0.42)(d=out, g=node, s=m.VGND, b=m.VNB), name=f"{prefix}_out_nfet")
+    m.add(pfet(0.42)(d=out, g=node, s=m.VPWR, b=m.VPB), name=f"{prefix}_out_pfet")
+    for number, gates in enumerate(branches, start=1):
+        upper = node
+        for depth, gate in enumerate(gates + ["PC"], start=1):
+            last = depth == len(gates) + 1
+            lower = m.VGND if last else m.add(h.Signal(name=f"{prefix}_{number}_{depth}"))
+            m.add(nfet(0.42)(d=upper, g=getattr(m, gate), s=lower, b=m.VNB), name=f"{prefix}_{number}_{gate.lower()}")
+            upper = lower
+
+
+def carry() -> h.Module:
+    """Dual-rail carry, X and sum: six rails, each two branches on their own feet."""
+    m = h.Module(name="ifr_carry")
+    for name in ("AT", "AF", "BT", "BF", "CIT", "CIF", "PC", "ADD"):
+        setattr(m, name, h.Input())
+    for name in ("VGND", "VNB", "VPB", "VPWR"):
+        setattr(m, name, h.Inout())
+    for name in ("COT", "COF", "XT", "XF", "ST", "SF"):
+        setattr(m, name, h.Output())
+    for name in ("X_XT", "X_XF", "X_COT", "X_COF", "X_ST", "X_SF"):
+        setattr(m, name, h.Signal())
+
+    # X = A ^ B
+    domino_rail(m, "X_XT", "XT", [["AF", "BT"], ["AT", "BF"]], "xt")
+    domino_rail(m, "X_XF", "XF", [["AF", "BF"], ["AT", "BT"]], "xf")
+
+    # carry: propagate under XT, generate and kill under XF and ADD
+    domino_rail(m, "X_COT", "COT", [["XT", "CIT"], ["XF", "AT", "ADD"]], "cot")
+    domino_rail(m, "X_COF", "COF", [["XF", "AF", "ADD"], ["XT", "CIF"]], "cof")
+
+    # sum
+    domino_rail(m, "X_ST", "ST", [["XT", "CIF"], ["XF", "CIT"]], "st")
+    domino_rail(m, "X_SF", "SF", [["XT", "CIT"], ["XF", "CIF"]], "sf")
+    return m
+
+
+ifr_carry = carry()
+
+
 # Delay stages of the matched-delay slice; the stick diagram's param k is the same.
 MDSLICE_STAGES = 2
 
@@ -168,5 +216,6 @@ CELLS = {
         ifr_cdone,
         ifr_instage,
         ifr_mdslice,
+        ifr_carry,
     )
 }

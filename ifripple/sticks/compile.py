@@ -20,6 +20,16 @@ MCON_HALF = rule("ct.1") / 2
 MET1_PAD_HALF_X = MCON_HALF + rule("m1.4")
 MET1_PAD_HALF_Y = MCON_HALF + rule("m1.5")
 METAL_ROW_HEIGHT = 2 * MET1_PAD_HALF_Y
+
+# flat pads: wide and low, for cells whose channels need every row they can get
+FLAT_MET1_HALF_X = MCON_HALF + rule("m1.5")
+FLAT_MET1_HALF_Y = MCON_HALF + rule("m1.4")
+FLAT_POLY_HALF_X = HALF_LICON + rule("licon.8a")
+FLAT_POLY_HALF_Y = HALF_LICON + rule("licon.8")
+FLAT_LI_HALF_X = HALF_LICON + rule("li.5")
+FLAT_ROW_HEIGHT = 2 * FLAT_POLY_HALF_Y
+FLAT_METAL_HEIGHT = 2 * FLAT_MET1_HALF_Y
+WIRE_HALF = rule("m1.1") / 2
 KEEPER_EDGE = rule("hvtp.3") + rule("hvtp.2") / 2
 KEEPER_SPACE = rule("hvtp.3") + rule("hvtp.4")
 RAILS = {"p": "VPWR", "n": "VGND"}
@@ -325,9 +335,11 @@ def _nearest(grid, rows, r, c, layer, step, through=("|", "-|")):
 
 # shapes of one token, x about its column centre, y from its row's base
 
-def row_height(row, cells):
+def row_height(row, cells, flat=False):
     if row.kind in DIFFUSION_KINDS:
         return row.width
+    if row.kind == "m" and flat:
+        return FLAT_ROW_HEIGHT if any(cell.contact for cell in cells) else FLAT_METAL_HEIGHT
     if row.kind == "m":
         return max(METAL_ROW_HEIGHT, PC_ROW_HEIGHT) if any(cell.contact for cell in cells) else METAL_ROW_HEIGHT
     if any(cell.contact for cell in cells):
@@ -335,7 +347,7 @@ def row_height(row, cells):
     return WIRE_ROW_HEIGHT
 
 
-def token_shapes(stick, r, c, cell, height, lengths):
+def token_shapes(stick, r, c, cell, height, lengths, flat=False):
     row = stick.rows[r]
     gate_column = is_gate_column(c)
     length = cell.length or rule("poly.1a")
@@ -401,22 +413,24 @@ def token_shapes(stick, r, c, cell, height, lengths):
 
     # met1 row; a lone pad grows to the least met1 area
     middle = height / 2
-    met1_half = MET1_PAD_HALF_X
+    met1_half, met1_high = (FLAT_MET1_HALF_X, FLAT_MET1_HALF_Y) if flat else (MET1_PAD_HALF_X, MET1_PAD_HALF_Y)
     if row.kind == "m" and cell.lone:
-        met1_half = max(met1_half, snap(rule("m1.6") / (2 * MET1_PAD_HALF_Y) / 2))
+        met1_half = max(met1_half, snap(rule("m1.6") / (2 * met1_high) / 2))
     if row.kind == "m":
         if gate_column and cell.contact:
+            poly_x, poly_y = (FLAT_POLY_HALF_X, FLAT_POLY_HALF_Y) if flat else (POLY_PAD_HALF_X, POLY_PAD_HALF_Y)
+            li_x, li_y = (FLAT_LI_HALF_X, LI_HALF) if flat else (LI_HALF, LI_PAD_HALF_Y)
             add("pcon", -HALF_LICON, middle - HALF_LICON, HALF_LICON, middle + HALF_LICON)
-            add("poly", -POLY_PAD_HALF_X, middle - POLY_PAD_HALF_Y, POLY_PAD_HALF_X, middle + POLY_PAD_HALF_Y,
-                net=cell.poly)
-            add("li", -LI_HALF, middle - LI_PAD_HALF_Y, LI_HALF, middle + LI_PAD_HALF_Y, net=cell.li)
+            add("poly", -poly_x, middle - poly_y, poly_x, middle + poly_y, net=cell.poly)
+            add("li", -li_x, middle - li_y, li_x, middle + li_y, net=cell.li)
             add("mcon", -MCON_HALF, middle - MCON_HALF, MCON_HALF, middle + MCON_HALF)
-            add("met1", -met1_half, middle - MET1_PAD_HALF_Y, met1_half, middle + MET1_PAD_HALF_Y,
-                net=cell.met1)
+            add("met1", -met1_half, middle - met1_high, met1_half, middle + met1_high, net=cell.met1)
             return shapes
-        if cell.met1:
+        if cell.met1 and (cell.mcon or not flat):
             half = met1_half if cell.mcon or not gate_column else rule("m1.1") / 2
-            add("met1", -half, middle - MET1_PAD_HALF_Y, half, middle + MET1_PAD_HALF_Y, net=cell.met1)
+            add("met1", -half, middle - met1_high, half, middle + met1_high, net=cell.met1)
+        elif cell.met1:
+            add("met1", -WIRE_HALF, middle - WIRE_HALF, WIRE_HALF, middle + WIRE_HALF, net=cell.met1)
         if cell.mcon:
             add("mcon", -MCON_HALF, middle - MCON_HALF, MCON_HALF, middle + MCON_HALF)
         if cell.li:
@@ -523,10 +537,11 @@ def compile_stick(stick):
         for c in range(stick.columns):
             if grid[r][c].gate:
                 lengths[c] = grid[r][c].length
-    heights = [row_height(row, grid[r]) for r, row in enumerate(rows)]
+    flat_pads = stick.pads == "flat"
+    heights = [row_height(row, grid[r], flat_pads) for r, row in enumerate(rows)]
 
     # shapes by row and column
-    local = [[token_shapes(stick, r, c, grid[r][c], heights[r], lengths) for c in range(stick.columns)]
+    local = [[token_shapes(stick, r, c, grid[r][c], heights[r], lengths, flat_pads) for c in range(stick.columns)]
              for r in range(len(rows))]
     for r, row in enumerate(rows):
         gates = {c for c in range(stick.columns) if grid[r][c].gate}
@@ -574,7 +589,7 @@ def compile_stick(stick):
         layout.shapes.extend(placed[r])
     layout.shapes.extend(_npc_fill([shape for r in placed for shape in placed[r] if shape.layer == "npc"]))
     layout.shapes.extend(_same_net_fill(layout.shapes))
-    layout.shapes.extend(_joins(stick, grid, xs, placed, lengths))
+    layout.shapes.extend(_joins(stick, grid, xs, placed, lengths, flat_pads))
     layout.transistors = sum(1 for r in range(len(rows)) for c in range(stick.columns) if grid[r][c].gate)
     _labels(stick, grid, placed, layout)
     return layout
@@ -691,7 +706,7 @@ def _check_bands(stick, placed):
                 raise StickError(stick.path, row.line, f"ntap reaches {shape.y0:.3f} (difftap.10)")
 
 
-def _joins(stick, grid, xs, placed, lengths):
+def _joins(stick, grid, xs, placed, lengths, flat=False):
     """Vertical li and poly between rows, diffusion segments and wires along rows."""
     rows = stick.rows
     joins = []
@@ -715,6 +730,12 @@ def _joins(stick, grid, xs, placed, lengths):
             bottom = extent(r + 1, c, layer)
             if top is None or bottom is None:
                 continue
+
+            # a long gate's line meets a pad no wider than the pad
+            if gate_column:
+                for k in (r, r + 1):
+                    widths = [s.x1 - s.x0 for s in placed[k] if s.column == c and s.layer == layer]
+                    half = round(min([half] + [w / 2 for w in widths]), 4)
             joins.append(Shape(layer, xs[c] - half, bottom[1], xs[c] + half, top[0], net=net, column=c))
         if not gate_column:
             first, last = 0, len(rows) - 1
@@ -749,8 +770,10 @@ def _joins(stick, grid, xs, placed, lengths):
                     end += 1
                 if end > c:
                     middle = (extent(r, c, "met1")[0] + extent(r, c, "met1")[1]) / 2
-                    joins.append(Shape("met1", xs[c] - MET1_PAD_HALF_X, middle - MET1_PAD_HALF_Y,
-                                       xs[end] + MET1_PAD_HALF_X, middle + MET1_PAD_HALF_Y, net=net, row=r))
+                    half = WIRE_HALF if flat else MET1_PAD_HALF_Y
+                    reach = 0.0 if flat else MET1_PAD_HALF_X
+                    joins.append(Shape("met1", xs[c] - reach, middle - half, xs[end] + reach, middle + half,
+                                       net=net, row=r))
                 c = end + 1
         if row.kind == "w":
             c = 0

@@ -51,6 +51,7 @@ class Stick:
     sites_line: int = 0
     ports_line: int = 0
     params: dict = field(default_factory=dict)
+    pads: str = "tall"    # channel stacks: tall and narrow, or flat and wide
     rows: list = field(default_factory=list)
     ports: list = field(default_factory=list)
     inputs: list = field(default_factory=list)
@@ -109,6 +110,10 @@ def read(path, values=None):
                 stick.outputs = words[arrow + 1:]
                 stick.ports = stick.inputs + stick.outputs
                 stick.ports_line = number
+            elif words[0] == "pads" and len(words) == 2:
+                if words[1] not in ("tall", "flat"):
+                    raise StickError(path, number, f"pads are tall or flat, not {words[1]!r}")
+                stick.pads = words[1]
             elif words == ["grid"]:
                 in_grid = True
             else:

@@ -10,7 +10,7 @@ evaluates. Ports follow sky130_fd_sc_hd: inputs, then VGND VNB VPB VPWR, then ou
 | `ifr_fill_1/2/4/8` | VGND VNB VPB VPWR | fill, 1 to 8 sites | yes |
 | `ifr_cdone` | CT CF -> D | D = CT \| CF, static (NOR2 and inverter) | yes |
 | `ifr_instage` | D INV ZERO PC -> T F | T = !ZERO & (D ^ INV), F = ZERO \| !(D ^ INV) | yes |
-| `ifr_carry` | AT AF BT BF CIT CIF PC ADD -> COT COF XT XF ST SF | dual-rail carry, X = A ^ B, S = X ^ CI when ADD | no |
+| `ifr_carry` | AT AF BT BF CIT CIF PC ADD -> COT COF XT XF ST SF | dual-rail carry, X = A ^ B, S = X ^ CI when ADD | yes |
 | `ifr_mdslice` | PC LOG -> MD | matched delay of the logical path, k equal stages | yes, k = 2 |
 | `ifr_logic` | AT AF BT BF PC LOG -> NT NF OT OF | N = A & B, O = A \| B when LOG | no |
 | `ifr_outmux` | ST SF XT XF NT NF OT OF FADD FXOR FAND FOR -> Y | result select and bus driver | no |

@@ -15,6 +15,16 @@ SIZE. Our template is 5.10 um tall, so a one-site cell is 1.875 times the kit's.
 | ifr_cdone | 2.30 x 5.10 | 11.730 | 6 | or2_1 (2.30 x 2.72) | 6.256 |
 | ifr_instage | 11.96 x 5.10 | 60.996 | 27 | xor2_1 (3.22 x 2.72), which makes only D ^ INV | 8.758 |
 | ifr_mdslice (k = 2) | 13.80 x 5.10 | 70.380 | 29 | none: a delay line | |
+| ifr_carry | 28.98 x 5.10 | 147.798 | 62 | fa_1 (7.36 x 2.72), a static full adder | 20.019 |
+
+ifr_carry is the widest cell (63 sites). Each of its six rails (XT, XF, COT, COF, ST, SF) is its own
+two-branch nfet stack with the dynamic node between the branches and a foot at each end, plus a
+precharge pfet, a keeper and an output inverter: 38 nfets in the stacks and 24 around them. Stacks that
+share transistors between rails were tried first: their inner nodes need wires, and in one n row and
+one p row with a met1 channel between, the densest column then had 10 nets crossing it against the
+8 met1 rows that fit (the search over block orders is not kept). Without shared inner nodes the
+densest column has 8. COT and COF generate and kill through XF, A and ADD, so their deepest stack
+is four nfets high.
 
 ifr_cdone has the kit's or2_1 width; the rest of its height is the template's, which is sized for the
 dual-rail domino cells. Its nfets are 0.36 um, so its schematic names `sky130_fd_pr__special_nfet_01v8`
@@ -24,8 +34,8 @@ ifr_instage is laid out in one n row and one p row with a routed met1 channel be
 (26 sites). Its circuit: inverters of D, INV, X and ZERO (8), a transmission-gate XOR X = D ^ INV (4),
 and two footed domino rails, T pulled down by ZN and X (3 nfets), F by ZERO or XN (two branches, each
 on its own foot, 4 nfets); each rail has a precharge pfet, a pfet_01v8_hvt keeper and an output
-inverter (4). The architecture's transistor budget, at most 120 a bit slice, holds two input stages:
-54 of the 120 go to them.
+inverter (4). The architecture's transistor budget is at most 120 a bit slice: two input stages take 54 and the
+carry 62, 116 before the logic cell, the output mux and the completion node.
 
 ## ifr_instage delay
 
@@ -37,9 +47,9 @@ the four input cases (two for each rail).
 
 | corner | PC rise to T rise (ps) | PC rise to F rise (ps) | PC fall to T fall (ps) | PC fall to F fall (ps) |
 |---|---|---|---|---|
-| tt, 1.80 V, 25 C | 238.0 | 186.2 | 159.1 | 146.1 |
-| ss, 1.60 V, 100 C | 400.0 | 300.7 | 239.8 | 223.1 |
-| ss, 1.60 V, 125 C | 402.6 | 300.8 | 236.4 | 219.8 |
+| tt, 1.80 V, 25 C | 235.2 | 186.0 | 157.5 | 146.0 |
+| ss, 1.60 V, 100 C | 395.4 | 300.4 | 237.3 | 222.9 |
+| ss, 1.60 V, 125 C | 398.0 | 300.5 | 233.9 | 219.6 |
 
 In every case and corner the rising rail reached 100 % of VDD before PC fell, and the other rail stayed
 under 3 % of VDD (2.8 % at most).
@@ -51,12 +61,31 @@ The same bench, `python -m ifripple.bench.domino ifr_mdslice --netlist build/ext
 
 | corner | PC rise to MD rise (ps) | PC fall to MD fall (ps) | MD with LOG low, peak |
 |---|---|---|---|
-| tt, 1.80 V, 25 C | 964.5 | 507.5 | under 0.001 % of VDD |
-| ss, 1.60 V, 100 C | 1619 | 797.4 | under 0.001 % of VDD |
-| ss, 1.60 V, 125 C | 1616 | 785.5 | under 0.001 % of VDD |
+| tt, 1.80 V, 25 C | 955.5 | 503.3 | under 0.001 % of VDD |
+| ss, 1.60 V, 100 C | 1603 | 790.5 | under 0.001 % of VDD |
+| ss, 1.60 V, 125 C | 1601 | 778.7 | under 0.001 % of VDD |
 
 These are the slice alone with 2 fF on MD. Whether k = 2 meets the done margin, and whether one stage
 fewer fails it, is for the macro's benches (smoke8, exh4 and rand8) to show.
+
+## ifr_carry delay
+
+The same bench, `python -m ifripple.bench.domino ifr_carry --netlist build/extracted/ifr_carry.spice`
+(2026-12-20; output in reports/ifr_carry_delay.txt). Rail inputs are held from the start, so each
+delay includes the X stage ahead of the carry and sum stages; PC rise to the rail's rise, worst over
+the cases that raise it:
+
+| corner | XT | XF | COT | COF | ST | SF |
+|---|---|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 376.7 | 331.6 | 708.6 | 692.7 | 701.7 | 649.2 |
+| ss, 1.60 V, 100 C | 621.6 | 547.6 | 1191 | 1175 | 1181 | 1088 |
+| ss, 1.60 V, 125 C | 622.8 | 548.0 | 1190 | 1177 | 1180 | 1088 |
+
+The four-high generate stack (XF, AT, ADD and the foot) evaluates at ss, 100 C and 125 C: COT rises to
+100 % of VDD in the generate case. While PC rises, XF, which is to stay low in the xor case, peaks at
+9.1 % of VDD at tt and 12.4 % at ss, 125 C, and falls back within 150 ps; in every other case the rail
+that stays low peaks under 3.3 %. The cause is not established; this is open (signoff/pending,
+brief:carry:pc_coupling).
 
 ## Keeper length
 
