@@ -8,14 +8,20 @@ PY_HDL      := $(VENV_HDL)/bin/python
 TOOLS       := magic netgen ngspice signoff
 
 CELLS       := ifr_tap ifr_fill_1 ifr_fill_2 ifr_fill_4 ifr_fill_8 ifr_cdone ifr_instage ifr_mdslice ifr_carry
+LOGIC_CELLS := ifr_cdone ifr_instage ifr_mdslice ifr_carry
 GDS_DIR     ?= build/gds
 NETLIST_DIR ?= netlists
 LEF_DIR     ?= lef
+LIB_DIR     ?= lib
 VERILOG_DIR ?= verilog
+SHEET_DIR   ?= docs/datasheets
+KLAYOUT_PY  ?= $(PYTHON_EXE)
+LIB_TT      := ifripple__tt_025C_1v80.lib
+LIB_SS      := ifripple__ss_100C_1v60.lib
 
-.PHONY: all tools venv netlists gds lef verilog lib macro wrapper datasheets alu test check clean
+.PHONY: all tools venv netlists gds lef extracted lib verilog datasheets pictures macro wrapper alu test check clean
 
-all: netlists gds lef verilog
+all: netlists gds lef lib verilog datasheets
 
 # tools and venvs, never skipped
 tools:
@@ -45,10 +51,27 @@ lef: gds
 	  $(PY) -m ifripple.views.lef --gds $(GDS_DIR)/$$cell.gds --stick cells/$$cell.stick -o $(LEF_DIR)/$$cell.lef || exit 1; \
 	done
 
-verilog: tools
-	$(PY) -m ifripple.views.verilog $(VERILOG_DIR)
+# Liberty from the extracted layout; the specify delays and datasheets read it
+extracted: gds
+	signoff extract signoff/ifripple.toml $(LOGIC_CELLS)
 
-lib macro wrapper datasheets alu:
+lib: extracted
+	$(PY) -m ifripple.char --corner tt -o $(LIB_DIR)/$(LIB_TT) $(LOGIC_CELLS)
+	$(PY) -m ifripple.char --corner ss -o $(LIB_DIR)/$(LIB_SS) $(LOGIC_CELLS)
+
+verilog: tools
+	$(PY) -m ifripple.views.verilog --liberty $(LIB_DIR)/$(LIB_SS) $(VERILOG_DIR)
+
+datasheets: tools
+	$(PY) -m ifripple.views.datasheet --lib $(LIB_DIR) --lef $(LEF_DIR) --netlists $(NETLIST_DIR) $(SHEET_DIR) $(LOGIC_CELLS)
+
+pictures: gds
+	@test -n "$(KLAYOUT_PY)" || { echo "error: set KLAYOUT_PY to a Python with the klayout module" >&2; exit 1; }
+	@for cell in $(LOGIC_CELLS); do \
+	  $(KLAYOUT_PY) -m ifripple.views.picture $(GDS_DIR)/$$cell.gds $(SHEET_DIR)/$$cell.png || exit 1; \
+	done
+
+macro wrapper alu:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 1
 
 # tests and sign-off
@@ -57,7 +80,8 @@ test: tools
 	$(PY_HDL) -m pytest -q tests/test_circuits.py
 
 check: test gds
-	$(MAKE) --no-print-directory netlists lef verilog NETLIST_DIR=build/netlists LEF_DIR=build/lef VERILOG_DIR=build/verilog
+	$(MAKE) --no-print-directory netlists lef lib verilog datasheets NETLIST_DIR=build/netlists LEF_DIR=build/lef \
+	  LIB_DIR=build/lib VERILOG_DIR=build/verilog SHEET_DIR=build/datasheets
 	signoff run signoff/ifripple.toml
 
 clean:

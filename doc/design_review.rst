@@ -129,6 +129,7 @@ Second review
      - serious
      - A maximum load on Y, COT and COF, stated in Liberty as max_capacitance; every margin bench runs
        with those outputs at that load and DONE unloaded, and both delay chains are sized there
-       (doc/cells.md, ifr_outmux, ifr_donesel, ifr_mdslice).
+       (Cells, Output loads; ifr_outmux, ifr_donesel, ifr_mdslice).
      - done_margin_ps and reset_margin_ps in exh4, rand8 and smoke8 at the stated load
-     - open: the cells and benches are not built (``brief:review:output_load``)
+     - open: ifr_carry's Liberty gives COT and COF max_capacitance 20 fF; ifr_outmux, ifr_donesel
+       and the margin benches are not built (``brief:review:output_load``)

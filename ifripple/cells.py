@@ -10,6 +10,7 @@ class CellFunction:
     precharge: str = None          # Liberty-style condition under which the cell precharges
     legal: str = None              # allowed input states, for dual-rail pairs
     about: str = ""
+    max_load: dict = field(default_factory=dict)   # output -> pF, where less than the table's last load
     supplies: list = field(default_factory=lambda: ["VGND", "VNB", "VPB", "VPWR"])
 
 
@@ -30,6 +31,7 @@ FUNCTIONS = {
         precharge="!PC",
         legal="(AT ^ AF) & (BT ^ BF) & !(CIT & CIF)",
         about="dual-rail carry, X = A ^ B and sum; the carry-in rails are null unless ADD",
+        max_load={"COT": 0.02, "COF": 0.02},    # Cells, Output loads
     ),
     "ifr_mdslice": CellFunction(
         inputs=["PC", "LOG"],

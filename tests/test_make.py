@@ -38,6 +38,6 @@ def test_missing_venv_stops_make(tmp_path):
 
 
 def test_unbuilt_target_stops_make(tmp_path):
-    result = run_make("lib", tool_folder(tmp_path, None))
+    result = run_make("macro", tool_folder(tmp_path, None))
     assert result.returncode != 0
     assert "not built yet" in result.stderr

@@ -24,6 +24,24 @@ module ifr_carry (AT, AF, BT, BF, CIT, CIF, PC, ADD, COT, COF, XT, XF, ST, SF);
     assign XF = PC & ((AT & BT) | (AF & BF));
     assign ST = PC & ((((AT & BF) | (AF & BT)) & CIF) | (((AT & BT) | (AF & BF)) & CIT));
     assign SF = PC & ((((AT & BF) | (AF & BT)) & CIT) | (((AT & BT) | (AF & BF)) & CIF));
+
+    // the middle entry of each table of the slow corner's Liberty
+    specify
+        (ADD => COF) = 0.767;
+        (ADD => COT) = 0.775;
+        (CIF => COF) = 0.648;
+        (CIF => SF) = 0.652;
+        (CIF => ST) = 0.656;
+        (CIT => COT) = 0.657;
+        (CIT => SF) = 0.649;
+        (CIT => ST) = 0.641;
+        (PC => COF) = (1.410, 0.410);
+        (PC => COT) = (1.417, 0.415);
+        (PC => SF) = (1.398, 0.399);
+        (PC => ST) = (1.399, 0.400);
+        (PC => XF) = (0.776, 0.459);
+        (PC => XT) = (0.864, 0.525);
+    endspecify
 endmodule
 
 `default_nettype wire

@@ -8,6 +8,12 @@ module ifr_cdone (CT, CF, D);
     output D;
 
     assign D = CT | CF;
+
+    // the middle entry of each table of the slow corner's Liberty
+    specify
+        (CF => D) = (0.265, 0.355);
+        (CT => D) = (0.287, 0.378);
+    endspecify
 endmodule
 
 `default_nettype wire

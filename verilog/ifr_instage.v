@@ -12,6 +12,12 @@ module ifr_instage (D, INV, ZERO, PC, T, F);
 
     assign T = PC & ~ZERO & (D ^ INV);
     assign F = PC & (ZERO | ~(D ^ INV));
+
+    // the middle entry of each table of the slow corner's Liberty
+    specify
+        (PC => F) = (0.536, 0.390);
+        (PC => T) = (0.637, 0.383);
+    endspecify
 endmodule
 
 `default_nettype wire

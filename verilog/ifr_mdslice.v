@@ -8,6 +8,12 @@ module ifr_mdslice (PC, LOG, MD);
     output MD;
 
     assign MD = PC & LOG;
+
+    // the middle entry of each table of the slow corner's Liberty
+    specify
+        (LOG => MD) = 1.365;
+        (PC => MD) = (1.844, 0.941);
+    endspecify
 endmodule
 
 `default_nettype wire

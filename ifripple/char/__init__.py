@@ -1,0 +1,1 @@
+"""Liberty characterisation of the library's cells on their extracted netlists."""

@@ -1,0 +1,194 @@
+import argparse
+import json
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from ifripple.bench import ngspice
+from ifripple.bench.waves import WaveError
+from ifripple.cells import FUNCTIONS
+from ifripple.char import liberty, simulate
+from ifripple.char.arcs import arcs, states
+
+PROBE = (simulate.SLEWS[2], simulate.LOADS[2])
+SAMPLES = 6
+LIBRARY = {"tt": "ifripple__tt_025C_1v80", "ss": "ifripple__ss_100C_1v60"}
+CORNER = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
+
+
+class CharError(Exception):
+    pass
+
+
+def ports_of(netlist, cell):
+    try:
+        with open(netlist) as handle:
+            for line in handle:
+                words = line.split()
+                if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+                    return " ".join(words[2:])
+    except OSError as error:
+        raise CharError(f"{netlist}: cannot read: {error.strerror}") from None
+    raise CharError(f"{netlist}: no .subckt {cell}")
+
+
+def area_of(lef):
+    try:
+        with open(lef) as handle:
+            match = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", handle.read())
+    except OSError as error:
+        raise CharError(f"{lef}: cannot read: {error.strerror}") from None
+    if not match:
+        raise CharError(f"{lef}: no SIZE")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def sample(items, count):
+    items = list(items)
+    if len(items) <= count:
+        return items
+    step = (len(items) - 1) / (count - 1)
+    return [items[round(k * step)] for k in range(count)]
+
+
+def slowest(candidates, results, edge):
+    """The candidate whose result has the longest delay on the edge."""
+    if not candidates:
+        raise ValueError("no side states to pick from")
+    return candidates[max(range(len(results)), key=lambda k: results[k][edge]["delay"])]
+
+
+def when(values):
+    return " & ".join(pin if level else f"!{pin}" for pin, level in values)
+
+
+class Runner:
+    def __init__(self, corner, netlists, lefs, folder, jobs):
+        self.corner = corner
+        self.netlists = netlists
+        self.lefs = lefs
+        self.folder = folder
+        self.pool = ThreadPoolExecutor(max_workers=max(1, jobs))
+        self.seconds = {}
+
+    def timed(self, cell, function, *args):
+        start = time.monotonic()
+        try:
+            return function(*args)
+        finally:
+            self.seconds[cell] = self.seconds.get(cell, 0.0) + time.monotonic() - start
+
+    def cell(self, name):
+        netlist = os.path.join(self.netlists, name + ".spice")
+        ports = ports_of(netlist, name)
+        function = FUNCTIONS[name]
+        outputs = list(function.outputs)
+        work = os.path.join(self.folder, self.corner, name)
+        title = f"{name} at {self.corner}"
+
+        # probe every side state at one grid point
+        found = arcs(name)
+        probes = {}
+        for number, arc in enumerate(found):
+            points = [(PROBE[0], PROBE[1], state) for state in arc.states]
+            probes[arc] = self.pool.submit(self.timed, name, simulate.run_points, name, netlist, ports, self.corner,
+                                           arc, points, outputs, os.path.join(work, f"probe{number}"),
+                                           f"{title}: {arc.pin} to {arc.output}, side states")
+
+        # pin capacitance and leakage meanwhile
+        all_states = list(states(name))
+        caps = {}
+        for pin in function.inputs:
+            others = sorted({tuple((k, v) for k, v in s.items() if k != pin) for s in all_states})
+            caps[pin] = self.pool.submit(self.timed, name, simulate.capacitances, name, netlist, ports, self.corner,
+                                         pin, sample(others, SAMPLES), outputs, os.path.join(work, f"cap_{pin}"),
+                                         f"{title}: capacitance of {pin}")
+        leak_states = [tuple(s.items()) for s in sample(all_states, SAMPLES)]
+        leak = self.pool.submit(self.timed, name, simulate.leakage, name, netlist, ports, self.corner,
+                                function.inputs, leak_states, os.path.join(work, "leakage"),
+                                f"{title}: leakage")
+
+        # whole tables from the slowest side state of each edge
+        grid = [(slew, load) for slew in simulate.SLEWS for load in simulate.LOADS]
+        tables = {}
+        for number, arc in enumerate(found):
+            results = probes[arc].result()
+            rise_state = slowest(arc.states, results, "rise")
+            fall_state = rise_state if arc.rise_only else slowest(arc.states, results, "fall")
+            for edge, state in (("rise", rise_state), ("fall", fall_state)):
+                key = (arc, state)
+                if key not in tables:
+                    points = [(slew, load, state) for slew, load in grid]
+                    tables[key] = self.pool.submit(self.timed, name, simulate.run_points, name, netlist, ports,
+                                                   self.corner, arc, points, outputs,
+                                                   os.path.join(work, f"table{number}_{edge}"),
+                                                   f"{title}: {arc.pin} to {arc.output} from {when(state)}")
+            tables[(arc, "rise")] = tables[(arc, rise_state)]
+            tables[(arc, "fall")] = tables[(arc, fall_state)]
+
+        arc_data = []
+        columns = len(simulate.LOADS)
+        for arc in found:
+            entry = {"pin": arc.pin, "output": arc.output, "sense": arc.sense}
+            for edge in ("rise",) if arc.rise_only else ("rise", "fall"):
+                results = tables[(arc, edge)].result()
+                entry[edge] = {}
+                for quantity in ("delay", "slew", "energy"):
+                    values = [r[edge][quantity] for r in results]
+                    entry[edge][quantity] = [values[k:k + columns] for k in range(0, len(values), columns)]
+            arc_data.append(entry)
+
+        inputs = {}
+        for pin, future in caps.items():
+            pairs = future.result()
+            inputs[pin] = (sum(r for r, _ in pairs) / len(pairs), sum(f for _, f in pairs) / len(pairs))
+        leakage = [(when(state), value) for state, value in zip(leak_states, leak.result())]
+        return {"area": area_of(os.path.join(self.lefs, name + ".lef")), "inputs": inputs,
+                "leakage": leakage, "arcs": arc_data}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ifripple.char")
+    parser.add_argument("--corner", required=True, choices=sorted(LIBRARY))
+    parser.add_argument("--netlists", default="build/extracted", help="netlists from signoff extract")
+    parser.add_argument("--lef", default="lef")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("-o", "--out", required=True, help="Liberty file")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    unknown = [cell for cell in args.cells if cell not in FUNCTIONS]
+    if unknown:
+        parser.error(f"no function for {', '.join(unknown)}")
+    runner = Runner(args.corner, args.netlists, args.lef, args.work, args.jobs)
+
+    # cells side by side; their decks share the runner's pool
+    cells = {}
+    with ThreadPoolExecutor(max_workers=len(args.cells)) as outer:
+        futures = {name: outer.submit(runner.cell, name) for name in args.cells}
+        try:
+            for name in args.cells:
+                cells[name] = futures[name].result()
+        except (CharError, WaveError, ngspice.SimulationError, ValueError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        finally:
+            runner.pool.shutdown(wait=True)
+    values = dict(ngspice.CORNERS[args.corner], name=CORNER[args.corner])
+    text = liberty.library(LIBRARY[args.corner], values, cells)
+    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
+    with open(args.out, "w") as handle:
+        handle.write(text)
+    summary = os.path.join(args.work, f"{args.corner}.seconds.json")
+    os.makedirs(args.work, exist_ok=True)
+    with open(summary, "w") as handle:
+        json.dump({cell: round(seconds, 1) for cell, seconds in runner.seconds.items()}, handle, indent=1)
+    for cell, seconds in runner.seconds.items():
+        print(f"{args.corner}.{cell}.ngspice_seconds = {seconds:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+"""Our cells next to the kit's at one slew and load, read from the Liberty of each."""
+
+import argparse
+import os
+import re
+import sys
+
+from ifripple.char.liberty import LibertyError, _blocks
+
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
+
+
+def _numbers(text, where):
+    try:
+        return [float(v) for v in text.replace("\\", "").replace('"', "").replace("\n", "").split(",")]
+    except ValueError:
+        raise LibertyError(f"{where}: garbled numbers") from None
+
+
+def read_cell(path, cell):
+    """Area and arcs of one cell: a list of (related pin, output, kind, index_1, index_2, rows)."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot read: {error.strerror}") from None
+    found = list(_blocks(text, rf'cell \(\s*"?({re.escape(cell)})"?\s*\) \{{'))
+    if not found:
+        raise LibertyError(f"{path}: no cell {cell}")
+    body = found[0][1]
+    area = re.search(r"\barea :\s*([0-9.eE+-]+)\s*;", body)
+    if not area:
+        raise LibertyError(f"{path}: {cell}: no area")
+    arcs = []
+    for output, pin_body in _blocks(body, r'\bpin \(\s*"([^"]+)"\s*\) \{'):
+        for block in ("timing", "internal_power"):
+            for _, group in _blocks(pin_body, rf"\b{block} \(\s*\) \{{()"):
+                related = re.search(r'related_pin : "([^"]+)";', group)
+                if not related and block == "internal_power":
+                    continue    # an input pin's own switching energy, not an arc's
+                if not related:
+                    raise LibertyError(f"{path}: {cell}/{output}: {block} without related_pin")
+                for kind in KINDS:
+                    for _, table in _blocks(group, rf'\b{kind} \(\s*"[^"]*"\s*\) \{{()'):
+                        where = f"{path}: {cell}/{output} {kind} from {related.group(1)}"
+                        parts = {}
+                        for key in ("index_1", "index_2", "values"):
+                            match = re.search(rf"\b{key}\s*\((.*?)\)\s*;", table, re.S)
+                            if not match:
+                                raise LibertyError(f"{where}: no {key}")
+                            parts[key] = match.group(1)
+                        index_1 = _numbers(parts["index_1"], where)
+                        index_2 = _numbers(parts["index_2"], where)
+                        rows = [_numbers(row, where) for row in re.findall(r'"([^"]+)"', parts["values"])]
+                        if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+                            raise LibertyError(f"{where}: {len(rows)} rows for {len(index_1)} slews")
+                        arcs.append((related.group(1), output, kind, index_1, index_2, rows))
+    if not arcs:
+        raise LibertyError(f"{path}: {cell}: no tables")
+    return float(area.group(1)), arcs
+
+
+def _bracket(index, value, where):
+    if not index[0] <= value <= index[-1]:
+        raise LibertyError(f"{where}: {value:g} lies outside {index[0]:g} to {index[-1]:g}")
+    for k in range(len(index) - 1):
+        if value <= index[k + 1]:
+            return k, (value - index[k]) / (index[k + 1] - index[k])
+    return len(index) - 2, 1.0
+
+
+def interpolate(index_1, index_2, rows, slew, load, where="table"):
+    """Bilinear between the four entries around (slew, load); never beyond the table."""
+    i, u = _bracket(index_1, slew, where)
+    j, v = _bracket(index_2, load, where)
+    low = rows[i][j] + (rows[i][j + 1] - rows[i][j]) * v
+    high = rows[i + 1][j] + (rows[i + 1][j + 1] - rows[i + 1][j]) * v
+    return low + (high - low) * u
+
+
+def figures(arcs, slew, load):
+    """Worst delay and slew of each edge, and the largest energy of a cycle (rise plus fall of one
+    arc), over all arcs into any output."""
+    worst = {}
+    energy = {}
+    for related, output, kind, index_1, index_2, rows in arcs:
+        value = interpolate(index_1, index_2, rows, slew, load, f"{related} to {output} {kind}")
+        if kind.endswith("power"):
+            key = (related, output)
+            energy[key] = energy.get(key, 0.0) + value
+        else:
+            worst[kind] = max(worst.get(kind, value), value)
+    if energy:
+        worst["cycle_energy"] = max(energy.values())
+    return worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ifripple.char.compare")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--slew", type=float, default=0.15, help="ns, 20 to 80 %")
+    parser.add_argument("--load", type=float, default=0.012, help="pF")
+    parser.add_argument("--lib", default="lib")
+    parser.add_argument("cells", nargs="+", help="ours, or the kit's by full name")
+    args = parser.parse_args(argv)
+    ours = os.path.join(args.lib, f"ifripple__{CORNERS[args.corner]}.lib")
+    kit = os.path.join(os.environ.get("PDK_ROOT", ""), KIT_LIBRARY.format(corner=CORNERS[args.corner]))
+    print(f"{args.corner}, input slew {args.slew * 1e3:g} ps, load {args.load * 1e3:g} fF")
+    print()
+    print("| cell | area (µm²) | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) "
+          "| cycle energy (fJ) |")
+    print("|---|---|---|---|---|---|---|")
+    try:
+        for cell in args.cells:
+            path = kit if cell.startswith("sky130_fd_sc_hd__") else ours
+            area, arcs = read_cell(path, cell)
+            worst = figures(arcs, args.slew, args.load)
+            cells = [f"{worst[k] * 1e3:.1f}" if k in worst else "–"
+                     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "cycle_energy")]
+            print(f"| {cell} | {area:.2f} | " + " | ".join(cells) + " |")
+    except LibertyError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,294 @@
+"""Decks that hold a whole table of one arc, and what they measure."""
+
+import os
+import re
+
+from ifripple.bench import ngspice
+from ifripple.bench.waves import WaveError, crossing
+
+# sky130_fd_sc_hd's thresholds: delays at 50 %, slews from 20 % to 80 %
+DELAY_AT = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+
+# the characterisation grid: input slew (20 to 80 %, ns) and output load (pF)
+SLEWS = (0.01, 0.05, 0.15, 0.4, 1.0)
+LOADS = (0.001, 0.004, 0.012, 0.03, 0.06)
+
+START = 0.2       # ns before the first edge
+STEP = 0.05       # ns, largest time step; the source's corners are breakpoints
+OTHER_LOAD = 0.001  # pF on the outputs an arc does not measure
+SETTLED = 0.02    # of VDD: how far from its rail an output may end a window
+
+# time after each edge: fixed, plus the input ramp twice and 100 ns a pF of load
+SETTLE_FIXED = 2.0
+SETTLE_PER_PF = 100.0
+
+
+def ramp(slew):
+    """Full 0 to 100 % ramp of a straight edge whose 20 to 80 % time is slew."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def largest_step(load):
+    """ns: about a tenth of the fastest output slew seen at this load, so that the 20 and 80 %
+    crossings are interpolated between close points; ngspice's own error control lets steps grow
+    to tens of ps on an edge of 30 ps."""
+    return min(STEP, 0.003 + 0.6 * load)
+
+
+def settle(slew, load):
+    return SETTLE_FIXED + 2 * ramp(slew) + SETTLE_PER_PF * load
+
+
+def pulse(level_from, level_to, vdd, slew, load):
+    """PWL points of an input that moves once at START and back after the settling time."""
+    full = ramp(slew)
+    wait = settle(slew, load)
+    first = START
+    second = START + full + wait
+    low, high = level_from * vdd, level_to * vdd
+    return [(0, low), (first, low), (first + full, high), (second, high), (second + full, low),
+            (second + full + wait, low)]
+
+
+def edges(slew, load):
+    return START, START + ramp(slew) + settle(slew, load)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+
+
+def deck(cell, netlist, ports, corner, pin, points, outputs, title, measured=None):
+    """One deck: at each point (slew, load, state) the pin pulses up and back, the others held."""
+    vdd = ngspice.CORNERS[corner]["vdd"]
+    lines = [f"* {title}", ngspice.header(corner).rstrip(), f".include {os.path.abspath(netlist)}",
+             "Vpwr VPWR 0 {vdd}", "Vpb VPB 0 {vdd}", "Vgnd VGND 0 0", "Vnb VNB 0 0"]
+    held = dict(points[0][2])
+    for port in held:
+        lines.append(f"V{port} {port} 0 dc {held[port] * vdd:.6g}")
+    first_slew, first_load, _ = points[0]
+    lines.append(f"V{pin} {pin} 0 {pwl(pulse(0, 1, vdd, first_slew, first_load))}")
+    for output in outputs:
+        load = first_load if output == measured else OTHER_LOAD
+        lines.append(f"Cload_{output} {output} 0 {load * 1e3:.6g}f")
+    lines.append(f"Xdut {ports} {cell}")
+
+    # fine steps through the edges: a 20 to 80 % slew of 25 ps is to come out within 2 ps
+    lines.append(".options method=gear reltol=1e-3 trtol=1")
+    names = [f"v({pin.lower()})"] + [f"v({o.lower()})" for o in outputs] + ["i(vpwr)"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale"]
+    for index, (slew, load, state) in enumerate(points):
+        stop = pulse(0, 1, vdd, slew, load)[-1][0]
+        for port, level in state:
+            lines.append(f"alter @V{port}[dc] = {level * vdd:.6g}")
+        lines.append(f"alter @V{pin}[pwl] = [ " + " ".join(
+            f"{t * 1e-9:.6g} {v:.6g}" for t, v in pulse(0, 1, vdd, slew, load)) + " ]")
+        lines.append(f"alter Cload_{measured} = {load * 1e-12:.6g}")
+        largest = largest_step(load)
+        lines.append(f"tran {min(largest, ramp(slew) / 20):.6g}n {stop:.6g}n 0 {largest:.6g}n")
+        lines.append(f"wrdata point{index}.txt " + " ".join(names))
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def read_point(path, count):
+    """A wr_singlescale table: time then count values a line."""
+    try:
+        with open(path) as handle:
+            rows = handle.read().splitlines()
+    except OSError as error:
+        raise WaveError(f"{path}: cannot read: {error.strerror}") from None
+    if not rows:
+        raise WaveError(f"{path}: empty")
+    columns = [[] for _ in range(count + 1)]
+    for number, row in enumerate(rows, start=1):
+        fields = row.split()
+        if len(fields) != count + 1:
+            raise WaveError(f"{path}:{number}: {len(fields)} fields, expected {count + 1}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise WaveError(f"{path}:{number}: not a number in {row.strip()!r}") from None
+        if columns[0] and values[0] < columns[0][-1]:
+            raise WaveError(f"{path}:{number}: time runs backwards")
+        for column, value in zip(columns, values):
+            column.append(value)
+    return columns
+
+
+def measure_point(columns, outputs, output, sense, vdd, slew, load, rise_only=False):
+    """Delay, slew and energy of the output's two edges at one grid point, in ns and pJ; a rise-only
+    arc's output answers the first edge alone."""
+    times = [t * 1e9 for t in columns[0]]
+    pin = columns[1]
+    wave = columns[2 + outputs.index(output)]
+    supply = columns[-1]
+    first, second = edges(slew, load)
+    full = ramp(slew)
+    wait = settle(slew, load)
+    rising_out = sense == "positive_unate"
+    result = {}
+    for edge, start, pin_rising in (("first", first, True), ("second", second, False))[:1 if rise_only else 2]:
+        stop = start + full + wait
+        out_rising = pin_rising == rising_out
+        _settled(times, wave, vdd if out_rising else 0.0, vdd, stop)
+        t_in = crossing(times, pin, DELAY_AT * vdd, pin_rising, start, start + full)
+        t_out = crossing(times, wave, DELAY_AT * vdd, out_rising, start, stop)
+        low = crossing(times, wave, (SLEW_LOW if out_rising else SLEW_HIGH) * vdd, out_rising, start, stop)
+        high = crossing(times, wave, (SLEW_HIGH if out_rising else SLEW_LOW) * vdd, out_rising, start, stop)
+        energy = _energy(times, supply, vdd, start, stop) - _baseline(times, supply, vdd, start, stop)
+        if out_rising:
+            energy -= load * vdd * vdd
+        key = "rise" if out_rising else "fall"
+        result[key] = {"delay": t_out - t_in, "slew": high - low, "energy": energy}
+    return result
+
+
+def _settled(times, wave, rail, vdd, stop):
+    """The output must be near its rail at the window's end, or the window was too short."""
+    index = max(k for k, t in enumerate(times) if t <= stop) if times[0] <= stop else None
+    if index is None:
+        raise WaveError(f"no samples before {stop:g} ns")
+    if abs(wave[index] - rail) > SETTLED * vdd:
+        raise WaveError(f"output at {wave[index]:.3f} V, not settled to {rail:g} V by {stop:g} ns")
+
+
+def _energy(times, current, vdd, start, stop):
+    """pJ drawn from VPWR between start and stop (ns); ngspice's source current is negative."""
+    total = 0.0
+    for k in range(1, len(times)):
+        t0, t1 = times[k - 1], times[k]
+        if t1 <= start or t0 >= stop:
+            continue
+        a, b = max(t0, start), min(t1, stop)
+        if b <= a:
+            continue
+        frac0 = (a - t0) / (t1 - t0) if t1 > t0 else 0
+        frac1 = (b - t0) / (t1 - t0) if t1 > t0 else 1
+        i0 = current[k - 1] + (current[k] - current[k - 1]) * frac0
+        i1 = current[k - 1] + (current[k] - current[k - 1]) * frac1
+        total += -(i0 + i1) / 2 * (b - a)
+    return total * vdd * 1e3  # A ns V is nJ; in pJ
+
+
+def _baseline(times, current, vdd, start, stop):
+    """Leakage over the window, from the current in its last tenth, in pJ."""
+    tail = [-i for t, i in zip(times, current) if stop - (stop - start) / 10 <= t <= stop]
+    if not tail:
+        raise WaveError(f"no samples to take leakage from before {stop:g} ns")
+    return sum(tail) / len(tail) * (stop - start) * vdd * 1e3
+
+
+def run_points(cell, netlist, ports, corner, arc, points, outputs, folder, title):
+    """Measure the arc at each point (slew, load, state)."""
+    text, names = deck(cell, netlist, ports, corner, arc.pin, points, outputs, title, measured=arc.output)
+    ngspice.run(text, folder)
+    vdd = ngspice.CORNERS[corner]["vdd"]
+    results = []
+    for index, (slew, load, state) in enumerate(points):
+        columns = read_point(os.path.join(folder, f"point{index}.txt"), len(names))
+        try:
+            results.append(measure_point(columns, outputs, arc.output, arc.sense, vdd, slew, load,
+                                         arc.rise_only))
+        except WaveError as error:
+            raise WaveError(f"{title}, slew {slew} ns, load {load} pF, {dict(state)}: {error}") from None
+    return results
+
+
+
+# pin capacitance: charge over swing
+
+CAP_SLEW = 0.05   # ns
+CAP_SETTLE = 1.0  # ns
+
+
+def capacitance_deck(cell, netlist, ports, corner, pin, states, outputs, title):
+    vdd = ngspice.CORNERS[corner]["vdd"]
+    lines = [f"* {title}", ngspice.header(corner).rstrip(), f".include {os.path.abspath(netlist)}",
+             "Vpwr VPWR 0 {vdd}", "Vpb VPB 0 {vdd}", "Vgnd VGND 0 0", "Vnb VNB 0 0"]
+    for port, level in states[0]:
+        lines.append(f"V{port} {port} 0 dc {level * vdd:.6g}")
+    full = ramp(CAP_SLEW)
+    edge = [(0, 0), (START, 0), (START + full, vdd), (START + full + CAP_SETTLE, vdd),
+            (START + 2 * full + CAP_SETTLE, 0), (START + 2 * full + 2 * CAP_SETTLE, 0)]
+    lines.append(f"V{pin} {pin} 0 {pwl(edge)}")
+    for output in outputs:
+        lines.append(f"Cload_{output} {output} 0 1f")
+    lines += [f"Xdut {ports} {cell}", ".options method=gear reltol=1e-3", ".control", "set num_threads=1",
+              "set wr_singlescale"]
+    names = [f"v({pin.lower()})", f"i(v{pin.lower()})"]
+    for index, state in enumerate(states):
+        for port, level in state:
+            lines.append(f"alter @V{port}[dc] = {level * vdd:.6g}")
+        lines.append(f"tran {STEP / 10:.6g}n {edge[-1][0]:.6g}n 0 {STEP:.6g}n")
+        lines.append(f"wrdata cap{index}.txt " + " ".join(names))
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def capacitances(cell, netlist, ports, corner, pin, states, outputs, folder, title):
+    """Rise and fall capacitance in pF of one input, one pair a state."""
+    ngspice.run(capacitance_deck(cell, netlist, ports, corner, pin, states, outputs, title), folder)
+    vdd = ngspice.CORNERS[corner]["vdd"]
+    full = ramp(CAP_SLEW)
+    result = []
+    for index in range(len(states)):
+        columns = read_point(os.path.join(folder, f"cap{index}.txt"), 2)
+        times = [t * 1e9 for t in columns[0]]
+        rise = _charge(times, columns[2], START, START + full + CAP_SETTLE)
+        fall = _charge(times, columns[2], START + full + CAP_SETTLE, START + 2 * full + 2 * CAP_SETTLE)
+        result.append((abs(rise) / vdd, abs(fall) / vdd))
+    return result
+
+
+def _charge(times, current, start, stop):
+    """pC through a source between start and stop (ns)."""
+    total = 0.0
+    for k in range(1, len(times)):
+        a, b = max(times[k - 1], start), min(times[k], stop)
+        if b > a:
+            total += (current[k - 1] + current[k]) / 2 * (b - a)
+    if total == 0.0:
+        raise WaveError(f"no charge between {start:g} and {stop:g} ns")
+    return total * 1e3  # A ns is nC; in pC
+
+
+# leakage
+
+LEAK_LINE = re.compile(r"^leak\s+(\d+)\s+(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+def leakage(cell, netlist, ports, corner, inputs, states, folder, title):
+    """Leakage power in nW of each state, from VPWR at DC."""
+    vdd = ngspice.CORNERS[corner]["vdd"]
+    lines = [f"* {title}", ngspice.header(corner).rstrip(), f".include {os.path.abspath(netlist)}",
+             "Vpwr VPWR 0 {vdd}", "Vpb VPB 0 {vdd}", "Vgnd VGND 0 0", "Vnb VNB 0 0"]
+    for port in inputs:
+        lines.append(f"V{port} {port} 0 dc 0")
+    lines += [f"Xdut {ports} {cell}", ".control", "set num_threads=1"]
+    for index, state in enumerate(states):
+        for port, level in state:
+            lines.append(f"alter @V{port}[dc] = {level * vdd:.6g}")
+        lines += ["op", f"let leak = -i(vpwr) * {vdd}", f"echo leak {index} $&leak"]
+    lines += [".endc", ".end"]
+    output = ngspice.run("\n".join(lines) + "\n", folder)
+    return parse_leakage(output, len(states))
+
+
+def parse_leakage(output, count):
+    values = {}
+    for line in output.splitlines():
+        if not line.startswith("leak"):
+            continue
+        match = LEAK_LINE.match(line.strip())
+        if not match:
+            raise WaveError(f"garbled leakage line {line.strip()!r}")
+        values[int(match.group(1))] = float(match.group(2)) * 1e9
+    missing = [k for k in range(count) if k not in values]
+    if missing:
+        raise WaveError(f"no leakage for states {missing}")
+    return [values[k] for k in range(count)]

@@ -1,0 +1,45 @@
+import os
+
+import pytest
+
+from ifripple.char.liberty import LibertyError, read_library
+from ifripple.views import datasheet
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def test_datasheet_quotes_the_middle_table_entry(tmp_path):
+    assert datasheet.main(["--lib", os.path.join(ROOT, "lib"), "--lef", os.path.join(ROOT, "lef"),
+                           "--netlists", os.path.join(ROOT, "netlists"), str(tmp_path), "ifr_cdone"]) == 0
+    text = (tmp_path / "ifr_cdone.md").read_text()
+    tt = read_library(os.path.join(ROOT, "lib", "ifripple__tt_025C_1v80.lib"))["ifr_cdone"]
+    delay = tt["arcs"][("CT", "D")]["cell_rise"][2][2] * 1e3
+    row = next(line for line in text.splitlines() if line.startswith("| CT | D | rise |"))
+    assert row.split("|")[4].strip() == f"{delay:.1f}"
+    assert "6 transistors" in text
+
+
+def test_datasheet_without_liberty_fails(tmp_path):
+    assert datasheet.main(["--lib", str(tmp_path), "--lef", os.path.join(ROOT, "lef"),
+                           str(tmp_path / "out"), "ifr_cdone"]) == 1
+
+
+def test_datasheet_of_an_unknown_cell_fails(tmp_path):
+    assert datasheet.main(["--lib", os.path.join(ROOT, "lib"), "--lef", os.path.join(ROOT, "lef"),
+                           str(tmp_path), "nokit_inv"]) == 1
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text('library ("x") { cell ("c") { area : 1.0; pin ("Y") { direction : "output";\n'
+                    'timing () { related_pin : "A"; cell_rise ("t") { values("0.1, x"); } } } } }\n')
+    with pytest.raises(LibertyError, match="garbled"):
+        read_library(str(path))
+
+
+def test_transistor_count(tmp_path):
+    path = tmp_path / "two.spice"
+    path.write_text(".subckt two A Y VGND VPWR\nXn Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                    "Xp Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n.ends\n"
+                    ".subckt other A Y\nXn Y A 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
+    assert datasheet.devices_of(str(path), "two") == 2

@@ -9,7 +9,9 @@ doc/sticks.md) that `ifripple.sticks` compiles to layout. LVS ties the two.
 
 | command | what it does |
 |---|---|
-| `make` | builds the library's views: netlists, layouts (build/gds), LEF, Verilog |
+| `make` | builds the library's views: netlists, layouts (build/gds), LEF, Liberty, Verilog, datasheets |
+| `make lib` | extracts the layouts and characterises them at tt and ss (about 35 CPU minutes) |
+| `make pictures` | draws the datasheets' layout pictures with KLayout (`KLAYOUT_PY`, default `$PYTHON_EXE`) |
 | `make check` | runs the tests, rebuilds the committed views into build/, and runs the whole sign-off |
 
 `make venv` creates the two virtual environments that both commands need (`.venv` with gdstk, numpy and
@@ -46,10 +48,12 @@ or a budget). CI prints the list after the sign-off. No release is cut while it 
 | `ifripple/tech.py`, `ifripple/template.py` | rule values by the kit's names, layer numbers; the 5.10 um row template |
 | `ifripple/sticks/` | stick-diagram reader, channel router and compiler (gdstk) |
 | `ifripple/circuits/` | Hdl21 circuits of the cells |
-| `ifripple/views/` | LEF and Verilog writers |
+| `ifripple/views/` | LEF, Verilog and datasheet writers, layout pictures |
 | `ifripple/bench/` | ngspice benches on extracted netlists and their measurements |
+| `ifripple/char/` | the characteriser and the comparison with the kit's Liberty |
 | `cells/` | stick diagrams, one a cell |
-| `netlists/`, `lef/`, `verilog/` | committed views, generated |
+| `netlists/`, `lef/`, `lib/`, `verilog/` | committed views, generated |
+| `docs/datasheets/` | one page a cell, generated |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/`, `reports/` | the stick format, the design review table, cell reports |
+| `doc/`, `reports/` | the stick format, the design review table, cell and characterisation reports |
 | `tests/` | pytest; `tests/cases/` holds the inputs the tests use |

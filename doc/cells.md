@@ -42,4 +42,5 @@ outputs carry these limits, stated in its Liberty as max_capacitance:
 
 Every bench that measures done_margin_ps or reset_margin_ps loads Y, COT and COF with these values and
 leaves DONE with no load but the probe, and the delay chains of `ifr_donesel` and `ifr_mdslice` are sized
-there. `ifr_outmux` is sized to drive 50 fF.
+there. `ifr_outmux` is sized to drive 50 fF. ifr_carry's Liberty already states its limit; its tables
+run on to 60 fF, like every other output's.
