@@ -1,7 +1,6 @@
 import argparse
 import json
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +10,7 @@ from ifripple.bench.waves import WaveError
 from ifripple.cells import FUNCTIONS
 from ifripple.char import liberty, simulate
 from ifripple.char.arcs import arcs, states
+from ifripple.views.lef import LefError, read_size
 
 PROBE = (simulate.SLEWS[2], simulate.LOADS[2])
 SAMPLES = 6
@@ -35,14 +35,8 @@ def ports_of(netlist, cell):
 
 
 def area_of(lef):
-    try:
-        with open(lef) as handle:
-            match = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", handle.read())
-    except OSError as error:
-        raise CharError(f"{lef}: cannot read: {error.strerror}") from None
-    if not match:
-        raise CharError(f"{lef}: no SIZE")
-    return float(match.group(1)) * float(match.group(2))
+    width, height = read_size(lef)
+    return width * height
 
 
 def sample(items, count):
@@ -171,7 +165,7 @@ def main(argv=None):
         try:
             for name in args.cells:
                 cells[name] = futures[name].result()
-        except (CharError, WaveError, ngspice.SimulationError, ValueError) as error:
+        except (CharError, LefError, WaveError, ngspice.SimulationError, ValueError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
         finally:

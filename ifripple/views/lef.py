@@ -19,6 +19,20 @@ class LefError(Exception):
     pass
 
 
+def read_size(path):
+    """Width and height of the first SIZE in a LEF file, in um."""
+    import re
+
+    try:
+        with open(path) as handle:
+            match = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", handle.read())
+    except OSError as error:
+        raise LefError(f"{path}: cannot read: {error.strerror}") from None
+    if not match:
+        raise LefError(f"{path}: no SIZE")
+    return float(match.group(1)), float(match.group(2))
+
+
 def rectangles(polygon):
     """Split a rectilinear polygon into rectangles, bottom to top."""
     points = [(round(x, 3), round(y, 3)) for x, y in polygon.points]
