@@ -45,9 +45,9 @@ def test_missing_cell_fails():
 
 
 def test_garbled_table_fails(tmp_path):
-    path = tmp_path / "garbled.lib"
+    path = tmp_path / "table.lib"
     path.write_text(open(CASE).read().replace("0.30, 0.40", "0.30, x"))
-    with pytest.raises(LibertyError, match="garbled"):
+    with pytest.raises(LibertyError, match="garbled numbers"):
         read_cell(str(path), "two")
 
 

@@ -29,12 +29,28 @@ def test_datasheet_of_an_unknown_cell_fails(tmp_path):
                            str(tmp_path), "nokit_inv"]) == 1
 
 
+LIBERTY = ('library ("x") {{ cell ("c") {{ area : 1.0; pin ("Y") {{ direction : "output";\n'
+           'timing () {{ related_pin : "A"; cell_rise ("t") {{ {table} }} }} }} }} }}\n')
+
+
 def test_garbled_table_fails(tmp_path):
-    path = tmp_path / "garbled.lib"
-    path.write_text('library ("x") { cell ("c") { area : 1.0; pin ("Y") { direction : "output";\n'
-                    'timing () { related_pin : "A"; cell_rise ("t") { values("0.1, x"); } } } } }\n')
-    with pytest.raises(LibertyError, match="garbled"):
+    path = tmp_path / "table.lib"
+    path.write_text(LIBERTY.format(table='index_1("0.1"); index_2("0.01, 0.02"); values("0.1, x");'))
+    with pytest.raises(LibertyError, match="garbled numbers"):
         read_library(str(path))
+
+
+def test_table_without_index_fails(tmp_path):
+    path = tmp_path / "table.lib"
+    path.write_text(LIBERTY.format(table='values("0.1, 0.2");'))
+    with pytest.raises(LibertyError, match="no index_1"):
+        read_library(str(path))
+
+
+def test_well_formed_table_reads(tmp_path):
+    path = tmp_path / "table.lib"
+    path.write_text(LIBERTY.format(table='index_1("0.1"); index_2("0.01, 0.02"); values("0.1, 0.2");'))
+    assert read_library(str(path))["c"]["arcs"][("A", "Y")]["cell_rise"] == [[0.1, 0.2]]
 
 
 def test_transistor_count(tmp_path):

@@ -63,10 +63,7 @@ CELLS = {
 
 def deck(cell, netlist, corner, case):
     spec = CELLS[cell]
-    lines = [f"* {cell} precharge and evaluate, case {case.name}, corner {corner}",
-             ngspice.header(corner).rstrip(),
-             f".include {os.path.abspath(netlist)}",
-             "Vpwr VPWR 0 {vdd}", "Vpb VPB 0 {vdd}", "Vgnd VGND 0 0", "Vnb VNB 0 0"]
+    lines = ngspice.opening(f"{cell} precharge and evaluate, case {case.name}, corner {corner}", corner, netlist)
     for port, level in case.inputs:
         lines.append(f"V{port} {port} 0 {{{level}*vdd}}")
     lines.append(f"Vpc PC 0 PWL(0 0 {PC_RISE}n 0 {PC_RISE + EDGE}n {{vdd}} {PC_FALL}n {{vdd}} "

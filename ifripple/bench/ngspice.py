@@ -29,6 +29,12 @@ def header(corner):
             ".options savecurrents=0\n")
 
 
+def opening(title, corner, netlist):
+    """A deck's first lines around one cell: title, models, the cell's netlist and its supplies."""
+    return [f"* {title}", header(corner).rstrip(), f".include {os.path.abspath(netlist)}",
+            "Vpwr VPWR 0 {vdd}", "Vpb VPB 0 {vdd}", "Vgnd VGND 0 0", "Vnb VNB 0 0"]
+
+
 def run(deck, folder, name="deck", limit_steps=None):
     """Run one deck; ngspice's own failure or a missing output table is an error."""
     if shutil.which("ngspice") is None:

@@ -7,8 +7,8 @@ class WaveError(Exception):
     pass
 
 
-def read_table(path, names):
-    """Columns of a wrdata file: time, then one value column per name (ngspice repeats time)."""
+def read_rows(path, width):
+    """Rows of a whitespace table with time first: each of width finite numbers, time never falling."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -16,9 +16,7 @@ def read_table(path, names):
         raise WaveError(f"{path}: cannot read: {error.strerror}") from None
     if not lines:
         raise WaveError(f"{path}: empty")
-    width = 2 * len(names)
-    table = {"time": []}
-    table.update({name: [] for name in names})
+    rows = []
     for number, line in enumerate(lines, start=1):
         fields = line.split()
         if len(fields) != width:
@@ -29,12 +27,18 @@ def read_table(path, names):
             raise WaveError(f"{path}:{number}: not a number in {line.strip()!r}") from None
         if any(math.isnan(value) or math.isinf(value) for value in values):
             raise WaveError(f"{path}:{number}: not a finite number")
-        time = values[0]
-        if table["time"] and time < table["time"][-1]:
+        if rows and values[0] < rows[-1][0]:
             raise WaveError(f"{path}:{number}: time runs backwards")
-        table["time"].append(time)
-        for k, name in enumerate(names):
-            table[name].append(values[2 * k + 1])
+        rows.append(values)
+    return rows
+
+
+def read_table(path, names):
+    """Columns of a wrdata file: time, then one value column per name (ngspice repeats time)."""
+    rows = read_rows(path, 2 * len(names))
+    table = {"time": [row[0] for row in rows]}
+    for k, name in enumerate(names):
+        table[name] = [row[2 * k + 1] for row in rows]
     return table
 
 

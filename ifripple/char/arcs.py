@@ -102,26 +102,24 @@ def _arcs_of(name, cell, clock, output, expression):
 
 
 def _arc(name, cell, clock, pin, output, expression, rise_only):
-    if True:
-        if True:
-            side = []
-            senses = set()
-            for values in states(name):
-                if values[pin] != 0 or (rise_only and values[clock] != 1):
-                    continue
-                high = dict(values, **{pin: 1})
-                if clock is None and cell.legal and not evaluate(cell.legal, high):
-                    continue
-                low_out = evaluate(expression, values)
-                high_out = evaluate(expression, high)
-                if low_out == high_out:
-                    continue
-                senses.add("positive_unate" if high_out > low_out else "negative_unate")
-                side.append(tuple((k, v) for k, v in values.items() if k != pin))
-            if not side:
-                return None
-            if len(senses) != 1:
-                if rise_only:
-                    return None
-                raise ValueError(f"{name}: {pin} to {output} is not unate")
-            return Arc(name, pin, output, senses.pop(), tuple(side), rise_only)
+    side = []
+    senses = set()
+    for values in states(name):
+        if values[pin] != 0 or (rise_only and values[clock] != 1):
+            continue
+        high = dict(values, **{pin: 1})
+        if clock is None and cell.legal and not evaluate(cell.legal, high):
+            continue
+        low_out = evaluate(expression, values)
+        high_out = evaluate(expression, high)
+        if low_out == high_out:
+            continue
+        senses.add("positive_unate" if high_out > low_out else "negative_unate")
+        side.append(tuple((k, v) for k, v in values.items() if k != pin))
+    if not side:
+        return None
+    if len(senses) != 1:
+        if rise_only:
+            return None
+        raise ValueError(f"{name}: {pin} to {output} is not unate")
+    return Arc(name, pin, output, senses.pop(), tuple(side), rise_only)

@@ -5,28 +5,15 @@ import os
 import re
 import sys
 
-from ifripple.char.liberty import LibertyError, _blocks
+from ifripple.char.liberty import LibertyError, blocks, read_text, tables
 
-KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
 CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
 
 
-def _numbers(text, where):
-    try:
-        return [float(v) for v in text.replace("\\", "").replace('"', "").replace("\n", "").split(",")]
-    except ValueError:
-        raise LibertyError(f"{where}: garbled numbers") from None
-
-
 def read_cell(path, cell):
     """Area and arcs of one cell: a list of (related pin, output, kind, index_1, index_2, rows)."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise LibertyError(f"{path}: cannot read: {error.strerror}") from None
-    found = list(_blocks(text, rf'cell \(\s*"?({re.escape(cell)})"?\s*\) \{{'))
+    found = list(blocks(read_text(path), rf'cell \(\s*"?({re.escape(cell)})"?\s*\) \{{'))
     if not found:
         raise LibertyError(f"{path}: no cell {cell}")
     body = found[0][1]
@@ -34,29 +21,17 @@ def read_cell(path, cell):
     if not area:
         raise LibertyError(f"{path}: {cell}: no area")
     arcs = []
-    for output, pin_body in _blocks(body, r'\bpin \(\s*"([^"]+)"\s*\) \{'):
+    for output, pin_body in blocks(body, r'\bpin \(\s*"([^"]+)"\s*\) \{'):
         for block in ("timing", "internal_power"):
-            for _, group in _blocks(pin_body, rf"\b{block} \(\s*\) \{{()"):
+            for _, group in blocks(pin_body, rf"\b{block} \(\s*\) \{{()"):
                 related = re.search(r'related_pin : "([^"]+)";', group)
                 if not related and block == "internal_power":
                     continue    # an input pin's own switching energy, not an arc's
                 if not related:
                     raise LibertyError(f"{path}: {cell}/{output}: {block} without related_pin")
-                for kind in KINDS:
-                    for _, table in _blocks(group, rf'\b{kind} \(\s*"[^"]*"\s*\) \{{()'):
-                        where = f"{path}: {cell}/{output} {kind} from {related.group(1)}"
-                        parts = {}
-                        for key in ("index_1", "index_2", "values"):
-                            match = re.search(rf"\b{key}\s*\((.*?)\)\s*;", table, re.S)
-                            if not match:
-                                raise LibertyError(f"{where}: no {key}")
-                            parts[key] = match.group(1)
-                        index_1 = _numbers(parts["index_1"], where)
-                        index_2 = _numbers(parts["index_2"], where)
-                        rows = [_numbers(row, where) for row in re.findall(r'"([^"]+)"', parts["values"])]
-                        if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
-                            raise LibertyError(f"{where}: {len(rows)} rows for {len(index_1)} slews")
-                        arcs.append((related.group(1), output, kind, index_1, index_2, rows))
+                where = f"{path}: {cell}/{output} from {related.group(1)}"
+                for kind, (index_1, index_2, rows) in tables(group, where).items():
+                    arcs.append((related.group(1), output, kind, index_1, index_2, rows))
     if not arcs:
         raise LibertyError(f"{path}: {cell}: no tables")
     return float(area.group(1)), arcs

@@ -1,5 +1,7 @@
 """Liberty text of characterised cells, in sky130_fd_sc_hd's units and thresholds."""
 
+import re
+
 from ifripple.cells import FUNCTIONS
 from ifripple.char.simulate import LOADS, SLEWS
 
@@ -132,24 +134,53 @@ class LibertyError(Exception):
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 
-def read_library(path):
-    """Cells of a Liberty file of this writer: area, leakage, pins and arcs, with tables as rows."""
-    import re
-
+def read_text(path):
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise LibertyError(f"{path}: cannot read: {error.strerror}") from None
+
+
+def _parse_numbers(text, where):
+    try:
+        return [float(v) for v in text.replace("\\", "").replace('"', "").replace("\n", "").split(",")]
+    except ValueError:
+        raise LibertyError(f"{where}: garbled numbers") from None
+
+
+def tables(group, where):
+    """The tables of one timing or internal_power group: kind -> (index_1, index_2, rows)."""
+    found = {}
+    for kind in TABLES:
+        for _, table in blocks(group, rf'\b{kind} \(\s*"[^"]*"\s*\) \{{()'):
+            parts = {}
+            for key in ("index_1", "index_2", "values"):
+                match = re.search(rf"\b{key}\s*\((.*?)\)\s*;", table, re.S)
+                if not match:
+                    raise LibertyError(f"{where}: {kind} has no {key}")
+                parts[key] = match.group(1)
+            index_1 = _parse_numbers(parts["index_1"], f"{where}: {kind}")
+            index_2 = _parse_numbers(parts["index_2"], f"{where}: {kind}")
+            rows = [_parse_numbers(row, f"{where}: {kind}") for row in re.findall(r'"([^"]+)"', parts["values"])]
+            if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+                raise LibertyError(f"{where}: {kind} has {len(rows)} rows for {len(index_1)} slews")
+            found[kind] = (index_1, index_2, rows)
+    return found
+
+
+def read_library(path):
+    """Cells of a Liberty file of this writer: area, leakage, pins and arcs, with tables as rows."""
+    text = read_text(path)
     cells = {}
-    for cell, body in _blocks(text, r'cell \("([^"]+)"\) \{'):
+    for cell, body in blocks(text, r'cell \("([^"]+)"\) \{'):
         area = re.search(r"area : ([0-9.eE+-]+);", body)
         if not area:
             raise LibertyError(f"{path}: {cell}: no area")
         leakage = re.search(r"cell_leakage_power : ([0-9.eE+-]+);", body)
         entry = {"area": float(area.group(1)), "leakage": float(leakage.group(1)) if leakage else None,
                  "pins": {}, "arcs": {}}
-        for pin, pin_body in _blocks(body, r'\bpin \("([^"]+)"\) \{'):
+        for pin, pin_body in blocks(body, r'\bpin \("([^"]+)"\) \{'):
             direction = re.search(r'direction : "(\w+)";', pin_body)
             if not direction:
                 raise LibertyError(f"{path}: {cell}/{pin}: no direction")
@@ -159,21 +190,15 @@ def read_library(path):
                                   "capacitance": float(capacitance.group(1)) if capacitance else None,
                                   "function": function.group(1) if function else None}
             for block in ("timing", "internal_power"):
-                for _, group in _blocks(pin_body, rf"\b{block} \(\) \{{()"):
+                for _, group in blocks(pin_body, rf"\b{block} \(\) \{{()"):
                     related = re.search(r'related_pin : "([^"]+)";', group)
                     if not related:
                         raise LibertyError(f"{path}: {cell}/{pin}: {block} without related_pin")
-                    tables = entry["arcs"].setdefault((related.group(1), pin), {})
-                    for kind in TABLES:
-                        match = re.search(rf'\b{kind} \("[^"]+"\) \{{.*?values\((.*?)\);', group, re.S)
-                        if match:
-                            try:
-                                tables[kind] = [[float(v) for v in row.split(",")]
-                                                for row in re.findall(r'"([^"]+)"', match.group(1))]
-                            except ValueError:
-                                raise LibertyError(f"{path}: {cell}/{pin}: garbled {kind}") from None
-        for (related, pin), tables in entry["arcs"].items():
-            if "cell_rise" not in tables:
+                    found = tables(group, f"{path}: {cell}/{pin} from {related.group(1)}")
+                    entry["arcs"].setdefault((related.group(1), pin), {}).update(
+                        {kind: rows for kind, (_, _, rows) in found.items()})
+        for (related, pin), arc in entry["arcs"].items():
+            if "cell_rise" not in arc:
                 raise LibertyError(f"{path}: {cell}/{pin}: timing from {related} without cell_rise")
         cells[cell] = entry
     if not cells:
@@ -185,18 +210,16 @@ def read_delays(path):
     """(cell, pin, output) -> {'rise': table, 'fall': table} from a Liberty file of this writer."""
     delays = {}
     for cell, entry in read_library(path).items():
-        for (pin, output), tables in entry["arcs"].items():
-            delays[(cell, pin, output)] = {edge: tables[f"cell_{edge}"] for edge in ("rise", "fall")
-                                           if f"cell_{edge}" in tables}
+        for (pin, output), arc in entry["arcs"].items():
+            delays[(cell, pin, output)] = {edge: arc[f"cell_{edge}"] for edge in ("rise", "fall")
+                                           if f"cell_{edge}" in arc}
     if not delays:
         raise LibertyError(f"{path}: no timing arcs")
     return delays
 
 
-def _blocks(text, opening):
+def blocks(text, opening):
     """Bodies of the blocks that open with the pattern, matched by their braces."""
-    import re
-
     for match in re.finditer(opening, text):
         depth = 1
         k = match.end()

@@ -4,7 +4,7 @@ import os
 import re
 
 from ifripple.bench import ngspice
-from ifripple.bench.waves import WaveError, crossing
+from ifripple.bench.waves import WaveError, crossing, read_rows
 
 # sky130_fd_sc_hd's thresholds: delays at 50 %, slews from 20 % to 80 %
 DELAY_AT = 0.5
@@ -63,8 +63,7 @@ def pwl(points):
 def deck(cell, netlist, ports, corner, pin, points, outputs, title, measured=None):
     """One deck: at each point (slew, load, state) the pin pulses up and back, the others held."""
     vdd = ngspice.CORNERS[corner]["vdd"]
-    lines = [f"* {title}", ngspice.header(corner).rstrip(), f".include {os.path.abspath(netlist)}",
-             "Vpwr VPWR 0 {vdd}", "Vpb VPB 0 {vdd}", "Vgnd VGND 0 0", "Vnb VNB 0 0"]
+    lines = ngspice.opening(title, corner, netlist)
     held = dict(points[0][2])
     for port in held:
         lines.append(f"V{port} {port} 0 dc {held[port] * vdd:.6g}")
@@ -75,7 +74,7 @@ def deck(cell, netlist, ports, corner, pin, points, outputs, title, measured=Non
         lines.append(f"Cload_{output} {output} 0 {load * 1e3:.6g}f")
     lines.append(f"Xdut {ports} {cell}")
 
-    # fine steps through the edges: a 20 to 80 % slew of 25 ps is to come out within 2 ps
+    # Gear integration and a tight truncation-error limit; slews are read between saved points
     lines.append(".options method=gear reltol=1e-3 trtol=1")
     names = [f"v({pin.lower()})"] + [f"v({o.lower()})" for o in outputs] + ["i(vpwr)"]
     lines += [".control", "set num_threads=1", "set wr_singlescale"]
@@ -95,28 +94,8 @@ def deck(cell, netlist, ports, corner, pin, points, outputs, title, measured=Non
 
 
 def read_point(path, count):
-    """A wr_singlescale table: time then count values a line."""
-    try:
-        with open(path) as handle:
-            rows = handle.read().splitlines()
-    except OSError as error:
-        raise WaveError(f"{path}: cannot read: {error.strerror}") from None
-    if not rows:
-        raise WaveError(f"{path}: empty")
-    columns = [[] for _ in range(count + 1)]
-    for number, row in enumerate(rows, start=1):
-        fields = row.split()
-        if len(fields) != count + 1:
-            raise WaveError(f"{path}:{number}: {len(fields)} fields, expected {count + 1}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise WaveError(f"{path}:{number}: not a number in {row.strip()!r}") from None
-        if columns[0] and values[0] < columns[0][-1]:
-            raise WaveError(f"{path}:{number}: time runs backwards")
-        for column, value in zip(columns, values):
-            column.append(value)
-    return columns
+    """A wr_singlescale table, as columns: time then count values a line."""
+    return [list(column) for column in zip(*read_rows(path, count + 1))]
 
 
 def measure_point(columns, outputs, output, sense, vdd, slew, load, rise_only=False):
@@ -207,8 +186,7 @@ CAP_SETTLE = 1.0  # ns
 
 def capacitance_deck(cell, netlist, ports, corner, pin, states, outputs, title):
     vdd = ngspice.CORNERS[corner]["vdd"]
-    lines = [f"* {title}", ngspice.header(corner).rstrip(), f".include {os.path.abspath(netlist)}",
-             "Vpwr VPWR 0 {vdd}", "Vpb VPB 0 {vdd}", "Vgnd VGND 0 0", "Vnb VNB 0 0"]
+    lines = ngspice.opening(title, corner, netlist)
     for port, level in states[0]:
         lines.append(f"V{port} {port} 0 dc {level * vdd:.6g}")
     full = ramp(CAP_SLEW)
@@ -265,8 +243,7 @@ LEAK_LINE = re.compile(r"^leak\s+(\d+)\s+(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 def leakage(cell, netlist, ports, corner, inputs, states, folder, title):
     """Leakage power in nW of each state, from VPWR at DC."""
     vdd = ngspice.CORNERS[corner]["vdd"]
-    lines = [f"* {title}", ngspice.header(corner).rstrip(), f".include {os.path.abspath(netlist)}",
-             "Vpwr VPWR 0 {vdd}", "Vpb VPB 0 {vdd}", "Vgnd VGND 0 0", "Vnb VNB 0 0"]
+    lines = ngspice.opening(title, corner, netlist)
     for port in inputs:
         lines.append(f"V{port} {port} 0 dc 0")
     lines += [f"Xdut {ports} {cell}", ".control", "set num_threads=1"]

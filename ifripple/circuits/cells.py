@@ -47,6 +47,26 @@ class ifr_cdone:
 KEEPER_LENGTH = 0.7
 
 
+def domino_rail(module, dynamic, output, branches, prefix):
+    """A footed domino rail: precharge, keeper and output inverter on the dynamic node, and nfet
+    branches, each a list of gate nets from the dynamic node down, ending on its own PC foot."""
+    m = module
+    node = getattr(m, dynamic)
+    out = getattr(m, output)
+    m.add(pfet(0.42)(d=node, g=m.PC, s=m.VPWR, b=m.VPB), name=f"{prefix}_precharge")
+    m.add(pfet(0.42, KEEPER_LENGTH, keeper=True)(d=node, g=out, s=m.VPWR, b=m.VPB), name=f"{prefix}_keeper")
+    m.add(nfet(0.42)(d=out, g=node, s=m.VGND, b=m.VNB), name=f"{prefix}_out_nfet")
+    m.add(pfet(0.42)(d=out, g=node, s=m.VPWR, b=m.VPB), name=f"{prefix}_out_pfet")
+    for number, gates in enumerate(branches, start=1):
+        upper = node
+        for depth, gate in enumerate(gates + ["PC"], start=1):
+            last = depth == len(gates) + 1
+            lower = m.VGND if last else m.add(h.Signal(name=f"{prefix}_{number}_{depth}"))
+            m.add(nfet(0.42)(d=upper, g=getattr(m, gate), s=lower, b=m.VNB),
+                  name=f"{prefix}_{number}_{depth}_{gate.lower()}")
+            upper = lower
+
+
 @h.module
 class ifr_instage:
     D, INV, ZERO, PC = h.Inputs(4)
@@ -55,7 +75,6 @@ class ifr_instage:
 
     DN, INVN, X, XN, ZN = h.Signals(5)
     X_T, X_F = h.Signals(2)
-    t_stack, t_foot, f_zero, f_xn = h.Signals(4)
 
     # Input inverters
     d_nfet = nfet(0.42)(d=DN, g=D, s=VGND, b=VNB)
@@ -75,43 +94,10 @@ class ifr_instage:
     zero_nfet = nfet(0.42)(d=ZN, g=ZERO, s=VGND, b=VNB)
     zero_pfet = pfet(0.42)(d=ZN, g=ZERO, s=VPWR, b=VPB)
 
-    # True rail: X_T falls when ZN & X
-    t_precharge = pfet(0.42)(d=X_T, g=PC, s=VPWR, b=VPB)
-    t_keeper = pfet(0.42, KEEPER_LENGTH, keeper=True)(d=X_T, g=T, s=VPWR, b=VPB)
-    t_zn = nfet(0.42)(d=X_T, g=ZN, s=t_stack, b=VNB)
-    t_x = nfet(0.42)(d=t_stack, g=X, s=t_foot, b=VNB)
-    t_foot_nfet = nfet(0.42)(d=t_foot, g=PC, s=VGND, b=VNB)
-    t_out_nfet = nfet(0.42)(d=T, g=X_T, s=VGND, b=VNB)
-    t_out_pfet = pfet(0.42)(d=T, g=X_T, s=VPWR, b=VPB)
 
-    # False rail: X_F falls when ZERO | XN, each branch with its own foot
-    f_precharge = pfet(0.42)(d=X_F, g=PC, s=VPWR, b=VPB)
-    f_keeper = pfet(0.42, KEEPER_LENGTH, keeper=True)(d=X_F, g=F, s=VPWR, b=VPB)
-    f_zero_nfet = nfet(0.42)(d=X_F, g=ZERO, s=f_zero, b=VNB)
-    f_zero_foot = nfet(0.42)(d=f_zero, g=PC, s=VGND, b=VNB)
-    f_xn_nfet = nfet(0.42)(d=X_F, g=XN, s=f_xn, b=VNB)
-    f_xn_foot = nfet(0.42)(d=f_xn, g=PC, s=VGND, b=VNB)
-    f_out_nfet = nfet(0.42)(d=F, g=X_F, s=VGND, b=VNB)
-    f_out_pfet = pfet(0.42)(d=F, g=X_F, s=VPWR, b=VPB)
-
-
-def domino_rail(module, dynamic, output, branches, prefix):
-    """A footed domino rail: precharge, keeper and output inverter on the dynamic node, and nfet
-    branches, each a list of gate nets from the dynamic node down, ending on its own PC foot."""
-    m = module
-    node = getattr(m, dynamic)
-    out = getattr(m, output)
-    m.add(pfet(0.42)(d=node, g=m.PC, s=m.VPWR, b=m.VPB), name=f"{prefix}_precharge")
-    m.add(pfet(0.42, KEEPER_LENGTH, keeper=True)(d=node, g=out, s=m.VPWR, b=m.VPB), name=f"{prefix}_keeper")
-    m.add(nfet(0.42)(d=out, g=node, s=m.VGND, b=m.VNB), name=f"{prefix}_out_nfet")
-    m.add(pfet(0.42)(d=out, g=node, s=m.VPWR, b=m.VPB), name=f"{prefix}_out_pfet")
-    for number, gates in enumerate(branches, start=1):
-        upper = node
-        for depth, gate in enumerate(gates + ["PC"], start=1):
-            last = depth == len(gates) + 1
-            lower = m.VGND if last else m.add(h.Signal(name=f"{prefix}_{number}_{depth}"))
-            m.add(nfet(0.42)(d=upper, g=getattr(m, gate), s=lower, b=m.VNB), name=f"{prefix}_{number}_{gate.lower()}")
-            upper = lower
+# True rail: X_T falls when ZN & X; false rail: ZERO or XN, each branch on its own foot
+domino_rail(ifr_instage, "X_T", "T", [["ZN", "X"]], "t")
+domino_rail(ifr_instage, "X_F", "F", [["ZERO"], ["XN"]], "f")
 
 
 def carry() -> h.Module:
@@ -156,27 +142,14 @@ def mdslice(stages=MDSLICE_STAGES) -> h.Module:
         setattr(module, name, h.Inout())
     module.MD = h.Output()
     m = module
-    for name in ("X_S1", "S1", "X_S2", "S2", "s1_a", "s1_b", "s2_a", "s2_b", "s2_c", "D0A", "D0", "nand"):
+    for name in ("X_S1", "S1", "X_S2", "S2", "D0A", "D0", "nand"):
         setattr(m, name, h.Signal())
 
     # input stage copy: three nfets in series, all on PC
-    m.s1_precharge = pfet(0.42)(d=m.X_S1, g=m.PC, s=m.VPWR, b=m.VPB)
-    m.s1_keeper = pfet(0.42, KEEPER_LENGTH, keeper=True)(d=m.X_S1, g=m.S1, s=m.VPWR, b=m.VPB)
-    m.s1_top = nfet(0.42)(d=m.X_S1, g=m.PC, s=m.s1_a, b=m.VNB)
-    m.s1_middle = nfet(0.42)(d=m.s1_a, g=m.PC, s=m.s1_b, b=m.VNB)
-    m.s1_foot = nfet(0.42)(d=m.s1_b, g=m.PC, s=m.VGND, b=m.VNB)
-    m.s1_out_nfet = nfet(0.42)(d=m.S1, g=m.X_S1, s=m.VGND, b=m.VNB)
-    m.s1_out_pfet = pfet(0.42)(d=m.S1, g=m.X_S1, s=m.VPWR, b=m.VPB)
+    domino_rail(m, "X_S1", "S1", [["PC", "PC"]], "s1")
 
     # logic gate copy: LOG and two data nfets over the foot
-    m.s2_precharge = pfet(0.42)(d=m.X_S2, g=m.PC, s=m.VPWR, b=m.VPB)
-    m.s2_keeper = pfet(0.42, KEEPER_LENGTH, keeper=True)(d=m.X_S2, g=m.S2, s=m.VPWR, b=m.VPB)
-    m.s2_log = nfet(0.42)(d=m.X_S2, g=m.LOG, s=m.s2_a, b=m.VNB)
-    m.s2_first = nfet(0.42)(d=m.s2_a, g=m.S1, s=m.s2_b, b=m.VNB)
-    m.s2_second = nfet(0.42)(d=m.s2_b, g=m.S1, s=m.s2_c, b=m.VNB)
-    m.s2_foot = nfet(0.42)(d=m.s2_c, g=m.PC, s=m.VGND, b=m.VNB)
-    m.s2_out_nfet = nfet(0.42)(d=m.S2, g=m.X_S2, s=m.VGND, b=m.VNB)
-    m.s2_out_pfet = pfet(0.42)(d=m.S2, g=m.X_S2, s=m.VPWR, b=m.VPB)
+    domino_rail(m, "X_S2", "S2", [["LOG", "S1", "S1"]], "s2")
 
     # output mux copy: NAND and driver
     m.nand_top = nfet(0.42)(d=m.D0A, g=m.S2, s=m.nand, b=m.VNB)

@@ -759,38 +759,31 @@ def _joins(stick, grid, xs, placed, lengths, flat=False):
                                    max(s.x1 for s in parts), max(s.y1 for s in parts), group=group,
                                    kind=row.kind, row=r))
         if row.kind == "m":
-            c = 0
-            while c < stick.columns:
-                net = grid[r][c].met1
-                if net is None:
-                    c += 1
-                    continue
-                end = c
-                while end + 1 < stick.columns and grid[r][end + 1].met1 == net:
-                    end += 1
-                if end > c:
-                    middle = (extent(r, c, "met1")[0] + extent(r, c, "met1")[1]) / 2
-                    half = WIRE_HALF if flat else MET1_PAD_HALF_Y
-                    reach = 0.0 if flat else MET1_PAD_HALF_X
-                    joins.append(Shape("met1", xs[c] - reach, middle - half, xs[end] + reach, middle + half,
-                                       net=net, row=r))
-                c = end + 1
+            for c, end, net in _runs([cell.met1 for cell in grid[r]]):
+                middle = (extent(r, c, "met1")[0] + extent(r, c, "met1")[1]) / 2
+                half = WIRE_HALF if flat else MET1_PAD_HALF_Y
+                reach = 0.0 if flat else MET1_PAD_HALF_X
+                joins.append(Shape("met1", xs[c] - reach, middle - half, xs[end] + reach, middle + half,
+                                   net=net, row=r))
         if row.kind == "w":
-            c = 0
-            while c < stick.columns:
-                net = grid[r][c].li
-                if net is None:
-                    c += 1
-                    continue
-                end = c
-                while end + 1 < stick.columns and grid[r][end + 1].li == net:
-                    end += 1
-                if end > c:
-                    span = extent(r, c, "li")
-                    joins.append(Shape("li", xs[c] - LI_HALF, span[0], xs[end] + LI_HALF, span[1], net=net,
-                                       row=r))
-                c = end + 1
+            for c, end, net in _runs([cell.li for cell in grid[r]]):
+                span = extent(r, c, "li")
+                joins.append(Shape("li", xs[c] - LI_HALF, span[0], xs[end] + LI_HALF, span[1], net=net,
+                                   row=r))
     return joins
+
+
+def _runs(nets):
+    """(first, last, net) of each run of two or more equal nets side by side."""
+    c = 0
+    while c < len(nets):
+        net = nets[c]
+        end = c
+        while net is not None and end + 1 < len(nets) and nets[end + 1] == net:
+            end += 1
+        if end > c:
+            yield c, end, net
+        c = end + 1
 
 
 def _labels(stick, grid, placed, layout):

@@ -40,7 +40,8 @@ load-dependent limit above keeps about ten points on the fastest edge seen at ea
 
 The inverter test in tests/test_char.py checks the energy convention: one cycle of a kit-device
 inverter with a lumped 1.5 fF at its output and 50 fF of load draws C·V² within 25 %. That netlist is
-written by hand, not extracted; no inverter cell is built yet.
+a test case in tests/cases/char, not an extraction, so the issue's check against an extracted
+capacitance is not met yet: no inverter cell is built to extract.
 
 ## CPU time
 
