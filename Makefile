@@ -59,8 +59,10 @@ lib: extracted
 	$(PY) -m ifripple.char --corner tt -o $(LIB_DIR)/$(LIB_TT) $(LOGIC_CELLS)
 	$(PY) -m ifripple.char --corner ss -o $(LIB_DIR)/$(LIB_SS) $(LOGIC_CELLS)
 
+# the cells that are not logic (tap, fill) have supply ports only
 verilog: tools
 	$(PY) -m ifripple.views.verilog --liberty $(LIB_DIR)/$(LIB_SS) $(VERILOG_DIR)
+	$(PY) -m ifripple.views.verilog --supplies-only --netlists $(NETLIST_DIR) $(VERILOG_DIR) $(filter-out $(LOGIC_CELLS),$(CELLS))
 
 datasheets: tools
 	$(PY) -m ifripple.views.datasheet --lib $(LIB_DIR) --lef $(LEF_DIR) --netlists $(NETLIST_DIR) $(SHEET_DIR) $(LOGIC_CELLS)

@@ -60,9 +60,12 @@ First review
      - serious
      - Keeper L sized so every stack evaluates at ss, 100 C and 125 C.
      - signoff's logic check at ss, 100 C on ifr_instage, ifr_mdslice and ifr_carry; ``python -m
-       ifripple.bench.domino`` on all three at ss, 100 C and 125 C (reports/cells.md); exh4 at ss and
-       the keeper bench at 125 C once the macro exists
-     - covered for ifr_instage (three-nfet stacks), ifr_mdslice and ifr_carry (four), keepers L 0.7 um
+       ifripple.bench.domino`` on all three at ss, 100 C and 125 C, whose settled_pct limit (the
+       evaluating rail within 10 % of VDD before PC falls) fails the bench when a stack does not
+       evaluate (reports/cells.md); exh4 at ss and the keeper bench at 125 C once the macro exists
+     - covered at 100 C by the logic check, and at 100 C and 125 C by the domino bench with its limits,
+       for ifr_instage (three-nfet stacks), ifr_mdslice and ifr_carry (four), keepers L 0.7 um; exh4 and
+       the keeper bench are not written
    * - 7
      - ``nfet_01v8`` has no model below W = 0.42 um.
      - minor

@@ -13,6 +13,11 @@ class CellFunction:
     max_load: dict = field(default_factory=dict)   # output -> pF, where less than the table's last load
     supplies: list = field(default_factory=lambda: ["VGND", "VNB", "VPB", "VPWR"])
 
+    # a precharged cell's inputs but its clock, each in one list: those that may rise in evaluate get
+    # delay arcs from their rising edge; those that settle in precharge get setup and hold on the clock
+    evaluate_inputs: list = field(default_factory=list)
+    precharge_inputs: list = field(default_factory=list)
+
 
 _X_TRUE = "((AT & BF) | (AF & BT))"
 _X_FALSE = "((AT & BT) | (AF & BF))"
@@ -29,20 +34,23 @@ FUNCTIONS = {
             "SF": f"PC & (({_X_TRUE} & CIT) | ({_X_FALSE} & CIF))",
         },
         precharge="!PC",
-        legal="(AT ^ AF) & (BT ^ BF) & !(CIT & CIF)",
+        legal="!(AT & AF) & !(BT & BF) & !(CIT & CIF)",
         about="dual-rail carry, X = A ^ B and sum; the carry-in rails are null unless ADD",
         max_load={"COT": 0.02, "COF": 0.02},    # Cells, Output loads
+        evaluate_inputs=["AT", "AF", "BT", "BF", "CIT", "CIF", "ADD"],
     ),
     "ifr_mdslice": CellFunction(
         inputs=["PC", "LOG"],
         outputs={"MD": "PC & LOG"},
         precharge="!PC",
+        evaluate_inputs=["LOG"],
         about="matched delay of the logical path; rises in evaluate when LOG is high",
     ),
     "ifr_instage": CellFunction(
         inputs=["D", "INV", "ZERO", "PC"],
         outputs={"T": "PC & ~ZERO & (D ^ INV)", "F": "PC & (ZERO | ~(D ^ INV))"},
         precharge="!PC",
+        precharge_inputs=["D", "INV", "ZERO"],
         about="conditional inversion to dual rail; both rails low in precharge",
     ),
     "ifr_cdone": CellFunction(

@@ -1,12 +1,15 @@
 import os
+import re
 import shutil
 
 import pytest
 
 from ifripple.bench import ngspice
 from ifripple.bench.waves import WaveError
+from ifripple.cells import FUNCTIONS
 from ifripple.char import simulate
-from ifripple.char.__main__ import slowest
+from ifripple.char.__main__ import Runner, slowest
+from ifripple.char.__main__ import main as characterise
 from ifripple.char.arcs import Arc, arcs, evaluate
 from ifripple.char.liberty import LibertyError, read_delays
 
@@ -121,13 +124,6 @@ def test_evaluate():
         evaluate("A &", {"A": 1})
 
 
-def test_precharged_cell_arcs():
-    found = {(a.pin, a.output, a.rise_only) for a in arcs("ifr_carry")}
-    assert ("PC", "COT", False) in found and ("ADD", "COT", True) in found
-    assert not any(pin in ("AT", "AF", "BT", "BF") for pin, _, _ in found)
-    assert {(a.pin, a.output) for a in arcs("ifr_instage")} == {("PC", "T"), ("PC", "F")}
-
-
 # the reader of our own Liberty
 
 def test_liberty_without_arcs_fails(tmp_path):
@@ -158,11 +154,374 @@ def test_inverter_cycle_energy_is_c_v_squared(tmp_path):
     assert drawn == pytest.approx(expected, rel=0.25)
 
 
-# output load limits
+# energy of each edge, on a supply current of known charge
 
-def test_carry_outputs_state_their_load_limit():
-    lines = open(os.path.join(HERE, "..", "lib", "ifripple__tt_025C_1v80.lib")).read().splitlines()
-    for output, limit in (("COT", "0.0200"), ("COF", "0.0200"), ("XT", "0.0600")):
-        start = lines.index(f'        pin ("{output}") {{')
-        found = next(line for line in lines[start:] if "max_capacitance" in line)
-        assert found.strip() == f"max_capacitance : {limit};"
+VDD = 1.8
+SLEW, LOAD = 0.05, 0.004
+
+
+def pwl_at(points, t):
+    """Value at t (ns) of a piecewise-linear wave, flat beyond its ends."""
+    if t <= points[0][0]:
+        return points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t <= t1:
+            return v1 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def triangle(centre, width, charge):
+    """Corners (ns, A) of a triangle of current that carries the charge, in pC."""
+    peak = 2 * charge / width * 1e-3
+    return [(centre - width / 2, 0.0), (centre, peak), (centre + width / 2, 0.0)]
+
+
+def windows(slew=SLEW, load=LOAD):
+    """Start of the first window, start of the second, end of the second, in ns."""
+    first, second = simulate.edges(slew, load)
+    return first, second, second + simulate.ramp(slew) + simulate.settle(slew, load)
+
+
+def cycle(sense, pulses=(), leak=0.0, step=0.001, slew=SLEW, load=LOAD):
+    """Time (s), pin, output and supply columns of a whole cycle. The output follows both pin edges;
+    VPWR draws leak (A) throughout plus the triangles in pulses, with ngspice's sign. Each corner of
+    the current is a sample, so that the integral of the samples is exact."""
+    first, second, stop = windows(slew, load)
+    full = simulate.ramp(slew)
+    pin = [(0, 0), (first, 0), (first + full, VDD), (second, VDD), (second + full, 0), (stop, 0)]
+    low, high = (0.0, VDD) if sense == "positive_unate" else (VDD, 0.0)
+    out = [(0, low), (first + full / 2 + 0.1, low), (first + full / 2 + 0.15, high),
+           (second + full / 2 + 0.1, high), (second + full / 2 + 0.15, low), (stop, low)]
+    corners = {t for pulse in pulses for t, _ in pulse}
+    end = max([stop] + list(corners))
+    times = sorted({round(k * step, 9) for k in range(int(end / step) + 1)} | {stop, end} | corners)
+    supply = [-(leak + sum(pwl_at(pulse, t) for pulse in pulses)) for t in times]
+    return [[t * 1e-9 for t in times], [pwl_at(pin, t) for t in times], [pwl_at(out, t) for t in times], supply]
+
+
+def energies(columns, sense, rise_only=False):
+    result = simulate.measure_point(columns, ["Y"], "Y", sense, VDD, SLEW, LOAD, rise_only)
+    return {edge: values["energy"] for edge, values in result.items()}
+
+
+@pytest.mark.parametrize("sense", ["positive_unate", "negative_unate"])
+@pytest.mark.parametrize("first_charge, second_charge", [(0.020, 0.005), (0.005, 0.020)])
+def test_energy_of_each_edge_is_its_window_charge_times_vdd(sense, first_charge, second_charge):
+    first, second, _ = windows()
+    pulses = [triangle(first + 0.5, 0.2, first_charge), triangle(second + 0.5, 0.2, second_charge)]
+    found = energies(cycle(sense, pulses), sense)
+
+    # the load's C V^2 comes off the rising output only
+    load_energy = LOAD * VDD * VDD
+    if sense == "positive_unate":
+        expected = {"rise": first_charge * VDD - load_energy, "fall": second_charge * VDD}
+    else:
+        expected = {"fall": first_charge * VDD, "rise": second_charge * VDD - load_energy}
+    assert found == pytest.approx(expected, rel=1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("sense", ["positive_unate", "negative_unate"])
+def test_energy_less_a_constant_leakage(sense):
+    first, second, _ = windows()
+    pulses = [triangle(first + 0.5, 0.2, 0.020), triangle(second + 0.5, 0.2, 0.005)]
+    # 2 uA over a window of 2.65 ns is 9.5 fJ, about the smaller pulse's energy
+    assert energies(cycle(sense, pulses, leak=2e-6), sense) == pytest.approx(
+        energies(cycle(sense, pulses), sense), rel=1e-9, abs=1e-12)
+    load_energy = LOAD * VDD * VDD
+    leak_only = energies(cycle(sense, leak=2e-6), sense)
+    assert leak_only == pytest.approx({"rise": -load_energy, "fall": 0.0}, abs=1e-12)
+
+
+def test_charge_that_ends_just_before_the_first_edge_is_not_counted():
+    first, _, _ = windows()
+    found = energies(cycle("positive_unate", [triangle(first - 0.051, 0.1, 0.020)]), "positive_unate")
+    assert found == pytest.approx({"rise": -LOAD * VDD * VDD, "fall": 0.0}, abs=1e-12)
+
+
+def test_charge_that_starts_just_after_the_first_edge_is_counted():
+    first, _, _ = windows()
+    found = energies(cycle("positive_unate", [triangle(first + 0.101, 0.2, 0.020)]), "positive_unate")
+    assert found == pytest.approx({"rise": 0.020 * VDD - LOAD * VDD * VDD, "fall": 0.0}, rel=1e-9, abs=1e-12)
+
+
+def test_charge_that_starts_just_after_the_last_window_is_not_counted():
+    _, _, stop = windows()
+    found = energies(cycle("positive_unate", [triangle(stop + 0.101, 0.2, 0.020)]), "positive_unate")
+    assert found == pytest.approx({"rise": -LOAD * VDD * VDD, "fall": 0.0}, abs=1e-12)
+
+
+def test_charge_across_the_first_edge_counts_its_part_inside():
+    # corners 0.05 before and 0.15 after the edge; the part before it is an eighth of the charge.
+    # Samples every 30 ps fall either side of the edge, so the window's start is interpolated.
+    first, _, _ = windows()
+    columns = cycle("positive_unate", [triangle(first + 0.05, 0.2, 0.020)], step=0.03)
+    assert first * 1e-9 not in columns[0]
+    found = energies(columns, "positive_unate")
+    assert found["rise"] == pytest.approx(0.875 * 0.020 * VDD - LOAD * VDD * VDD, rel=1e-9)
+
+
+def test_rise_only_arc_measures_the_first_window_alone():
+    first, second, _ = windows()
+    pulses = [triangle(first + 0.5, 0.2, 0.020), triangle(second + 0.5, 0.2, 0.005)]
+    found = energies(cycle("positive_unate", pulses), "positive_unate", rise_only=True)
+    assert found == pytest.approx({"rise": 0.020 * VDD - LOAD * VDD * VDD}, rel=1e-9)
+
+
+def test_missing_supply_column_fails():
+    columns = cycle("positive_unate")[:-1]
+    with pytest.raises(WaveError, match="columns"):
+        energies(columns, "positive_unate")
+
+
+def test_short_supply_column_fails():
+    columns = cycle("positive_unate")
+    columns[-1] = columns[-1][:-10]
+    with pytest.raises(WaveError, match="columns"):
+        energies(columns, "positive_unate")
+
+
+def test_table_that_ends_just_before_the_last_window_ends_fails():
+    _, _, stop = windows()
+    columns = cycle("positive_unate")
+    kept = sum(1 for t in columns[0] if t * 1e9 <= stop - 0.01)
+    with pytest.raises(WaveError, match="samples end"):
+        energies([column[:kept] for column in columns], "positive_unate")
+
+
+def test_table_that_ends_before_the_first_tail_fails():
+    first, second, _ = windows()
+    columns = cycle("positive_unate")
+    tail = second - (second - first) / 10
+    kept = sum(1 for t in columns[0] if t * 1e9 < tail - 0.001)
+    with pytest.raises(WaveError):
+        energies([column[:kept] for column in columns], "positive_unate", rise_only=True)
+
+
+def test_unknown_output_fails():
+    with pytest.raises(ValueError):
+        simulate.measure_point(cycle("positive_unate"), ["Y"], "Z", "positive_unate", VDD, SLEW, LOAD)
+
+
+# the integrals under energy and capacitance
+
+# a triangle of 1 mA peak at 1 ns on a base of 0 to 3 ns; from 0.5 to 2 ns it carries 1.125 pC,
+# 0.375 pC on its rising side and 0.75 pC on its falling side
+TIMES, CURRENT = [0.0, 1.0, 3.0], [0.0, 1e-3, 0.0]
+
+
+@pytest.mark.parametrize("start, stop, charge", [(0.5, 2.0, 1.125), (0.5, 1.0, 0.375), (1.0, 2.0, 0.75),
+                                                 (0.0, 3.0, 1.5)])
+def test_charge_between_two_times_inside_samples(start, stop, charge):
+    assert simulate._charge(TIMES, CURRENT, start, stop) == pytest.approx(charge, rel=1e-12)
+
+
+@pytest.mark.parametrize("start, stop, charge", [(0.5, 2.0, 1.125), (0.5, 1.0, 0.375), (1.0, 2.0, 0.75)])
+def test_energy_between_two_times_inside_samples(start, stop, charge):
+    drawn = [-i for i in CURRENT]
+    assert simulate._energy(TIMES, drawn, 1.8, start, stop) == pytest.approx(charge * 1.8, rel=1e-12)
+
+
+def test_charge_of_no_current_fails():
+    with pytest.raises(WaveError, match="no charge"):
+        simulate._charge(TIMES, [0.0, 0.0, 0.0], 0.5, 2.0)
+
+
+def test_charge_outside_the_samples_fails():
+    with pytest.raises(WaveError, match="no charge"):
+        simulate._charge(TIMES, CURRENT, 3.0, 4.0)
+
+
+def test_baseline_is_the_mean_of_the_last_tenth():
+    times = [0.0, 5.0, 8.9, 9.0, 9.5, 10.0]
+    current = [-1e-3, -1e-3, -1e-3, -2e-6, -2e-6, -2e-6]
+    assert simulate._baseline(times, current, 1.8, 0.0, 10.0) == pytest.approx(2e-6 * 10 * 1.8 * 1e3, rel=1e-12)
+
+
+def test_baseline_with_one_sample_on_the_tenth_measures():
+    assert simulate._baseline([0.0, 9.0], [0.0, -2e-6], 1.8, 0.0, 10.0) == pytest.approx(0.036, rel=1e-12)
+
+
+def test_baseline_without_a_sample_in_the_last_tenth_fails():
+    with pytest.raises(WaveError, match="no samples"):
+        simulate._baseline([0.0, 8.999], [0.0, -2e-6], 1.8, 0.0, 10.0)
+
+
+# pin capacitance: charge over swing, with ngspice replaced by written tables
+
+CAP_RISE_AT = simulate.START
+CAP_FALL_AT = simulate.START + simulate.ramp(simulate.CAP_SLEW) + simulate.CAP_SETTLE
+CAP_END = simulate.START + 2 * simulate.ramp(simulate.CAP_SLEW) + 2 * simulate.CAP_SETTLE
+
+
+def capacitance_tables(monkeypatch, pairs, extra=(), garble=None):
+    """Let capacitances() read, for each (rise, fall) pair in pF, the pin's swing and a triangle of
+    current that carries C V on each edge, plus the extra triangles."""
+    vdd = ngspice.CORNERS["tt"]["vdd"]
+    full = simulate.ramp(simulate.CAP_SLEW)
+    pin = [(0, 0), (CAP_RISE_AT, 0), (CAP_RISE_AT + full, vdd), (CAP_FALL_AT, vdd), (CAP_FALL_AT + full, 0),
+           (CAP_END, 0)]
+
+    def run(deck, folder, *args, **keywords):
+        os.makedirs(folder, exist_ok=True)
+        for index, (rise, fall) in enumerate(pairs):
+            # the source delivers the rising edge's charge: negative in ngspice's sense
+            pulses = [triangle(CAP_RISE_AT + full / 2, full, -rise * vdd),
+                      triangle(CAP_FALL_AT + full / 2, full, fall * vdd)] + list(extra)
+            times = sorted({round(k * 0.005, 9) for k in range(int(CAP_END / 0.005) + 1)} | {CAP_END}
+                           | {t for pulse in pulses for t, _ in pulse})
+            text = "".join(f"{t * 1e-9:.12e} {pwl_at(pin, t):.12e} "
+                           f"{sum(pwl_at(pulse, t) for pulse in pulses):.12e}\n" for t in times)
+            with open(os.path.join(folder, f"cap{index}.txt"), "w") as handle:
+                handle.write(garble(text) if garble else text)
+        return ""
+
+    monkeypatch.setattr(simulate, "capacitance_deck", lambda *args: "")
+    monkeypatch.setattr(simulate.ngspice, "run", run)
+
+
+def capacitances(folder, count):
+    states = [(("B", level % 2),) for level in range(count)]
+    return simulate.capacitances("cell", "cell.spice", "A B", "tt", "A", states, ["Y"], str(folder), "test")
+
+
+def test_capacitance_is_charge_over_swing_in_either_order(tmp_path, monkeypatch):
+    capacitance_tables(monkeypatch, [(0.002, 0.003), (0.003, 0.002)])
+    assert capacitances(tmp_path, 2) == [pytest.approx((0.002, 0.003), rel=1e-9),
+                                          pytest.approx((0.003, 0.002), rel=1e-9)]
+
+
+def test_charge_just_before_the_rising_edge_is_not_counted(tmp_path, monkeypatch):
+    capacitance_tables(monkeypatch, [(0.002, 0.003)], extra=[triangle(CAP_RISE_AT - 0.101, 0.2, -0.01)])
+    assert capacitances(tmp_path, 1) == [pytest.approx((0.002, 0.003), rel=1e-9)]
+
+
+@pytest.mark.parametrize("centre, rise, fall", [(CAP_FALL_AT - 0.101, 0.002 + 0.001, 0.003),
+                                                (CAP_FALL_AT + 0.101, 0.002, 0.003 - 0.001)])
+def test_charge_either_side_of_the_falling_edge_counts_to_its_own_edge(tmp_path, monkeypatch, centre, rise, fall):
+    # 1.8 fC drawn from the pin: 1 fF more on the rising edge, 1 fF less on the falling one
+    capacitance_tables(monkeypatch, [(0.002, 0.003)], extra=[triangle(centre, 0.2, -0.0018)])
+    assert capacitances(tmp_path, 1) == [pytest.approx((rise, fall), rel=1e-9)]
+
+
+def test_missing_capacitance_table_fails(tmp_path, monkeypatch):
+    capacitance_tables(monkeypatch, [(0.002, 0.003)])
+    with pytest.raises(WaveError, match="cannot read"):
+        capacitances(tmp_path, 2)
+
+
+def test_garbled_capacitance_table_fails(tmp_path, monkeypatch):
+    capacitance_tables(monkeypatch, [(0.002, 0.003)], garble=lambda text: text.replace("e-", "x-", 1))
+    with pytest.raises(WaveError, match="not a number"):
+        capacitances(tmp_path, 1)
+
+
+def test_capacitance_table_without_current_column_fails(tmp_path, monkeypatch):
+    capacitance_tables(monkeypatch, [(0.002, 0.003)],
+                       garble=lambda text: "".join(" ".join(line.split()[:2]) + "\n" for line in text.splitlines()))
+    with pytest.raises(WaveError, match="2 fields"):
+        capacitances(tmp_path, 1)
+
+
+def test_pin_that_draws_no_current_fails(tmp_path, monkeypatch):
+    capacitance_tables(monkeypatch, [(0.0, 0.0)])
+    with pytest.raises(WaveError, match="no charge"):
+        capacitances(tmp_path, 1)
+
+
+# the characteriser's failures leave no Liberty
+
+def characterise_case(tmp_path, out=None):
+    out = out or tmp_path / "lib" / "cells.lib"
+    return characterise(["--corner", "tt", "--netlists", str(tmp_path / "extracted"), "--lef",
+                         os.path.join(HERE, "..", "lef"), "--work", str(tmp_path / "work"), "--jobs", "1",
+                         "-o", str(out), "ifr_cdone"])
+
+
+def fake_cell(self, name):
+    function = FUNCTIONS[name]
+    return {"area": 1.0, "inputs": {pin: (0.001, 0.002) for pin in function.inputs},
+            "leakage": [(function.inputs[0], 1.0)], "arcs": []}
+
+
+def test_characteriser_without_an_extraction_names_make_extracted(tmp_path, capsys):
+    assert characterise_case(tmp_path) == 1
+    captured = capsys.readouterr()
+    assert "no extracted netlist of ifr_cdone" in captured.err and "make extracted" in captured.err
+    assert captured.out == ""
+    assert not (tmp_path / "lib").exists()
+    assert not (tmp_path / "work" / "tt.seconds.json").exists()
+
+
+def test_extraction_without_the_cell_names_make_extracted(tmp_path, capsys):
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "ifr_cdone.spice").write_text(".subckt ifr_other A Y\n.ends\n")
+    assert characterise_case(tmp_path) == 1
+    captured = capsys.readouterr()
+    assert "no .subckt ifr_cdone" in captured.err and "make extracted" in captured.err
+    assert not (tmp_path / "lib").exists()
+
+
+def test_failed_run_leaves_an_earlier_liberty_as_it_was(tmp_path, capsys):
+    out = tmp_path / "cells.lib"
+    out.write_text("earlier\n")
+    assert characterise_case(tmp_path, out) == 1
+    assert out.read_text() == "earlier\n"
+    assert [path.name for path in tmp_path.rglob("*") if path.is_file()] == ["cells.lib"]
+
+
+def test_failed_measurement_names_the_decks(tmp_path, monkeypatch, capsys):
+    def failing(self, name):
+        raise WaveError("no rising crossing")
+    monkeypatch.setattr(Runner, "cell", failing)
+    assert characterise_case(tmp_path) == 1
+    assert os.path.join(str(tmp_path / "work"), "tt") in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
+
+
+def test_liberty_written_whole(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(Runner, "cell", fake_cell)
+    assert characterise_case(tmp_path) == 0
+    assert os.listdir(tmp_path / "lib") == ["cells.lib"]
+    text = (tmp_path / "lib" / "cells.lib").read_text()
+    assert 'cell ("ifr_cdone") {' in text and text.endswith("}\n")
+
+
+def test_liberty_that_cannot_be_written_leaves_no_part(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(Runner, "cell", fake_cell)
+    out = tmp_path / "folder"
+    out.mkdir()
+    assert characterise_case(tmp_path, out) == 1
+    assert "cannot write" in capsys.readouterr().err
+    assert [path for path in tmp_path.rglob("*") if path.is_file()] == []
+
+
+# the deck's options against a finer run of the same deck
+
+def finer(text):
+    """The same deck with a 1 ps largest step, reltol 1e-4 and a charge tolerance far under a node's."""
+    text = text.replace(".options method=gear reltol=1e-3 trtol=1",
+                        ".options method=gear reltol=1e-4 chgtol=1e-18 trtol=1")
+    return re.sub(r"tran (\S+)n (\S+)n 0 (\S+)n", lambda m: f"tran 0.0005n {m.group(2)}n 0 0.001n", text)
+
+
+def test_options_agree_with_a_finer_run(tmp_path):
+    """Delays at three grid points of the input stage's PC arc agree within 2 ps with a finer run."""
+    cell = "ifr_instage"
+    netlist = os.path.join(HERE, "..", "netlists", cell + ".spice")
+    ports = " ".join(open(netlist).read().split(".subckt")[1].split("\n")[0].split()[1:])
+    arc = next(a for a in arcs(cell) if a.pin == "PC")
+    outputs = list(FUNCTIONS[cell].outputs)
+    points = [(0.15, 0.012, arc.states[0]), (0.01, 0.001, arc.states[0]), (1.0, 0.06, arc.states[0])]
+    text, names = simulate.deck(cell, netlist, ports, "tt", arc.pin, points, outputs, "options", measured=arc.output)
+    assert finer(text) != text, "the finer deck differs in nothing"
+    results = {}
+    for variant, deck in (("plain", text), ("finer", finer(text))):
+        folder = tmp_path / variant
+        ngspice.run(deck, str(folder))
+        vdd = ngspice.CORNERS["tt"]["vdd"]
+        results[variant] = [simulate.measure_point(simulate.read_point(str(folder / f"point{k}.txt"), len(names)),
+                                                   outputs, arc.output, arc.sense, vdd, slew, load)
+                            for k, (slew, load, _) in enumerate(points)]
+    for plain, fine in zip(results["plain"], results["finer"]):
+        for edge in ("rise", "fall"):
+            assert abs(plain[edge]["delay"] - fine[edge]["delay"]) < 0.002

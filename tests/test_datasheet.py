@@ -19,14 +19,28 @@ def test_datasheet_quotes_the_middle_table_entry(tmp_path):
     assert "6 transistors" in text
 
 
-def test_datasheet_without_liberty_fails(tmp_path):
+def test_datasheet_without_liberty_fails(tmp_path, capsys):
+    out = tmp_path / "out"
     assert datasheet.main(["--lib", str(tmp_path), "--lef", os.path.join(ROOT, "lef"),
-                           str(tmp_path / "out"), "ifr_cdone"]) == 1
+                           str(out), "ifr_cdone"]) == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert not out.exists()
 
 
-def test_datasheet_of_an_unknown_cell_fails(tmp_path):
+def test_datasheet_of_an_unknown_cell_fails(tmp_path, capsys):
+    out = tmp_path / "out"
     assert datasheet.main(["--lib", os.path.join(ROOT, "lib"), "--lef", os.path.join(ROOT, "lef"),
-                           str(tmp_path), "nokit_inv"]) == 1
+                           str(out), "ifr_cdone", "nokit_inv"]) == 1
+    assert "no function for nokit_inv" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_datasheet_without_lef_fails(tmp_path, capsys):
+    out = tmp_path / "out"
+    assert datasheet.main(["--lib", os.path.join(ROOT, "lib"), "--lef", str(tmp_path),
+                           "--netlists", os.path.join(ROOT, "netlists"), str(out), "ifr_cdone"]) == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert not out.exists()
 
 
 LIBERTY = ('library ("x") {{ cell ("c") {{ area : 1.0; pin ("Y") {{ direction : "output";\n'

@@ -52,3 +52,55 @@ def test_delay_agrees_with_ngspice_measure(tmp_path):
 def test_failed_simulation_is_an_error(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run("* broken deck\nXdut a b nosuchcell\n.end\n", str(tmp_path))
+
+
+# limits
+
+def test_settled_just_under_its_limit_misses():
+    assert domino.misses({"settled_pct": domino.SETTLED_MIN_PCT - 0.01})
+    assert not domino.misses({"settled_pct": domino.SETTLED_MIN_PCT})
+
+
+def test_other_rail_just_over_its_limit_misses():
+    assert domino.misses({"other_peak_pct": domino.OTHER_PEAK_MAX_PCT + 0.01})
+    assert not domino.misses({"other_peak_pct": domino.OTHER_PEAK_MAX_PCT})
+
+
+def test_unmeasured_figure_misses():
+    assert domino.misses({"settled_pct": float("nan"), "other_peak_pct": float("nan")})
+
+
+def test_rails_that_clash_fail_the_bench(tmp_path, capsys):
+    """A copy of the input stage whose F inverter reads T's dynamic node: F follows T."""
+    with open(SCHEMATIC) as handle:
+        lines = handle.read().splitlines()
+    clashing = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower().startswith("xf_out_") and words[1:3] == ["F", "X_F"]:
+            words[2] = "X_T"
+            line = " ".join(words)
+        clashing.append(line)
+    assert clashing != lines, "no inverter of F found to rewire"
+    netlist = tmp_path / "clash.spice"
+    netlist.write_text("\n".join(clashing) + "\n")
+    status = domino.main(["ifr_instage", "--netlist", str(netlist), "--corners", "tt",
+                          "--out", str(tmp_path / "runs")])
+    assert status == 1
+    assert "the rail that must stay low rose" in capsys.readouterr().err
+
+
+def test_options_agree_with_a_finer_run(tmp_path):
+    """The bench's 2 ps step against a 0.5 ps, reltol 1e-5 run of the same deck: delays within 2 ps."""
+    case = domino.CELLS["ifr_instage"]["cases"][0]
+    text, names = domino.deck("ifr_instage", SCHEMATIC, "tt", case)
+    fine = text.replace(f"tran {domino.STEP_PS}p {domino.STOP}n 0 {domino.STEP_PS}p", f"tran 0.2p {domino.STOP}n 0 0.5p")
+    fine = fine.replace(".control", ".options reltol=1e-5 chgtol=1e-19\n.control", 1)
+    assert fine.count("0.5p") == 1 and "chgtol" in fine
+    figures = {}
+    for variant, deck in (("plain", text), ("finer", fine)):
+        ngspice.run(deck, str(tmp_path / variant))
+        table = read_table(str(tmp_path / variant / "wave.txt"), names)
+        figures[variant] = domino.measure(table, case, ngspice.CORNERS["tt"]["vdd"])
+    for key in ("evaluate_ps", "precharge_ps"):
+        assert abs(figures["plain"][key] - figures["finer"][key]) < 2.0

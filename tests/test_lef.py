@@ -1,4 +1,6 @@
 import os
+import subprocess
+import sys
 
 import gdstk
 import pytest
@@ -8,7 +10,9 @@ from ifripple.tech import LAYERS
 from ifripple.views import lef
 
 HERE = os.path.dirname(__file__)
+ROOT = os.path.dirname(os.path.abspath(HERE))
 CASES = os.path.join(HERE, "cases", "sticks")
+CELLS = os.path.join(ROOT, "cells")
 
 
 def test_l_shape_splits_into_rectangles():
@@ -66,3 +70,81 @@ def test_missing_port_label_fails(tmp_path):
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(lef.LefError, match="no such layout"):
         lef.cell_lef(str(tmp_path / "none.gds"), os.path.join(CASES, "inverter.stick"))
+
+
+# the command
+
+def run_lef(*args):
+    return subprocess.run([sys.executable, "-m", "ifripple.views.lef", *args], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60)
+
+
+def test_command_without_arguments_fails_with_usage():
+    result = run_lef()
+    assert result.returncode != 0
+    assert result.stderr.startswith("usage: python -m ifripple.views.lef ")
+    assert "nothing to write" in result.stderr
+
+
+def test_stick_without_layout_fails_with_usage(tmp_path):
+    result = run_lef("--stick", os.path.join(CASES, "inverter.stick"), "-o", str(tmp_path / "inverter.lef"))
+    assert result.returncode != 0
+    assert result.stderr.startswith("usage: python -m ifripple.views.lef ")
+    assert os.listdir(tmp_path) == []
+
+
+@pytest.mark.parametrize("content", [b"", b"garbled, not GDSII\n"])
+def test_unreadable_layout_names_the_file_and_writes_nothing(tmp_path, content):
+    gds = tmp_path / "inverter.gds"
+    gds.write_bytes(content)
+    out = tmp_path / "inverter.lef"
+    site = tmp_path / "site.lef"
+    result = run_lef("--site", str(site), "--gds", str(gds), "--stick", os.path.join(CASES, "inverter.stick"),
+                     "-o", str(out))
+    assert result.returncode == 1
+    assert f"error: {gds}: not a readable GDS" in result.stderr
+    assert "make gds" in result.stderr
+    assert sorted(os.listdir(tmp_path)) == ["inverter.gds"]
+
+
+def test_layout_with_no_cell_fails(tmp_path):
+    gds = tmp_path / "inverter.gds"
+    gdstk.Library().write_gds(str(gds))
+    with pytest.raises(lef.LefError, match="0 top cells, expected one; build it again with 'make gds'"):
+        lef.cell_lef(str(gds), os.path.join(CASES, "inverter.stick"))
+
+
+def test_unwritable_lef_leaves_nothing(tmp_path):
+    stick = os.path.join(CASES, "inverter.stick")
+    gds = tmp_path / "inverter.gds"
+    build(stick, str(gds))
+    result = run_lef("--gds", str(gds), "--stick", stick, "-o", str(tmp_path / "no_folder" / "inverter.lef"))
+    assert result.returncode == 1
+    assert "cannot write" in result.stderr
+    assert sorted(os.listdir(tmp_path)) == ["inverter.gds"]
+
+
+def test_command_writes_the_cell_lef(tmp_path):
+    stick = os.path.join(CASES, "inverter.stick")
+    gds = tmp_path / "inverter.gds"
+    build(stick, str(gds))
+    result = run_lef("--gds", str(gds), "--stick", stick, "-o", str(tmp_path / "inverter.lef"))
+    assert result.returncode == 0, result.stderr
+    assert sorted(os.listdir(tmp_path)) == ["inverter.gds", "inverter.lef"]
+    assert (tmp_path / "inverter.lef").read_text() == lef.cell_lef(str(gds), stick)
+
+
+# classes
+
+@pytest.mark.parametrize("path, kind", [
+    (os.path.join(CELLS, "ifr_tap.stick"), "CORE WELLTAP"),
+    (os.path.join(CELLS, "ifr_fill_1.stick"), "CORE SPACER"),
+    (os.path.join(CELLS, "ifr_fill_8.stick"), "CORE SPACER"),
+    (os.path.join(CASES, "tapped_inverter.stick"), "CORE"),
+    (os.path.join(CASES, "inverter.stick"), "CORE"),
+])
+def test_class_follows_the_grid(tmp_path, path, kind):
+    gds = tmp_path / "cell.gds"
+    build(path, str(gds))
+    lines = [line.strip() for line in lef.cell_lef(str(gds), path).splitlines()]
+    assert [line for line in lines if line.startswith("CLASS")] == [f"CLASS {kind} ;"]

@@ -228,3 +228,81 @@ def test_long_gate_meets_pad_no_wider_than_pad():
     assert joins
     assert max(s.x1 - s.x0 for s in joins) <= 0.5 + 1e-9
     assert min(s.x1 - s.x0 for s in joins) <= pad + 1e-9
+
+
+# nets written at one place
+
+def test_misspelt_net_stops():
+    error = stops("misspelt_net", "net nro in column 6 is written nowhere else")
+    assert error.line == 6
+
+
+def test_misspelt_dynamic_node_stops():
+    error = stops("misspelt_dynamic", "net X_M in column 2 is written nowhere else")
+    assert error.line == 9
+
+
+def test_dynamic_node_at_two_places_compiles():
+    stick = read(case("dynamic_twice"))
+    places = [token for row in stick.rows for token in row.tokens if token.net == "X_N"]
+    assert len(places) == 2
+    assert compile_stick(stick).transistors == 2
+
+
+def test_port_at_one_place_compiles():
+    stick = read(case("series_pair"))
+    assert [token.text for row in stick.rows for token in row.tokens if token.net == "Y"] == ["Y*"]
+    assert compile_stick(stick).transistors == 2
+
+
+# the command
+
+def run_sticks(*paths, out):
+    from ifripple.sticks.__main__ import main
+
+    return main([*paths, "-o", str(out)])
+
+
+def test_cell_named_otherwise_than_its_file_stops():
+    error = stops("wrong_name", "cell inverter in a file named for wrong_name: rename the cell or the file")
+    assert error.line == 2
+
+
+def test_command_leaves_no_layout_of_a_misnamed_cell(tmp_path, capsys):
+    out = tmp_path / "gds"
+    assert run_sticks(case("wrong_name"), out=out) == 1
+    assert not out.exists()
+    assert "rename the cell or the file" in capsys.readouterr().err
+
+
+def test_command_writes_nothing_when_one_stick_fails(tmp_path, capsys):
+    out = tmp_path / "gds"
+    assert run_sticks(case("inverter"), case("misspelt_net"), out=out) == 1
+    assert not out.exists()
+    err = capsys.readouterr().err
+    assert f"{case('misspelt_net')}:6:" in err
+    assert "no layout written" in err
+
+
+def test_command_writes_every_layout_whole(tmp_path):
+    out = tmp_path / "gds"
+    assert run_sticks(case("inverter"), case("dynamic_twice"), out=out) == 0
+    assert sorted(os.listdir(out)) == ["dynamic_twice.gds", "inverter.gds"]
+    for name in ("inverter", "dynamic_twice"):
+        library = gdstk.read_gds(str(out / (name + ".gds")))
+        assert [cell.name for cell in library.top_level()] == [name]
+
+
+def test_command_into_a_file_fails_with_a_message(tmp_path, capsys):
+    out = tmp_path / "gds"
+    out.write_text("not a folder")
+    assert run_sticks(case("inverter"), out=out) == 1
+    assert "give -o a writable folder" in capsys.readouterr().err
+    assert out.read_text() == "not a folder"
+
+
+def test_missing_stick_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "gds"
+    assert run_sticks(case("no_such_cell"), out=out) == 1
+    assert not out.exists()
+    assert "cannot read" in capsys.readouterr().err

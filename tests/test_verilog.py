@@ -1,8 +1,16 @@
 import os
 
+from ifripple.char.liberty import read_delays
 from ifripple.views import verilog
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "char", "mdslice_arcs.lib")
+
+# the case's middle entries; its neighbours in row and column all differ
+SPECIFY = ["    // the middle entry of each table of the slow corner's Liberty",
+           "    specify",
+           "        (LOG => MD) = 0.210;",
+           "        (PC => MD) = (0.420, 0.155);",
+           "    endspecify"]
 
 
 def test_specify_takes_the_middle_entry_and_one_delay_for_a_rise_only_arc():
@@ -19,10 +27,43 @@ def test_no_specify_without_arcs_of_the_cell():
     assert verilog.specify("ifr_cdone", {("ifr_carry", "PC", "COT"): {"rise": [[0.1]]}}) == []
 
 
-def test_missing_liberty_fails(tmp_path):
-    assert verilog.main([str(tmp_path), "--liberty", str(tmp_path / "none.lib")]) == 1
+def test_specify_of_a_liberty_gives_both_edges_and_a_rise_only_arc():
+    lines = verilog.module("ifr_mdslice", read_delays(CASE)).splitlines()
+    start = lines.index(SPECIFY[0])
+    assert lines[start:start + len(SPECIFY)] == SPECIFY
+    assert lines[start + len(SPECIFY)] == "endmodule"
 
 
-def test_committed_models_carry_specify():
-    with open(os.path.join(ROOT, "verilog", "ifr_instage.v")) as handle:
-        assert "specify" in handle.read()
+def test_specify_leaves_out_the_arcs_of_other_cells():
+    assert "0.999" not in verilog.module("ifr_mdslice", read_delays(CASE))
+
+
+def test_model_written_from_a_liberty(tmp_path, capsys):
+    assert verilog.main([str(tmp_path), "ifr_mdslice", "--liberty", CASE]) == 0
+    assert sorted(os.listdir(tmp_path)) == ["ifr_mdslice.v"]
+    text = (tmp_path / "ifr_mdslice.v").read_text()
+    assert "\n".join(SPECIFY) in text
+    assert "    assign MD = PC & LOG;" in text.splitlines()
+
+
+def test_missing_liberty_fails(tmp_path, capsys):
+    out = tmp_path / "verilog"
+    assert verilog.main([str(out), "--liberty", str(tmp_path / "none.lib")]) == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_garbled_liberty_fails(tmp_path, capsys):
+    path = tmp_path / "garbled.lib"
+    path.write_text(open(CASE).read().replace("0.400, 0.420", "0.400, x"))
+    out = tmp_path / "verilog"
+    assert verilog.main([str(out), "ifr_mdslice", "--liberty", str(path)]) == 1
+    assert "garbled numbers" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_unknown_cell_fails(tmp_path, capsys):
+    out = tmp_path / "verilog"
+    assert verilog.main([str(out), "ifr_mdslice", "nokit_inv", "--liberty", CASE]) == 1
+    assert "no function for nokit_inv" in capsys.readouterr().err
+    assert not out.exists()

@@ -17,6 +17,18 @@ module ifr_instage (D, INV, ZERO, PC, T, F);
     specify
         (PC => F) = (0.536, 0.390);
         (PC => T) = (0.637, 0.383);
+        $hold(negedge PC, posedge D, -0.378);
+        $hold(negedge PC, negedge D, -0.420);
+        $setup(posedge D, posedge PC, 0.282);
+        $setup(negedge D, posedge PC, 0.360);
+        $hold(negedge PC, posedge INV, -0.490);
+        $hold(negedge PC, negedge INV, -0.438);
+        $setup(posedge INV, posedge PC, 0.328);
+        $setup(negedge INV, posedge PC, 0.304);
+        $hold(negedge PC, posedge ZERO, -0.214);
+        $hold(negedge PC, negedge ZERO, -0.340);
+        $setup(posedge ZERO, posedge PC, -0.024);
+        $setup(negedge ZERO, posedge PC, 0.048);
     endspecify
 endmodule
 

@@ -15,7 +15,12 @@ PC_FALL = 3.0
 STOP = 4.0
 EDGE = 0.05          # PC ramp, 0 to 100 %
 LOAD_FF = 2.0        # on each output
-STEP_PS = 2
+STEP_PS = 2          # also the largest step: delays agree within 0.1 ps with a 0.5 ps, reltol 1e-5 run
+
+# limits, as signoff's logic check: the rail that evaluates ends within 10 % of VDD before PC falls,
+# and the rail that must stay low never leaves its rail by more than 10 % of VDD
+SETTLED_MIN_PCT = 90.0
+OTHER_PEAK_MAX_PCT = 10.0
 
 
 @dataclass(frozen=True)
@@ -72,7 +77,7 @@ def deck(cell, netlist, corner, case):
         lines.append(f"Cload_{output} {output} 0 {LOAD_FF}f")
     lines.append(f"Xdut {spec['ports']} {cell}")
     names = ["pc"] + [output.lower() for output in spec["outputs"]]
-    lines += [".control", "set num_threads=1", f"tran {STEP_PS}p {STOP}n",
+    lines += [".control", "set num_threads=1", f"tran {STEP_PS}p {STOP}n 0 {STEP_PS}p",
               "wrdata wave.txt " + " ".join(f"v({name})" for name in names), ".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
@@ -93,6 +98,18 @@ def measure(table, case, vdd):
     if case.stays:
         figures["other_peak_pct"] = 100 * max(table[case.stays.lower()]) / vdd
     return figures
+
+
+def misses(figures):
+    """The limits a case's figures miss, each as a line to print."""
+    found = []
+    if "settled_pct" in figures and not figures["settled_pct"] >= SETTLED_MIN_PCT:
+        found.append(f"settled_pct = {figures['settled_pct']:.4g}, under {SETTLED_MIN_PCT:g}: "
+                     "the rail did not evaluate before PC fell")
+    if "other_peak_pct" in figures and not figures["other_peak_pct"] <= OTHER_PEAK_MAX_PCT:
+        found.append(f"other_peak_pct = {figures['other_peak_pct']:.4g}, over {OTHER_PEAK_MAX_PCT:g}: "
+                     "the rail that must stay low rose")
+    return found
 
 
 def worst(results, key):
@@ -124,7 +141,9 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown corner {', '.join(unknown)}")
     print(f"# python -m ifripple.bench.domino {args.cell} --netlist {args.netlist}: ngspice, "
-          f"{LOAD_FF:g} fF on each output, PC edge {EDGE * 1e3:g} ps, delays 50 % to 50 %")
+          f"{LOAD_FF:g} fF on each output, PC edge {EDGE * 1e3:g} ps, delays 50 % to 50 %, "
+          f"largest step {STEP_PS} ps; limits: settled_pct at least {SETTLED_MIN_PCT:g}, "
+          f"other_peak_pct at most {OTHER_PEAK_MAX_PCT:g}")
     cases = CELLS[args.cell]["cases"]
     jobs = [(corner, case) for corner in corners for case in cases]
     folder = os.path.join(args.out, args.cell)
@@ -141,6 +160,9 @@ def main(argv=None):
             continue
         for key, value in figures.items():
             print(f"{corner}.{case.name}.{key} = {value:.4g}")
+        for line in misses(figures):
+            print(f"error: {corner} {case.name}: {line}", file=sys.stderr)
+            failed = True
         if case.rises:
             results.setdefault((corner, case.rises), []).append((case, figures))
 

@@ -8,8 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from ifripple.bench import ngspice
 from ifripple.bench.waves import WaveError
 from ifripple.cells import FUNCTIONS
-from ifripple.char import liberty, simulate
-from ifripple.char.arcs import arcs, states
+from ifripple.char import constraints, liberty, simulate
+from ifripple.char.arcs import arcs, constraints as constraints_of, states
 from ifripple.views.lef import LefError, read_size
 
 PROBE = (simulate.SLEWS[2], simulate.LOADS[2])
@@ -29,9 +29,12 @@ def ports_of(netlist, cell):
                 words = line.split()
                 if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
                     return " ".join(words[2:])
+    except FileNotFoundError:
+        raise CharError(f"{netlist}: no extracted netlist of {cell}; run `make extracted`, or give --netlists") \
+            from None
     except OSError as error:
         raise CharError(f"{netlist}: cannot read: {error.strerror}") from None
-    raise CharError(f"{netlist}: no .subckt {cell}")
+    raise CharError(f"{netlist}: no .subckt {cell}; run `make extracted` again, or give --netlists")
 
 
 def area_of(lef):
@@ -104,6 +107,13 @@ class Runner:
                                 function.inputs, leak_states, os.path.join(work, "leakage"),
                                 f"{title}: leakage")
 
+        # setup and hold of the precharge inputs
+        limits = {}
+        for item in constraints_of(name):
+            limits[item] = self.pool.submit(self.timed, name, constraints.run, name, netlist, ports, self.corner,
+                                            item, os.path.join(work, f"{item.kind}_{item.pin}"),
+                                            f"{title}: {item.kind} of {item.pin} on {item.clock}")
+
         # whole tables from the slowest side state of each edge
         grid = [(slew, load) for slew in simulate.SLEWS for load in simulate.LOADS]
         tables = {}
@@ -139,8 +149,11 @@ class Runner:
             pairs = future.result()
             inputs[pin] = (sum(r for r, _ in pairs) / len(pairs), sum(f for _, f in pairs) / len(pairs))
         leakage = [(when(state), value) for state, value in zip(leak_states, leak.result())]
+        limit_data = {}
+        for item, future in limits.items():
+            limit_data.setdefault(item.pin, {})[item.kind] = dict(future.result(), clock=item.clock)
         return {"area": area_of(os.path.join(self.lefs, name + ".lef")), "inputs": inputs,
-                "leakage": leakage, "arcs": arc_data}
+                "leakage": leakage, "arcs": arc_data, "constraints": limit_data}
 
 
 def main(argv=None):
@@ -165,16 +178,38 @@ def main(argv=None):
         try:
             for name in args.cells:
                 cells[name] = futures[name].result()
-        except (CharError, LefError, WaveError, ngspice.SimulationError, ValueError) as error:
+        except CharError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
+        except LefError as error:
+            print(f"error: {error}; run `make lef`, or give --lef", file=sys.stderr)
+            return 1
+        except (WaveError, ngspice.SimulationError) as error:
+            print(f"error: {error}; the decks and ngspice's logs are under {os.path.join(args.work, args.corner)}",
+                  file=sys.stderr)
+            return 1
+        except ValueError as error:
+            print(f"error: {error}; check the cell's entry in ifripple/cells.py", file=sys.stderr)
+            return 1
         finally:
-            runner.pool.shutdown(wait=True)
+            # decks not yet started are dropped once a cell has failed
+            runner.pool.shutdown(wait=True, cancel_futures=True)
     values = dict(ngspice.CORNERS[args.corner], name=CORNER[args.corner])
     text = liberty.library(LIBRARY[args.corner], values, cells)
-    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
-    with open(args.out, "w") as handle:
-        handle.write(text)
+
+    # written beside the target and renamed, so that a failed write leaves no part of a Liberty
+    part = args.out + ".part"
+    try:
+        os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
+        with open(part, "w") as handle:
+            handle.write(text)
+        os.replace(part, args.out)
+    except OSError as error:
+        if os.path.exists(part):
+            os.remove(part)
+        print(f"error: {args.out}: cannot write: {error.strerror}; give an -o that can be written",
+              file=sys.stderr)
+        return 1
     summary = os.path.join(args.work, f"{args.corner}.seconds.json")
     os.makedirs(args.work, exist_ok=True)
     with open(summary, "w") as handle:

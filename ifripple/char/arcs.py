@@ -1,4 +1,4 @@
-"""Timing arcs of a cell from its function table: inputs, side states and senses."""
+"""Timing arcs and constraints of a cell from its function table: inputs, side states and senses."""
 
 import itertools
 import re
@@ -17,6 +17,19 @@ class Arc:
     rise_only: bool = False   # a data input of a precharged cell: the output only rises by it
 
 
+@dataclass(frozen=True)
+class Constraint:
+    cell: str
+    pin: str                  # the constrained input
+    clock: str                # the precharge pin it is held against
+    kind: str                 # setup_rising (before the clock rises) or hold_falling (after it falls)
+    states: tuple             # side states of the other inputs but the clock, as in Arc
+
+
+SETUP = "setup_rising"
+HOLD = "hold_falling"
+
+
 def evaluate(expression, values):
     """A Verilog-style expression of &, |, ^, ~ and ! over 0 and 1."""
     text = re.sub(r"[~!]", " not ", expression)
@@ -27,13 +40,38 @@ def evaluate(expression, values):
         raise ValueError(f"cannot evaluate {expression!r}: {error}") from None
 
 
-def _precharge_pin(cell):
+def clock_of(name):
+    """The precharge pin of a cell, or None for a static cell."""
+    cell = FUNCTIONS[name]
     if not cell.precharge:
         return None
     match = re.fullmatch(r"!\s*([A-Za-z_][A-Za-z0-9_]*)", cell.precharge.strip())
     if not match:
-        raise ValueError(f"precharge {cell.precharge!r} is not of the form !PIN")
+        raise ValueError(f"{name}: precharge {cell.precharge!r} is not of the form !PIN")
     return match.group(1)
+
+
+def check_declaration(name):
+    """A precharged cell puts each input but its clock in exactly one of evaluate_inputs and
+    precharge_inputs; a static cell in neither."""
+    cell = FUNCTIONS[name]
+    clock = clock_of(name)
+    late, early = cell.evaluate_inputs, cell.precharge_inputs
+    unknown = [pin for pin in late + early if pin not in cell.inputs]
+    if unknown:
+        raise ValueError(f"{name}: {', '.join(unknown)} declared but no input")
+    if clock is None:
+        if late or early:
+            raise ValueError(f"{name}: a cell with no precharge has no evaluate or precharge inputs")
+        return
+    if clock in late + early:
+        raise ValueError(f"{name}: the clock {clock} is declared as a data input")
+    both = sorted(set(late) & set(early))
+    if both:
+        raise ValueError(f"{name}: {', '.join(both)} both in evaluate_inputs and precharge_inputs")
+    missing = [pin for pin in cell.inputs if pin != clock and pin not in late + early]
+    if missing:
+        raise ValueError(f"{name}: {', '.join(missing)} in neither evaluate_inputs nor precharge_inputs")
 
 
 def states(name):
@@ -46,58 +84,47 @@ def states(name):
         yield values
 
 
-def _paired(legal):
-    """Pins that the legal expression ties in exclusive pairs, (A ^ B): they switch as one."""
-    pins = set()
-    for left, right in re.findall(r"\(\s*([A-Za-z_]\w*)\s*\^\s*([A-Za-z_]\w*)\s*\)", legal or ""):
-        pins.update((left, right))
-    return pins
-
-
 def arcs(name):
-    """Arcs of one cell. A precharged cell's precharge pin raises the outputs whose function is true
-    in evaluate and drops them again; its other inputs, but for exclusive pairs, may arrive after the
-    precharge pin and then raise an output they are positive in."""
+    """Delay arcs of one cell. A precharged cell's clock raises the outputs whose function is true in
+    evaluate and drops them again; each of its evaluate inputs may arrive after the clock and then
+    raise an output it is positive in, and nothing else."""
+    check_declaration(name)
     cell = FUNCTIONS[name]
-    clock = _precharge_pin(cell)
+    clock = clock_of(name)
     found = []
     for output, expression in cell.outputs.items():
-        found += _arcs_of(name, cell, clock, output, expression)
-
-    # a data input counts only if no output falls or flips with it
-    if clock:
-        mixed = set()
-        for output, expression in cell.outputs.items():
-            for pin in cell.inputs:
-                if pin != clock and not _rises_only(name, pin, expression):
-                    mixed.add(pin)
-        found = [arc for arc in found if not (arc.rise_only and arc.pin in mixed)]
+        for pin in [clock] if clock else cell.inputs:
+            arc = _arc(name, cell, clock, pin, output, expression, False)
+            if arc:
+                found.append(arc)
+        for pin in cell.evaluate_inputs:
+            arc = _arc(name, cell, clock, pin, output, expression, True)
+            if arc:
+                found.append(arc)
     return found
 
 
-def _rises_only(name, pin, expression):
-    for values in states(name):
-        if values[pin] == 0:
-            high = dict(values, **{pin: 1})
-            if evaluate(expression, high) < evaluate(expression, values):
-                return False
-    return True
-
-
-def _arcs_of(name, cell, clock, output, expression):
+def constraints(name):
+    """Setup against the clock's rise and hold against its fall, for each precharge input, with the
+    side states in which the input decides some output in evaluate."""
+    check_declaration(name)
+    cell = FUNCTIONS[name]
+    clock = clock_of(name)
     found = []
-    pins = [clock] if clock else cell.inputs
-    for pin in pins:
-        arc = _arc(name, cell, clock, pin, output, expression, False)
-        if arc:
-            found.append(arc)
-    if clock:
-        for pin in cell.inputs:
-            if pin == clock or pin in _paired(cell.legal):
+    for pin in cell.precharge_inputs:
+        side = []
+        for values in states(name):
+            if values[pin] != 0 or values[clock] != 1:
                 continue
-            arc = _arc(name, cell, clock, pin, output, expression, True)
-            if arc and arc.sense == "positive_unate":
-                found.append(arc)
+            high = dict(values, **{pin: 1})
+            if cell.legal and not evaluate(cell.legal, high):
+                continue
+            if any(evaluate(e, values) != evaluate(e, high) for e in cell.outputs.values()):
+                side.append(tuple((k, v) for k, v in values.items() if k not in (pin, clock)))
+        if not side:
+            raise ValueError(f"{name}: precharge input {pin} decides no output in evaluate")
+        for kind in (SETUP, HOLD):
+            found.append(Constraint(name, pin, clock, kind, tuple(side)))
     return found
 
 
@@ -108,7 +135,7 @@ def _arc(name, cell, clock, pin, output, expression, rise_only):
         if values[pin] != 0 or (rise_only and values[clock] != 1):
             continue
         high = dict(values, **{pin: 1})
-        if clock is None and cell.legal and not evaluate(cell.legal, high):
+        if cell.legal and not evaluate(cell.legal, high):
             continue
         low_out = evaluate(expression, values)
         high_out = evaluate(expression, high)
@@ -119,7 +146,8 @@ def _arc(name, cell, clock, pin, output, expression, rise_only):
     if not side:
         return None
     if len(senses) != 1:
-        if rise_only:
-            return None
         raise ValueError(f"{name}: {pin} to {output} is not unate")
-    return Arc(name, pin, output, senses.pop(), tuple(side), rise_only)
+    sense = senses.pop()
+    if rise_only and sense != "positive_unate":
+        raise ValueError(f"{name}: evaluate input {pin} lowers {output}; a domino output may only rise")
+    return Arc(name, pin, output, sense, tuple(side), rise_only)

@@ -11,11 +11,32 @@ KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.li
 CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
 
 
+class RangeError(LibertyError):
+    pass
+
+
+def library_of(cell, corner, folder):
+    """The Liberty that holds the cell: the kit's for sky130_fd_sc_hd cells, else ours."""
+    if cell.startswith("sky130_fd_sc_hd__"):
+        root = os.environ.get("PDK_ROOT", "")
+        if not root:
+            raise LibertyError(f"PDK_ROOT is unset: {cell} is read from the kit; set PDK_ROOT to the folder "
+                               "that holds sky130A")
+        path = os.path.join(root, KIT_LIBRARY.format(corner=CORNERS[corner]))
+        if not os.path.isfile(path):
+            raise LibertyError(f"{path}: no such file; set PDK_ROOT to the folder that holds sky130A")
+        return path
+    path = os.path.join(folder, f"ifripple__{CORNERS[corner]}.lib")
+    if not os.path.isfile(path):
+        raise LibertyError(f"{path}: no such file; run `make lib`, or give --lib")
+    return path
+
+
 def read_cell(path, cell):
     """Area and arcs of one cell: a list of (related pin, output, kind, index_1, index_2, rows)."""
     found = list(blocks(read_text(path), rf'cell \(\s*"?({re.escape(cell)})"?\s*\) \{{'))
     if not found:
-        raise LibertyError(f"{path}: no cell {cell}")
+        raise LibertyError(f"{path}: no cell {cell}; name a cell that this Liberty holds")
     body = found[0][1]
     area = re.search(r"\barea :\s*([0-9.eE+-]+)\s*;", body)
     if not area:
@@ -39,7 +60,7 @@ def read_cell(path, cell):
 
 def _bracket(index, value, where):
     if not index[0] <= value <= index[-1]:
-        raise LibertyError(f"{where}: {value:g} lies outside {index[0]:g} to {index[-1]:g}")
+        raise RangeError(f"{where}: {value:g} lies outside {index[0]:g} to {index[-1]:g}")
     for k in range(len(index) - 1):
         if value <= index[k + 1]:
             return k, (value - index[k]) / (index[k + 1] - index[k])
@@ -48,8 +69,8 @@ def _bracket(index, value, where):
 
 def interpolate(index_1, index_2, rows, slew, load, where="table"):
     """Bilinear between the four entries around (slew, load); never beyond the table."""
-    i, u = _bracket(index_1, slew, where)
-    j, v = _bracket(index_2, load, where)
+    i, u = _bracket(index_1, slew, f"{where}: input slew")
+    j, v = _bracket(index_2, load, f"{where}: load")
     low = rows[i][j] + (rows[i][j + 1] - rows[i][j]) * v
     high = rows[i + 1][j] + (rows[i + 1][j + 1] - rows[i + 1][j]) * v
     return low + (high - low) * u
@@ -75,29 +96,35 @@ def figures(arcs, slew, load):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ifripple.char.compare")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    parser.add_argument("--slew", type=float, default=0.15, help="ns, 20 to 80 %")
+    parser.add_argument("--slew", type=float, default=0.15, help="ns, 20 to 80 %%")
     parser.add_argument("--load", type=float, default=0.012, help="pF")
     parser.add_argument("--lib", default="lib")
     parser.add_argument("cells", nargs="+", help="ours, or the kit's by full name")
     args = parser.parse_args(argv)
-    ours = os.path.join(args.lib, f"ifripple__{CORNERS[args.corner]}.lib")
-    kit = os.path.join(os.environ.get("PDK_ROOT", ""), KIT_LIBRARY.format(corner=CORNERS[args.corner]))
+
+    # the whole table first, so that a failure prints none of it
+    rows = []
+    try:
+        for cell in args.cells:
+            area, arcs = read_cell(library_of(cell, args.corner, args.lib), cell)
+            worst = figures(arcs, args.slew, args.load)
+            cells = [f"{worst[k] * 1e3:.1f}" if k in worst else "–"
+                     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "cycle_energy")]
+            rows.append(f"| {cell} | {area:.2f} | " + " | ".join(cells) + " |")
+    except RangeError as error:
+        print(f"error: {error}; give a --slew and --load inside every table", file=sys.stderr)
+        return 1
+    except LibertyError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
     print(f"{args.corner}, input slew {args.slew * 1e3:g} ps, load {args.load * 1e3:g} fF")
     print()
     print("| cell | area (µm²) | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) "
           "| cycle energy (fJ) |")
     print("|---|---|---|---|---|---|---|")
-    try:
-        for cell in args.cells:
-            path = kit if cell.startswith("sky130_fd_sc_hd__") else ours
-            area, arcs = read_cell(path, cell)
-            worst = figures(arcs, args.slew, args.load)
-            cells = [f"{worst[k] * 1e3:.1f}" if k in worst else "–"
-                     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "cycle_energy")]
-            print(f"| {cell} | {area:.2f} | " + " | ".join(cells) + " |")
-    except LibertyError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+    for row in rows:
+        print(row)
     return 0
 
 

@@ -19,6 +19,7 @@ START = 0.2       # ns before the first edge
 STEP = 0.05       # ns, largest time step; the source's corners are breakpoints
 OTHER_LOAD = 0.001  # pF on the outputs an arc does not measure
 SETTLED = 0.02    # of VDD: how far from its rail an output may end a window
+END_SLACK = 1e-6  # ns a table may end short of its last window: wrdata writes time to nine digits
 
 # time after each edge: fixed, plus the input ramp twice and 100 ns a pF of load
 SETTLE_FIXED = 2.0
@@ -74,7 +75,9 @@ def deck(cell, netlist, ports, corner, pin, points, outputs, title, measured=Non
         lines.append(f"Cload_{output} {output} 0 {load * 1e3:.6g}f")
     lines.append(f"Xdut {ports} {cell}")
 
-    # Gear integration and a tight truncation-error limit; slews are read between saved points
+    # Gear integration and a tight truncation-error limit; slews are read between saved points. The
+    # default chgtol (1e-14 C) is more than a few-fF node holds, so the step is bounded by largest_step,
+    # not by the error control: a 1 ps, reltol 1e-4, chgtol 1e-18 run agrees within 2 ps
     lines.append(".options method=gear reltol=1e-3 trtol=1")
     names = [f"v({pin.lower()})"] + [f"v({o.lower()})" for o in outputs] + ["i(vpwr)"]
     lines += [".control", "set num_threads=1", "set wr_singlescale"]
@@ -101,6 +104,9 @@ def read_point(path, count):
 def measure_point(columns, outputs, output, sense, vdd, slew, load, rise_only=False):
     """Delay, slew and energy of the output's two edges at one grid point, in ns and pJ; a rise-only
     arc's output answers the first edge alone."""
+    if len(columns) != len(outputs) + 3 or any(len(column) != len(columns[0]) for column in columns):
+        raise WaveError(f"{len(columns)} columns of {'/'.join(str(len(c)) for c in columns)} samples; expected "
+                        f"time, pin, {len(outputs)} outputs and supply, of one length")
     times = [t * 1e9 for t in columns[0]]
     pin = columns[1]
     wave = columns[2 + outputs.index(output)]
@@ -112,6 +118,8 @@ def measure_point(columns, outputs, output, sense, vdd, slew, load, rise_only=Fa
     result = {}
     for edge, start, pin_rising in (("first", first, True), ("second", second, False))[:1 if rise_only else 2]:
         stop = start + full + wait
+        if times[-1] < stop - END_SLACK:
+            raise WaveError(f"samples end at {times[-1]:g} ns, before the window's end at {stop:g} ns")
         out_rising = pin_rising == rising_out
         _settled(times, wave, vdd if out_rising else 0.0, vdd, stop)
         t_in = crossing(times, pin, DELAY_AT * vdd, pin_rising, start, start + full)
@@ -227,9 +235,12 @@ def _charge(times, current, start, stop):
     """pC through a source between start and stop (ns)."""
     total = 0.0
     for k in range(1, len(times)):
-        a, b = max(times[k - 1], start), min(times[k], stop)
+        t0, t1 = times[k - 1], times[k]
+        a, b = max(t0, start), min(t1, stop)
         if b > a:
-            total += (current[k - 1] + current[k]) / 2 * (b - a)
+            i0 = current[k - 1] + (current[k] - current[k - 1]) * (a - t0) / (t1 - t0)
+            i1 = current[k - 1] + (current[k] - current[k - 1]) * (b - t0) / (t1 - t0)
+            total += (i0 + i1) / 2 * (b - a)
     if total == 0.0:
         raise WaveError(f"no charge between {start:g} and {stop:g} ns")
     return total * 1e3  # A ns is nC; in pC

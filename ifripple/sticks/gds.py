@@ -1,5 +1,7 @@
 """Layout to GDS: the template's layers around the compiled shapes."""
 
+import os
+
 import gdstk
 
 from ifripple import template
@@ -115,4 +117,12 @@ def _box(polygon):
 def write(layout, path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(build_cell(layout))
-    library.write_gds(path)
+
+    # a failed write leaves no partial file: write beside the target, then rename
+    partial = f"{path}.{os.getpid()}.partial"
+    try:
+        library.write_gds(partial)
+        os.replace(partial, path)
+    finally:
+        if os.path.exists(partial):
+            os.remove(partial)

@@ -1,5 +1,6 @@
 """Reader for stick diagrams (doc/sticks.md)."""
 
+import os
 import re
 from dataclasses import dataclass, field
 
@@ -91,6 +92,10 @@ def read(path, values=None):
             if words[0] == "cell" and len(words) == 2 and stick is None:
                 if not re.match(rf"^{NET}$", words[1]):
                     raise StickError(path, number, f"bad cell name {words[1]!r}")
+                named = os.path.splitext(os.path.basename(path))[0]
+                if words[1] != named:
+                    raise StickError(path, number, f"cell {words[1]} in a file named for {named}: "
+                                     "rename the cell or the file")
                 stick = Stick(name=words[1], path=path)
             elif stick is None:
                 raise StickError(path, number, "the file must start with 'cell NAME'")
@@ -184,9 +189,27 @@ def read(path, values=None):
                 token.text = renames[token.net] + token.text[len(token.net):]
                 token.net = renames[token.net]
     stick.params = params
+    _check_lone_nets(stick)
     from ifripple.sticks.channel import expand_all  # channel builds on this module
     expand_all(stick)
     return stick
+
+
+RAILS = ("VPWR", "VGND")
+
+
+def _check_lone_nets(stick):
+    """A net written at one place only joins nothing: a misspelling, unless it is a port or a rail."""
+    places = {}
+    for row in stick.rows:
+        for token in row.tokens:
+            if token.net:
+                places.setdefault(token.net, []).append((row.line, token.column))
+    for net, found in places.items():
+        if len(found) == 1 and net not in stick.ports and net not in RAILS:
+            line, column = found[0]
+            raise StickError(stick.path, line, f"net {net} in column {column} is written nowhere else: "
+                             "correct its spelling, or list it in 'ports'")
 
 
 PARAM = re.compile(r"^param\s+([a-z]+)\s+([0-9]+)$")

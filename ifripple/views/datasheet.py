@@ -5,7 +5,8 @@ import os
 import sys
 
 from ifripple.cells import FUNCTIONS
-from ifripple.char.liberty import LibertyError, read_library
+from ifripple.char.constraints import SLEW as CONSTRAINT_SLEW
+from ifripple.char.liberty import MAX_TRANSITION, LibertyError, read_library
 from ifripple.char.simulate import LOADS, SLEWS
 from ifripple.views.lef import LefError, read_size
 
@@ -75,7 +76,7 @@ def page(name, width, height, site_width, devices, libraries):
     # pins
     corners = list(libraries)
     lines += ["## Pins", "",
-              "| pin | direction | " + " | ".join(f"capacitance {c} (fF)" for c in corners) + " |",
+              "| pin | direction | " + " | ".join(f"capacitance or max load {c} (fF)" for c in corners) + " |",
               "|---|---|" + "---|" * len(corners)]
     for pin in function.inputs + list(function.outputs):
         direction = "input" if pin in function.inputs else "output"
@@ -84,9 +85,13 @@ def page(name, width, height, site_width, devices, libraries):
             found = entries[corner]["pins"].get(pin)
             if found is None:
                 raise DatasheetError(f"{libraries[corner][0]}: {name} has no pin {pin}")
-            caps.append("–" if found["capacitance"] is None else f"{found['capacitance'] * 1e3:.2f}")
+            value = found["capacitance"] if direction == "input" else found["max_capacitance"]
+            caps.append("–" if value is None else f"{value * 1e3:.2f}")
         lines.append(f"| {pin} | {direction} | " + " | ".join(caps) + " |")
-    lines += ["", "Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.", ""]
+    lines += ["", f"An input's figure is its capacitance; an output's is its max_capacitance, the load at which its "
+              f"slowest edge reaches the library's max_transition of {MAX_TRANSITION * 1e3:.0f} ps at every input "
+              "slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in "
+              "sky130_fd_sc_hd.", ""]
 
     # size
     lines += ["## Size", "",
@@ -120,6 +125,27 @@ def page(name, width, height, site_width, devices, libraries):
                           _figure(tables, f"{edge}_power", 1e3)]
             lines.append(f"| {pin} | {output} | {edge} | " + " | ".join(cells) + " |")
     lines.append("")
+
+    # setup and hold
+    limits = sorted(entries[corners[0]]["constraints"])
+    if limits:
+        lines += ["## Setup and hold", "",
+                  "Inputs that settle while the clock is low: setup before it rises, hold after it falls, at an "
+                  f"input slew of {CONSTRAINT_SLEW * 1e3:.0f} ps on both pins; a negative setup is time after the "
+                  "clock rises, a negative hold time before it falls.", "",
+                  "| input | clock | check | edge | " + " | ".join(f"{c} (ps)" for c in corners) + " |",
+                  "|---|---|---|---|" + "---|" * len(corners)]
+        for pin, clock, kind in limits:
+            for edge in ("rise", "fall"):
+                values = []
+                for corner in corners:
+                    found = entries[corner]["constraints"].get((pin, clock, kind))
+                    if found is None:
+                        raise DatasheetError(f"{libraries[corner][0]}: {name} has no {kind} of {pin}")
+                    values.append(f"{found[edge] * 1e3:.0f}")
+                check = "setup" if kind == "setup_rising" else "hold"
+                lines.append(f"| {pin} | {clock} | {check} | {edge} | " + " | ".join(values) + " |")
+        lines.append("")
     leakage = ", ".join(f"{entries[c]['leakage']:.3f} nW at {c}" for c in corners)
     lines += [f"Leakage, the mean of the sampled states: {leakage}.", ""]
     return "\n".join(lines)

@@ -1,0 +1,167 @@
+import shutil
+import subprocess
+
+import pytest
+
+from ifripple.cells import FUNCTIONS, CellFunction
+from ifripple.char import liberty
+from ifripple.char.liberty import LOADS, MAX_TRANSITION, SLEWS, LibertyError
+
+CORNER = {"vdd": 1.8, "temp": 25, "name": "tt_025C_1v80"}
+
+
+def table(value):
+    return [[round(value(i, j), 6) for j in range(len(LOADS))] for i in range(len(SLEWS))]
+
+
+def slews_reaching(limit_load):
+    """Slews that grow linearly with load and reach MAX_TRANSITION at limit_load, at every input slew."""
+    return table(lambda i, j: MAX_TRANSITION * LOADS[j] / limit_load)
+
+
+def arc(pin, output, rise_slews, fall_slews=None, rise_only=False):
+    entry = {"pin": pin, "output": output, "sense": "positive_unate",
+             "rise": {"delay": table(lambda i, j: 0.1 + 0.01 * i + j), "slew": rise_slews,
+                      "energy": table(lambda i, j: 0.001)}}
+    if not rise_only:
+        entry["fall"] = {"delay": table(lambda i, j: 0.05), "slew": fall_slews or rise_slews,
+                         "energy": table(lambda i, j: 0.002)}
+    return entry
+
+
+@pytest.fixture
+def cell(monkeypatch):
+    monkeypatch.setitem(FUNCTIONS, "test_rail", CellFunction(
+        inputs=["A", "PC"], outputs={"Y": "PC & A"}, precharge="!PC", precharge_inputs=["A"],
+        about="test rail"))
+    return "test_rail"
+
+
+def data(arcs, constraints=None):
+    return {"area": 12.5, "inputs": {"A": (0.002, 0.0021), "PC": (0.004, 0.0041)},
+            "leakage": [("!A & !PC", 0.5), ("A & PC", 0.7)], "arcs": arcs,
+            "constraints": constraints or {}}
+
+
+def write_and_read(tmp_path, cell_name, entry):
+    path = tmp_path / "test.lib"
+    path.write_text(liberty.library("test", CORNER, {cell_name: entry}))
+    return path, liberty.read_library(str(path))[cell_name]
+
+
+# max_capacitance
+
+def test_max_capacitance_where_the_slew_reaches_max_transition():
+    assert liberty.max_capacitance([arc("PC", "Y", slews_reaching(0.025))], "Y", LOADS[-1]) == pytest.approx(0.025)
+
+
+def test_max_capacitance_takes_the_worse_arc_in_either_order():
+    fast = arc("PC", "Y", slews_reaching(0.05))
+    slow = arc("A", "Y", slews_reaching(0.02), rise_only=True)
+    assert liberty.max_capacitance([fast, slow], "Y", LOADS[-1]) == pytest.approx(0.02)
+    assert liberty.max_capacitance([slow, fast], "Y", LOADS[-1]) == pytest.approx(0.02)
+
+
+def test_max_capacitance_takes_the_worse_edge():
+    entry = arc("PC", "Y", slews_reaching(0.05), fall_slews=slews_reaching(0.015))
+    assert liberty.max_capacitance([entry], "Y", LOADS[-1]) == pytest.approx(0.015)
+
+
+def test_max_capacitance_never_above_the_stated_limit():
+    assert liberty.max_capacitance([arc("PC", "Y", slews_reaching(1.0))], "Y", 0.02) == 0.02
+
+
+def test_max_capacitance_just_past_the_grid():
+    # reaching max_transition just past the last load keeps the last load
+    assert liberty.max_capacitance([arc("PC", "Y", slews_reaching(LOADS[-1] * 1.001))], "Y", 1.0) == LOADS[-1]
+    assert liberty.max_capacitance([arc("PC", "Y", slews_reaching(LOADS[-1] * 0.999))], "Y", 1.0) < LOADS[-1]
+
+
+def test_output_too_slow_at_the_least_load_fails():
+    with pytest.raises(ValueError, match="over max_transition"):
+        liberty.max_capacitance([arc("PC", "Y", slews_reaching(LOADS[0] * 0.9))], "Y", LOADS[-1])
+
+
+# the written library, read back
+
+def test_library_round_trip(tmp_path, cell):
+    entry = data([arc("PC", "Y", slews_reaching(0.025))])
+    path, read = write_and_read(tmp_path, cell, entry)
+    assert read["area"] == 12.5
+    assert read["pins"]["A"]["direction"] == "input"
+    assert read["pins"]["A"]["capacitance"] == pytest.approx(0.00205)
+    assert read["pins"]["Y"]["function"] == "(PC & A)"
+    assert read["arcs"][("PC", "Y")]["cell_rise"] == entry["arcs"][0]["rise"]["delay"]
+    assert read["arcs"][("PC", "Y")]["fall_power"] == entry["arcs"][0]["fall"]["energy"]
+    text = path.read_text()
+    assert "max_capacitance : 0.0250;" in text
+    assert text.startswith(liberty.HEADER)
+
+
+def test_constraints_written_and_read_back(tmp_path, cell):
+    limits = {"A": {"setup_rising": {"rise": 0.031, "fall": 0.127, "clock": "PC"},
+                    "hold_falling": {"rise": -0.042, "fall": 0.006, "clock": "PC"}}}
+    path, read = write_and_read(tmp_path, cell, data([arc("PC", "Y", slews_reaching(0.03))], limits))
+    assert read["constraints"][("A", "PC", "setup_rising")] == {"rise": 0.031, "fall": 0.127}
+    assert read["constraints"][("A", "PC", "hold_falling")] == {"rise": -0.042, "fall": 0.006}
+    assert liberty.read_constraints(str(path)) == {
+        ("test_rail", "A", "PC", "setup_rising"): {"rise": 0.031, "fall": 0.127},
+        ("test_rail", "A", "PC", "hold_falling"): {"rise": -0.042, "fall": 0.006}}
+
+
+def test_constraint_without_its_fall_table_fails(tmp_path, cell):
+    limits = {"A": {"setup_rising": {"rise": 0.031, "fall": 0.127, "clock": "PC"}}}
+    path, _ = write_and_read(tmp_path, cell, data([arc("PC", "Y", slews_reaching(0.03))], limits))
+    text = path.read_text()
+    start = text.index("fall_constraint")
+    path.write_text(text[:start] + text[text.index("}", start) + 1:])
+    with pytest.raises(LibertyError, match="no scalar fall_constraint"):
+        liberty.read_library(str(path))
+
+
+def test_garbled_constraint_fails(tmp_path, cell):
+    limits = {"A": {"setup_rising": {"rise": 0.031, "fall": 0.127, "clock": "PC"}}}
+    path, _ = write_and_read(tmp_path, cell, data([arc("PC", "Y", slews_reaching(0.03))], limits))
+    path.write_text(path.read_text().replace('"0.031000"', '"0.03x"'))
+    with pytest.raises(LibertyError, match="garbled"):
+        liberty.read_library(str(path))
+
+
+# the written library in OpenSTA
+
+STA_SCRIPT = """read_liberty {lib}
+read_verilog {netlist}
+link_design top
+create_clock -name pc -period 10 [get_ports pc]
+set_input_delay 1 -clock pc [get_ports {{a s}}]
+report_checks -from [get_ports a] -to [get_ports y] -unconstrained -format full
+report_checks -to [get_pins u1/S] -path_delay max -format full
+report_checks -to [get_pins u1/S] -path_delay min -format full
+"""
+
+
+def test_sta_times_an_evaluate_input_and_a_setup(tmp_path, monkeypatch):
+    """A cell with one evaluate input and one precharge input: OpenSTA finds the data path and the
+    setup check against the clock."""
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is needed"
+    monkeypatch.setitem(FUNCTIONS, "test_gate", CellFunction(
+        inputs=["A", "S", "PC"], outputs={"Y": "PC & S & A"}, precharge="!PC", evaluate_inputs=["A"],
+        precharge_inputs=["S"], about="test gate"))
+    entry = data([arc("PC", "Y", slews_reaching(0.03)), arc("A", "Y", slews_reaching(0.03), rise_only=True)],
+                 {"S": {"setup_rising": {"rise": 0.031, "fall": 0.127, "clock": "PC"},
+                        "hold_falling": {"rise": -0.042, "fall": 0.006, "clock": "PC"}}})
+    entry["inputs"]["S"] = (0.001, 0.001)
+    lib = tmp_path / "gate.lib"
+    lib.write_text(liberty.library("test", CORNER, {"test_gate": entry}))
+    netlist = tmp_path / "top.v"
+    netlist.write_text("module top (a, s, pc, y);\n  input a, s, pc;\n  output y;\n"
+                       "  test_gate u1 (.A(a), .S(s), .PC(pc), .Y(y));\nendmodule\n")
+    script = tmp_path / "run.tcl"
+    script.write_text(STA_SCRIPT.format(lib=lib, netlist=netlist) + "exit\n")
+    result = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True, cwd=tmp_path)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert "No paths found" not in output, output
+    assert "library setup time" in output and "library hold time" in output, output

@@ -9,8 +9,8 @@ doc/sticks.md) that `ifripple.sticks` compiles to layout. LVS ties the two.
 
 | command | what it does |
 |---|---|
-| `make` | builds the library's views: netlists, layouts (build/gds), LEF, Liberty, Verilog, datasheets |
-| `make lib` | extracts the layouts and characterises them at tt and ss (about 35 CPU minutes) |
+| `make` | builds the library's views and rewrites the committed ones: netlists, layouts (build/gds), LEF, Liberty, Verilog, datasheets; it characterises, as `make lib` does |
+| `make lib` | extracts the layouts and characterises them at tt and ss (about 35 CPU minutes), rewriting lib/ |
 | `make pictures` | draws the datasheets' layout pictures with KLayout (`KLAYOUT_PY`, default `$PYTHON_EXE`) |
 | `make check` | runs the tests, rebuilds the committed views into build/, and runs the whole sign-off |
 
@@ -18,11 +18,27 @@ doc/sticks.md) that `ifripple.sticks` compiles to layout. LVS ties the two.
 pytest; `.venv-hdl21` with hdl21 7.0.0 and sky130-hdl21 7.0.0). `.ci/run` does all of this on a clean
 machine.
 
+## Using the library in a block
+
+Read the kit's technology LEF first
+(`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`), then `lef/ifr_site.lef`
+and the cells' LEF. Rows are made of the site `ifr_site` (0.46 x 5.10 um); the kit's cells stand on
+`unithd`, 2.72 um tall, so our cells and the kit's never share a row: give each its own rows or its own
+block. Liberty is `lib/ifripple__tt_025C_1v80.lib` (typical) and `lib/ifripple__ss_100C_1v60.lib` (slow);
+Verilog models with specify blocks are in `verilog/`. Tap with `ifr_tap` (every cell within 15 um of a tap)
+and fill with `ifr_fill_1/2/4/8`; these two kinds have LEF and Verilog but no Liberty, as the kit's tap
+and fill cells are absent from its Liberty too.
+
+The domino cells (see doc/cells.md) precharge while `PC` is low: their data inputs either settle during
+precharge, with setup before `PC` rises and hold after it falls, or arrive during evaluate and may only
+rise; Liberty and the specify blocks carry both.
+
 ## Tools
 
-The project needs, on PATH: `signoff` (the sign-off command), Magic, Netgen, ngspice, KLayout, Python
-3.11 and GNU make, and the sky130A kit under `$PDK_ROOT`. A missing tool or venv stops `make` with a
-message.
+The project needs, on PATH: `signoff` (the sign-off command, a tool the machine provides; it is not part
+of this repository), Magic, Netgen, ngspice, KLayout, OpenROAD and Yosys (for the tests of tap and fill),
+Python 3.11 and GNU make, and the sky130A kit under `$PDK_ROOT`. A missing tool or venv stops `make` with
+a message.
 
 ## Sign-off
 

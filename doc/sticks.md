@@ -42,6 +42,14 @@ poly lines through it.
 
 A cell with no grid (the fill cells) is the bare template: rails, well, implants and boundary.
 
+The LEF class follows from the grid, as the kit's classes do:
+
+| cell | LEF class | kit's cell of the class |
+|---|---|---|
+| no grid | `CORE SPACER` | `fill_1` |
+| tap rows and no transistor | `CORE WELLTAP` | `tapvpwrvgnd_1` |
+| any other | `CORE` | |
+
 ## Rows
 
 | row | meaning |
@@ -110,8 +118,14 @@ over each run of keepers with no other gate between, and keeps its gate 0.36 um 
 
 ## What the compiler checks
 
-A fault stops the compiler with the file and line: an unknown glyph or row, a row with the wrong number
-of columns, a device narrower than difftap.2 (0.36 um under areaid.standardc) or shorter than poly.1a, a
-diffusion that starts or ends without a contact, a `|` that joins nothing, a cell too narrow for its
-columns, a port with no pin mark, and rows that do not fit between the rails or keep ndiff and pdiff
-out of their bands. Spacing is computed, not checked: DRC in `signoff run` is the judge of the result.
+A fault stops the compiler with the file and line: a cell named otherwise than its file, a net written
+at one place only that is neither a port nor VPWR or VGND (a misspelling; a dynamic node `X_...` is no
+exception), an unknown glyph or row, a row with the wrong number of columns, a device narrower than
+difftap.2 (0.36 um under areaid.standardc) or shorter than poly.1a, a diffusion that starts or ends
+without a contact, a `|` that joins nothing, a cell too narrow for its columns, a port with no pin mark,
+and rows that do not fit between the rails or keep ndiff and pdiff out of their bands. Spacing is
+computed, not checked: DRC in `signoff run` is the judge of the result.
+
+Every stick given on the command line is compiled before any layout is written, so a fault in one leaves
+no GDS of any; each file is written beside its target and renamed, so a failed write leaves no part of
+one.

@@ -52,7 +52,8 @@ the four input cases (two for each rail).
 | ss, 1.60 V, 125 C | 398.0 | 300.5 | 233.9 | 219.6 |
 
 In every case and corner the rising rail reached 100 % of VDD before PC fell, and the other rail stayed
-under 3 % of VDD (2.8 % at most).
+under 3 % of VDD (2.8 % at most). The bench's limits are the logic check's: the rising rail within 10 %
+of VDD before PC falls, the other never above 10 %; it exits non-zero on a miss, and this run passed.
 
 ## ifr_mdslice delay
 
@@ -84,8 +85,9 @@ the cases that raise it:
 The four-high generate stack (XF, AT, ADD and the foot) evaluates at ss, 100 C and 125 C: COT rises to
 100 % of VDD in the generate case. While PC rises, XF, which is to stay low in the xor case, peaks at
 9.1 % of VDD at tt and 12.4 % at ss, 125 C, and falls back within 150 ps; in every other case the rail
-that stays low peaks under 3.3 %. The cause is not established; this is open (signoff/pending,
-brief:carry:pc_coupling).
+that stays low peaks under 3.3 %. The bench therefore fails ifr_carry at ss, 100 C and 125 C (xor
+case, other_peak_pct 12.12 and 12.43 against its limit of 10; the run's last lines). The cause is not
+established; this is open (signoff/pending, brief:carry:pc_coupling).
 
 ## Keeper length
 
@@ -103,5 +105,5 @@ keepers use L 0.7 um, out of that range.
 
 ## Build time
 
-`make gds` for the seven cells takes 0.5 to 0.6 s on this machine (three runs of
+`make gds` for the nine cells takes 0.5 to 0.6 s on this machine (three runs of
 `/usr/bin/time make gds`: 0.51, 0.58, 0.64 s); the bound is 10 s.

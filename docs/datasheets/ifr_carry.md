@@ -17,28 +17,28 @@ Dual-rail carry, X = A ^ B and sum; the carry-in rails are null unless ADD.
 | SF | `PC & ((((AT & BF) \| (AF & BT)) & CIT) \| (((AT & BT) \| (AF & BF)) & CIF))` |
 
 Precharged while `!PC`: the outputs are low, and the data inputs may move only then; in evaluate they may only rise.
-Legal inputs: `(AT ^ AF) & (BT ^ BF) & !(CIT & CIF)`.
+Legal inputs: `!(AT & AF) & !(BT & BF) & !(CIT & CIF)`.
 
 ## Pins
 
-| pin | direction | capacitance tt (fF) | capacitance ss (fF) |
+| pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| AT | input | 4.11 | 4.09 |
-| AF | input | 5.17 | 5.15 |
+| AT | input | 4.10 | 4.09 |
+| AF | input | 5.00 | 4.99 |
 | BT | input | 2.25 | 2.22 |
 | BF | input | 2.42 | 2.40 |
-| CIT | input | 4.65 | 4.61 |
-| CIF | input | 3.98 | 3.94 |
-| PC | input | 20.37 | 20.29 |
-| ADD | input | 2.59 | 2.56 |
-| COT | output | – | – |
-| COF | output | – | – |
-| XT | output | – | – |
-| XF | output | – | – |
-| ST | output | – | – |
-| SF | output | – | – |
+| CIT | input | 4.64 | 4.60 |
+| CIF | input | 3.95 | 3.91 |
+| PC | input | 21.23 | 20.99 |
+| ADD | input | 2.57 | 2.54 |
+| COT | output | 20.00 | 20.00 |
+| COF | output | 20.00 | 20.00 |
+| XT | output | 38.30 | 24.70 |
+| XF | output | 40.10 | 26.10 |
+| ST | output | 47.90 | 33.50 |
+| SF | output | 47.70 | 33.40 |
 
-Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
+An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
 
 ## Size
 
@@ -52,25 +52,49 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
+| AT | COT | rise | 854.4 | 306.6 | 79.6 | 1384.7 | 447.5 | 63.6 |
+| AF | COT | rise | 869.5 | 306.6 | 77.8 | 1405.6 | 431.7 | 62.8 |
+| BT | COT | rise | 860.6 | 306.6 | 79.9 | 1404.5 | 447.5 | 63.8 |
+| BF | COT | rise | 860.0 | 306.6 | 79.9 | 1395.9 | 431.7 | 64.4 |
 | CIT | COT | rise | 417.2 | 305.6 | 37.3 | 656.7 | 430.5 | 30.1 |
 | PC | COT | rise | 861.1 | 306.6 | 67.0 | 1416.9 | 447.5 | 53.7 |
 | PC | COT | fall | 287.5 | 123.1 | 82.8 | 414.7 | 202.4 | 65.8 |
 | ADD | COT | rise | 469.9 | 313.1 | 16.8 | 774.7 | 446.4 | 13.8 |
+| AT | COF | rise | 851.2 | 306.1 | 79.4 | 1372.3 | 430.8 | 64.0 |
+| AF | COF | rise | 866.2 | 306.1 | 77.6 | 1399.7 | 430.8 | 62.6 |
+| BT | COF | rise | 857.4 | 306.1 | 79.7 | 1391.4 | 430.8 | 64.2 |
+| BF | COF | rise | 856.8 | 306.1 | 79.7 | 1396.4 | 446.3 | 63.6 |
 | CIF | COF | rise | 412.8 | 305.1 | 35.4 | 647.9 | 429.7 | 28.5 |
 | PC | COF | rise | 857.9 | 306.1 | 66.8 | 1410.0 | 446.3 | 53.5 |
 | PC | COF | fall | 284.8 | 122.4 | 82.4 | 410.5 | 201.2 | 65.5 |
 | ADD | COF | rise | 466.1 | 312.4 | 16.6 | 767.2 | 445.2 | 13.7 |
+| AT | XT | rise | 541.6 | 477.0 | 81.2 | 830.0 | 652.0 | 65.2 |
+| AF | XT | rise | 557.6 | 477.1 | 79.6 | 859.6 | 652.1 | 63.9 |
+| BT | XT | rise | 549.8 | 477.0 | 81.8 | 852.6 | 651.9 | 65.6 |
+| BF | XT | rise | 549.1 | 477.0 | 81.8 | 851.3 | 651.8 | 65.6 |
 | PC | XT | rise | 549.1 | 477.1 | 68.7 | 864.0 | 652.0 | 55.5 |
 | PC | XT | fall | 354.3 | 173.0 | 87.9 | 524.7 | 287.3 | 69.8 |
+| AT | XF | rise | 496.5 | 447.6 | 80.4 | 749.8 | 619.2 | 64.5 |
+| AF | XF | rise | 502.1 | 446.9 | 77.1 | 758.2 | 618.5 | 61.9 |
+| BT | XF | rise | 505.8 | 447.5 | 81.2 | 774.2 | 619.0 | 65.1 |
+| BF | XF | rise | 505.4 | 446.9 | 80.9 | 774.0 | 618.6 | 64.9 |
 | PC | XF | rise | 495.1 | 447.1 | 66.3 | 776.2 | 618.9 | 53.9 |
 | PC | XF | fall | 313.2 | 166.4 | 81.7 | 458.9 | 276.3 | 64.8 |
-| CIT | ST | rise | 409.7 | 303.0 | 15.5 | 641.2 | 426.6 | 12.5 |
+| AT | ST | rise | 847.8 | 304.4 | 79.4 | 1366.8 | 428.5 | 64.0 |
+| AF | ST | rise | 862.5 | 304.4 | 77.6 | 1393.8 | 428.5 | 62.6 |
+| BT | ST | rise | 854.1 | 304.4 | 79.7 | 1385.9 | 428.5 | 64.2 |
+| BF | ST | rise | 853.5 | 304.4 | 79.7 | 1384.7 | 428.5 | 64.2 |
+| CIT | ST | rise | 409.7 | 303.0 | 16.4 | 641.1 | 426.6 | 13.2 |
 | CIF | ST | rise | 416.9 | 303.3 | 35.4 | 655.8 | 427.2 | 28.6 |
 | PC | ST | rise | 854.6 | 304.4 | 66.8 | 1399.3 | 428.5 | 54.2 |
 | PC | ST | fall | 276.4 | 124.5 | 87.4 | 399.9 | 205.3 | 69.5 |
+| AT | SF | rise | 847.6 | 307.6 | 79.6 | 1365.9 | 432.9 | 64.2 |
+| AF | SF | rise | 862.3 | 307.6 | 77.8 | 1392.8 | 432.9 | 62.8 |
+| BT | SF | rise | 853.9 | 307.6 | 79.9 | 1384.9 | 432.9 | 64.3 |
+| BF | SF | rise | 853.3 | 307.6 | 79.9 | 1383.7 | 432.9 | 64.4 |
 | CIT | SF | rise | 413.3 | 306.7 | 37.3 | 648.6 | 431.8 | 30.0 |
-| CIF | SF | rise | 416.4 | 306.2 | 16.1 | 652.1 | 431.1 | 12.9 |
+| CIF | SF | rise | 416.3 | 306.2 | 15.9 | 652.0 | 431.1 | 12.8 |
 | PC | SF | rise | 854.4 | 307.6 | 67.0 | 1398.3 | 432.9 | 54.4 |
 | PC | SF | fall | 276.0 | 125.1 | 88.1 | 399.2 | 206.2 | 70.0 |
 
-Leakage, the mean of the sampled states: 0.177 nW at tt, 1.211 nW at ss.
+Leakage, the mean of the sampled states: 0.172 nW at tt, 1.206 nW at ss.

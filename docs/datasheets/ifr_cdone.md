@@ -13,13 +13,13 @@ Completion OR node of one carry rail pair.
 
 ## Pins
 
-| pin | direction | capacitance tt (fF) | capacitance ss (fF) |
+| pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
 | CT | input | 2.34 | 2.29 |
 | CF | input | 1.95 | 1.89 |
-| D | output | – | – |
+| D | output | 60.00 | 60.00 |
 
-Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
+An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
 
 ## Size
 

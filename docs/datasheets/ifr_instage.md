@@ -16,16 +16,16 @@ Precharged while `!PC`: the outputs are low, and the data inputs may move only t
 
 ## Pins
 
-| pin | direction | capacitance tt (fF) | capacitance ss (fF) |
+| pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
 | D | input | 6.44 | 6.61 |
 | INV | input | 4.34 | 4.33 |
 | ZERO | input | 4.03 | 3.99 |
-| PC | input | 5.70 | 5.61 |
-| T | output | – | – |
-| F | output | – | – |
+| PC | input | 5.70 | 5.62 |
+| T | output | 47.50 | 33.10 |
+| F | output | 48.20 | 33.80 |
 
-Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
+An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
 
 ## Size
 
@@ -43,5 +43,24 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 | PC | T | fall | 266.2 | 121.7 | 23.6 | 383.1 | 201.9 | 18.7 |
 | PC | F | rise | 356.0 | 298.0 | 11.5 | 535.5 | 415.6 | 9.2 |
 | PC | F | fall | 270.9 | 119.2 | 24.4 | 390.5 | 196.9 | 19.5 |
+
+## Setup and hold
+
+Inputs that settle while the clock is low: setup before it rises, hold after it falls, at an input slew of 150 ps on both pins; a negative setup is time after the clock rises, a negative hold time before it falls.
+
+| input | clock | check | edge | tt (ps) | ss (ps) |
+|---|---|---|---|---|---|
+| D | PC | hold | rise | -236 | -378 |
+| D | PC | hold | fall | -280 | -420 |
+| D | PC | setup | rise | 174 | 282 |
+| D | PC | setup | fall | 256 | 360 |
+| INV | PC | hold | rise | -310 | -490 |
+| INV | PC | hold | fall | -290 | -438 |
+| INV | PC | setup | rise | 220 | 328 |
+| INV | PC | setup | fall | 212 | 304 |
+| ZERO | PC | hold | rise | -144 | -214 |
+| ZERO | PC | hold | fall | -228 | -340 |
+| ZERO | PC | setup | rise | 0 | -24 |
+| ZERO | PC | setup | fall | 56 | 48 |
 
 Leakage, the mean of the sampled states: 0.112 nW at tt, 0.857 nW at ss.

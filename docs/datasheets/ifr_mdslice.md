@@ -15,13 +15,13 @@ Precharged while `!PC`: the outputs are low, and the data inputs may move only t
 
 ## Pins
 
-| pin | direction | capacitance tt (fF) | capacitance ss (fF) |
+| pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
 | PC | input | 5.52 | 5.42 |
 | LOG | input | 0.70 | 0.69 |
-| MD | output | – | – |
+| MD | output | 50.40 | 36.10 |
 
-Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
+An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
 
 ## Size
 
