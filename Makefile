@@ -7,8 +7,10 @@ PY          := $(VENV)/bin/python
 PY_HDL      := $(VENV_HDL)/bin/python
 TOOLS       := magic netgen ngspice signoff
 
-CELLS       := ifr_tap ifr_fill_1 ifr_fill_2 ifr_fill_4 ifr_fill_8 ifr_cdone ifr_instage ifr_mdslice ifr_carry
-LOGIC_CELLS := ifr_cdone ifr_instage ifr_mdslice ifr_carry
+CELLS       := ifr_tap ifr_fill_1 ifr_fill_2 ifr_fill_4 ifr_fill_8 ifr_cdone ifr_instage ifr_mdslice ifr_carry \
+               ifr_logic ifr_outmux ifr_inv_1 ifr_inv_2 ifr_inv_4 ifr_buf_1 ifr_buf_2 ifr_buf_4 ifr_tie
+LOGIC_CELLS := ifr_cdone ifr_instage ifr_mdslice ifr_carry ifr_logic ifr_outmux \
+               ifr_inv_1 ifr_inv_2 ifr_inv_4 ifr_buf_1 ifr_buf_2 ifr_buf_4 ifr_tie
 GDS_DIR     ?= build/gds
 NETLIST_DIR ?= netlists
 LEF_DIR     ?= lef
@@ -19,7 +21,7 @@ KLAYOUT_PY  ?= $(PYTHON_EXE)
 LIB_TT      := ifripple__tt_025C_1v80.lib
 LIB_SS      := ifripple__ss_100C_1v60.lib
 
-.PHONY: all tools venv netlists gds lef extracted lib verilog datasheets pictures macro wrapper alu test check clean
+.PHONY: all tools venv netlists gds lef extracted lib verilog datasheets pictures slice macro wrapper alu test check clean
 
 all: netlists gds lef lib verilog datasheets
 
@@ -72,6 +74,11 @@ pictures: gds
 	@for cell in $(LOGIC_CELLS); do \
 	  $(KLAYOUT_PY) -m ifripple.views.picture $(GDS_DIR)/$$cell.gds $(SHEET_DIR)/$$cell.png || exit 1; \
 	done
+
+# the slice bench on the extracted cells and the kit's fa_1
+slice: extracted
+	signoff extract signoff/ifripple.toml sky130_fd_sc_hd__fa_1
+	$(PY) -m ifripple.bench.slice --lib $(LIB_DIR)
 
 macro wrapper alu:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 1

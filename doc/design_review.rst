@@ -136,3 +136,42 @@ Second review
      - done_margin_ps and reset_margin_ps in exh4, rand8 and smoke8 at the stated load
      - open: ifr_carry's Liberty gives COT and COF max_capacitance 20 fF; ifr_outmux, ifr_donesel
        and the margin benches are not built (``brief:review:output_load``)
+
+Lean slice revision
+-------------------
+
+The findings of the review of the lean slice (the plan's section 2 as revised) that concern the cells
+built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 14
+     - The footless-gate rule let the PCA-clocked carry pair drop its foot. In an AND with A = B = 1,
+       PCA stays low, the generate branch fights the precharge pfet all evaluate, COT drifts up, and
+       the next bit's S fires: Y = 1 where AND gives 0.
+     - serious
+     - The rule is stated per clock: a gate drops its foot only if every input is null whenever its own
+       clock is low. The PCA pair keeps its foot.
+     - ``tests/test_circuits.py::test_every_rail_keeps_its_foot`` (no path from X_COT or X_COF to
+       ground but through the PCA foot, and none from any PC rail but through its PC foot); signoff's
+       logic check of ifr_carry at tt and ss; exh4 mismatches on AND and BIC once the macro exists
+     - covered in the cell: ifr_carry's carry pair has one 0.75 um foot on PCA, and the logic check
+       passes; exh4 is not written
+   * - 15
+     - The 150 ps a bit target rests on a schematic 105 ps; with the first form's extraction factor and
+       a routed hop and climb to ifr_cdone, about 198 ps.
+     - serious
+     - ifr_cdone sits beside ifr_carry in row 1 and the hop runs straight over the tap; the slice bench
+       loads each carry rail with that hop's capacitance.
+     - ``python -m ifripple.bench.slice``: an 8-bit chain of extracted ifr_carry, each rail loaded by the
+       next carry, an ifr_cdone and 2.76 fF of met1 (a 32.6 um hop, from the cells' LEF); chain8's slope
+       once the macro is extracted
+     - open: 157.7 ps a bit at tt (reports/cells.md, ``brief:slice:ripple``); chain8 is not written

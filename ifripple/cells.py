@@ -24,20 +24,19 @@ _X_FALSE = "((AT & BT) | (AF & BF))"
 
 FUNCTIONS = {
     "ifr_carry": CellFunction(
-        inputs=["AT", "AF", "BT", "BF", "CIT", "CIF", "PC", "ADD"],
+        inputs=["AT", "AF", "BT", "BF", "CIT", "CIF", "PC", "PCA"],
         outputs={
-            "COT": f"PC & (({_X_TRUE} & CIT) | ({_X_FALSE} & AT & ADD))",
-            "COF": f"PC & (({_X_TRUE} & CIF) | ({_X_FALSE} & AF & ADD))",
             "XT": f"PC & {_X_TRUE}",
             "XF": f"PC & {_X_FALSE}",
-            "ST": f"PC & (({_X_TRUE} & CIF) | ({_X_FALSE} & CIT))",
-            "SF": f"PC & (({_X_TRUE} & CIT) | ({_X_FALSE} & CIF))",
+            "COT": f"PCA & ((AT & BT) | ({_X_TRUE} & CIT))",
+            "COF": f"PCA & ((AF & BF) | ({_X_TRUE} & CIF))",
+            "S": f"PC & (({_X_TRUE} & CIF) | ({_X_FALSE} & CIT))",
         },
-        precharge="!PC",
-        legal="!(AT & AF) & !(BT & BF) & !(CIT & CIF)",
-        about="dual-rail carry, X = A ^ B and sum; the carry-in rails are null unless ADD",
+        precharge="!PC & !PCA",
+        legal="!(AT & AF) & !(BT & BF) & !(CIT & CIF) & (PC | !PCA)",
+        about="dual-rail carry: X = A ^ B and the sum on PC, the carry pair on PCA (high only in adds)",
         max_load={"COT": 0.02, "COF": 0.02},    # Cells, Output loads
-        evaluate_inputs=["AT", "AF", "BT", "BF", "CIT", "CIF", "ADD"],
+        evaluate_inputs=["AT", "AF", "BT", "BF", "CIT", "CIF"],
     ),
     "ifr_mdslice": CellFunction(
         inputs=["PC", "LOG"],
@@ -47,15 +46,41 @@ FUNCTIONS = {
         about="matched delay of the logical path; rises in evaluate when LOG is high",
     ),
     "ifr_instage": CellFunction(
-        inputs=["D", "INV", "ZERO", "PC"],
-        outputs={"T": "PC & ~ZERO & (D ^ INV)", "F": "PC & (ZERO | ~(D ^ INV))"},
+        inputs=["D", "POS", "NEG", "ZERO", "PC"],
+        outputs={"T": "PC & ((D & POS) | (~D & NEG))", "F": "PC & ((~D & POS) | (D & NEG) | ZERO)"},
         precharge="!PC",
-        precharge_inputs=["D", "INV", "ZERO"],
-        about="conditional inversion to dual rail; both rails low in precharge",
+        evaluate_inputs=["POS", "NEG", "ZERO"],
+        precharge_inputs=["D"],
+        about="operand to dual rail: as is, inverted or zero, by the one-hot POS, NEG, ZERO",
+    ),
+    "ifr_logic": CellFunction(
+        inputs=["AT", "BT", "XT", "FAND", "FOR", "FXOR", "PC"],
+        outputs={"L": "PC & ((FAND & AT & BT) | (FOR & (AT | BT)) | (FXOR & XT))"},
+        precharge="!PC",
+        legal="!(FAND & FOR) & !(FAND & FXOR) & !(FOR & FXOR)",
+        about="logical result on one rail; FAND, FOR and FXOR are one-hot or all low",
+        evaluate_inputs=["AT", "BT", "XT", "FAND", "FOR", "FXOR"],
+    ),
+    "ifr_outmux": CellFunction(
+        inputs=["S", "L"],
+        outputs={"Y": "S | L"},
+        about="result select and output driver: the sum in add, the logical result otherwise",
+        max_load={"Y": 0.05},                   # Cells, Output loads
     ),
     "ifr_cdone": CellFunction(
         inputs=["CT", "CF"],
         outputs={"D": "CT | CF"},
         about="completion OR node of one carry rail pair",
+    ),
+    "ifr_inv_1": CellFunction(inputs=["A"], outputs={"Y": "~A"}, about="inverter, drive strength 1"),
+    "ifr_inv_2": CellFunction(inputs=["A"], outputs={"Y": "~A"}, about="inverter, drive strength 2"),
+    "ifr_inv_4": CellFunction(inputs=["A"], outputs={"Y": "~A"}, about="inverter, drive strength 4"),
+    "ifr_buf_1": CellFunction(inputs=["A"], outputs={"Y": "A"}, about="buffer, drive strength 1"),
+    "ifr_buf_2": CellFunction(inputs=["A"], outputs={"Y": "A"}, about="buffer, drive strength 2"),
+    "ifr_buf_4": CellFunction(inputs=["A"], outputs={"Y": "A"}, about="buffer, drive strength 4"),
+    "ifr_tie": CellFunction(
+        inputs=[],
+        outputs={"HI": "1'b1", "LO": "1'b0"},
+        about="tie cell: HI high and LO low, each through a transistor whose gate is held, never a rail",
     ),
 }

@@ -1,7 +1,7 @@
 import pytest
 
 from ifripple.cells import FUNCTIONS, CellFunction
-from ifripple.char.arcs import HOLD, SETUP, arcs, check_declaration, constraints
+from ifripple.char.arcs import HOLD, SETUP, arcs, check_declaration, constraints, evaluate, states
 
 
 def domino(**changes):
@@ -89,6 +89,22 @@ def test_evaluate_input_that_lowers_an_output_fails(cell):
         arcs(name)
 
 
+
+# constants
+
+@pytest.mark.parametrize("expression, value", [("1'b1", 1), ("1'b0", 0), ("~1'b0", 1), ("A & 1'b1", 1),
+                                               ("A & 1'B0", 0), ("A | 1'b0", 1)])
+def test_constants_evaluate(expression, value):
+    assert evaluate(expression, {"A": 1}) == value
+
+
+def test_constant_outputs_have_one_state_and_no_arcs(monkeypatch):
+    monkeypatch.setitem(FUNCTIONS, "test_tie", CellFunction(inputs=[], outputs={"HI": "1'b1", "LO": "1'b0"}))
+    assert list(states("test_tie")) == [{}]
+    assert arcs("test_tie") == []
+    assert [evaluate(e, {}) for e in FUNCTIONS["test_tie"].outputs.values()] == [1, 0]
+
+
 # constraints
 
 def test_precharge_input_gets_setup_and_hold(cell):
@@ -108,3 +124,15 @@ def test_constraint_states_are_those_where_the_input_decides(cell):
 def test_precharge_input_that_decides_nothing_fails(cell):
     with pytest.raises(ValueError, match="decides no output"):
         constraints(cell(outputs={"YT": "PC & AT & BT", "YF": "PC & (AF | BF)"}))
+
+
+def test_second_clock_gets_both_edges(cell):
+    name = cell(inputs=["AT", "AF", "BT", "BF", "S", "PC", "PCA"],
+                outputs={"YT": "PC & S & AT & BT", "YF": "PCA & S & (AF | BF)"},
+                precharge="!PC & !PCA", legal="!(AT & AF) & !(BT & BF) & (PC | !PCA)")
+    found = {(a.pin, a.output, a.rise_only) for a in arcs(name)}
+    assert ("PCA", "YF", False) in found and ("PC", "YT", False) in found
+    assert ("PC", "YF", False) not in found
+    with pytest.raises(ValueError, match="clock PCA"):
+        check_declaration(cell(precharge="!PC & !PCA", inputs=["AT", "AF", "BT", "BF", "S", "PC", "PCA"],
+                               evaluate_inputs=["AT", "AF", "BT", "BF", "PCA"]))

@@ -525,3 +525,28 @@ def test_options_agree_with_a_finer_run(tmp_path):
     for plain, fine in zip(results["plain"], results["finer"]):
         for edge in ("rise", "fall"):
             assert abs(plain[edge]["delay"] - fine[edge]["delay"]) < 0.002
+
+
+# reuse of a cell's last measurements
+
+def test_reuse_only_while_nothing_changed(tmp_path, monkeypatch):
+    netlists, lefs = tmp_path / "net", tmp_path / "lef"
+    netlists.mkdir()
+    lefs.mkdir()
+    (netlists / "ifr_cdone.spice").write_text(".subckt ifr_cdone CT CF VGND VNB VPB VPWR D\n.ends\n")
+    (lefs / "ifr_cdone.lef").write_text("SIZE 2.3 BY 5.1 ;\n")
+    calls = []
+    monkeypatch.setattr(Runner, "measure", lambda self, name: calls.append(name) or {"area": len(calls)})
+    runner = Runner("tt", str(netlists), str(lefs), str(tmp_path / "work"), 1, reuse=True)
+    assert runner.cell("ifr_cdone") == {"area": 1}
+    assert runner.cell("ifr_cdone") == {"area": 1} and len(calls) == 1
+
+    # a changed netlist is measured again
+    (netlists / "ifr_cdone.spice").write_text(".subckt ifr_cdone CT CF VGND VNB VPB VPWR D\n* changed\n.ends\n")
+    assert runner.cell("ifr_cdone") == {"area": 2}
+
+    # without reuse, always measured
+    plain = Runner("tt", str(netlists), str(lefs), str(tmp_path / "work"), 1)
+    assert plain.cell("ifr_cdone") == {"area": 3}
+    runner.pool.shutdown()
+    plain.pool.shutdown()

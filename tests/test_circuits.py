@@ -17,10 +17,19 @@ PORTS = {
     "ifr_fill_4": ["VGND", "VNB", "VPB", "VPWR"],
     "ifr_fill_8": ["VGND", "VNB", "VPB", "VPWR"],
     "ifr_cdone": ["CT", "CF", "VGND", "VNB", "VPB", "VPWR", "D"],
-    "ifr_instage": ["D", "INV", "ZERO", "PC", "VGND", "VNB", "VPB", "VPWR", "T", "F"],
+    "ifr_instage": ["D", "POS", "NEG", "ZERO", "PC", "VGND", "VNB", "VPB", "VPWR", "T", "F"],
     "ifr_mdslice": ["PC", "LOG", "VGND", "VNB", "VPB", "VPWR", "MD"],
-    "ifr_carry": ["AT", "AF", "BT", "BF", "CIT", "CIF", "PC", "ADD", "VGND", "VNB", "VPB", "VPWR",
-                  "COT", "COF", "XT", "XF", "ST", "SF"],
+    "ifr_carry": ["AT", "AF", "BT", "BF", "CIT", "CIF", "PC", "PCA", "VGND", "VNB", "VPB", "VPWR",
+                  "XT", "XF", "COT", "COF", "S"],
+    "ifr_inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "ifr_inv_2": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "ifr_inv_4": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "ifr_buf_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "ifr_buf_2": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "ifr_buf_4": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "ifr_tie": ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"],
+    "ifr_logic": ["AT", "BT", "XT", "FAND", "FOR", "FXOR", "PC", "VGND", "VNB", "VPB", "VPWR", "L"],
+    "ifr_outmux": ["S", "L", "VGND", "VNB", "VPB", "VPWR", "Y"],
 }
 
 
@@ -105,3 +114,63 @@ def test_mdslice_stages_follow_the_parameter():
 
     assert devices(1) == 25
     assert devices(3) == devices(1) + 8
+
+
+def test_logic_rail_shares_one_foot():
+    devices = [line.split() for line in spice(CELLS["ifr_logic"]).splitlines() if line.startswith("X")]
+    feet = [device for device in devices if device[2] == "PC" and "nfet" in device[5]]
+    assert len(devices) == 13
+    assert [device[0] for device in feet] == ["Xl_foot_nfet"]
+    assert sum(1 for device in devices if device[3] == "l_foot") == 3
+
+
+def test_parallel_stage_shares_both_nodes():
+    devices = {line.split()[0]: line.split() for line in spice(CELLS["ifr_logic"]).splitlines()
+               if line.startswith("X")}
+    assert devices["Xl_2_at"][1] == devices["Xl_2_bt"][1] == "X_L"
+    assert devices["Xl_2_at"][3] == devices["Xl_2_bt"][3] == "l_foot_for"
+
+
+# feet: no dynamic node reaches ground but through its clock
+
+def channels(text):
+    """(drain, gate, source) of every nfet in a netlist."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and any("nfet" in word for word in words):
+            found.append((words[1], words[2], words[3]))
+    return found
+
+
+def reaches_ground(text, node, cut):
+    """Whether node reaches VGND through nfet channels, leaving out those gated by cut."""
+    edges = [(d, s) for d, g, s in channels(text) if g != cut]
+    seen, stack = {node}, [node]
+    while stack:
+        here = stack.pop()
+        for a, b in edges:
+            for near, far in ((a, b), (b, a)):
+                if near == here and far not in seen:
+                    if far == "VGND":
+                        return True
+                    seen.add(far)
+                    stack.append(far)
+    return False
+
+
+@pytest.mark.parametrize("cell, node, clock", [
+    ("ifr_carry", "X_COT", "PCA"), ("ifr_carry", "X_COF", "PCA"),
+    ("ifr_carry", "X_XT", "PC"), ("ifr_carry", "X_XF", "PC"), ("ifr_carry", "X_S", "PC"),
+    ("ifr_instage", "X_T", "PC"), ("ifr_instage", "X_F", "PC"), ("ifr_logic", "X_L", "PC"),
+])
+def test_every_rail_keeps_its_foot(cell, node, clock):
+    """Design review, lean slice, row 14: the PCA-clocked carry pair keeps its foot, as every rail does."""
+    text = spice(CELLS[cell])
+    assert reaches_ground(text, node, None)
+    assert not reaches_ground(text, node, clock)
+
+
+def test_a_footless_rail_is_seen():
+    text = "Xa X_N A m VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nXb m B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+    assert reaches_ground(text, "X_N", "PC")

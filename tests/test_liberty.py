@@ -165,3 +165,14 @@ def test_sta_times_an_evaluate_input_and_a_setup(tmp_path, monkeypatch):
     assert "Warning" not in output and "Error" not in output, output
     assert "No paths found" not in output, output
     assert "library setup time" in output and "library hold time" in output, output
+
+
+def test_constants_and_a_cell_with_no_inputs(tmp_path, monkeypatch):
+    monkeypatch.setitem(FUNCTIONS, "test_tie", CellFunction(
+        inputs=[], outputs={"HI": "1'b1", "LO": "1'b0"}, about="test tie"))
+    entry = {"area": 7.0, "inputs": {}, "leakage": [("", -1e-9)], "arcs": [], "constraints": {}}
+    path, read = write_and_read(tmp_path, "test_tie", entry)
+    assert read["pins"]["HI"]["function"] == "(1)" and read["pins"]["LO"]["function"] == "(0)"
+    text = path.read_text()
+    assert "cell_leakage_power : 0.000000;" in text
+    assert "when" not in text

@@ -120,6 +120,24 @@ def test_cdone_devices_and_pins():
     assert sorted(layout.ports) == ["CF", "CT", "D"]
 
 
+@pytest.mark.parametrize("name, transistors, ports", [
+    ("ifr_inv_1", 2, ["A", "Y"]), ("ifr_inv_4", 4, ["A", "Y"]), ("ifr_buf_1", 4, ["A", "Y"]),
+    ("ifr_buf_4", 8, ["A", "Y"]), ("ifr_tie", 4, ["HI", "LO"]),
+    ("ifr_logic", 14, ["AT", "BT", "FAND", "FOR", "FXOR", "L", "PC", "XT"]),
+    ("ifr_outmux", 8, ["L", "S", "Y"]),
+])
+def test_cell_devices_and_pins(name, transistors, ports):
+    layout = compile_stick(read(os.path.join(CELLS, name + ".stick")))
+    assert layout.transistors == transistors
+    assert sorted(layout.ports) == ports
+
+
+def test_logic_dynamic_node_is_labelled():
+    layout = compile_stick(read(os.path.join(CELLS, "ifr_logic.stick")))
+    assert [label.text for label in layout.labels].count("X_L") == 1
+    assert "X_L" not in layout.ports
+
+
 # keepers
 
 def hvtp_and_gates(layout):
@@ -198,6 +216,25 @@ def test_repeat_of_zero_stops():
 def test_repeat_of_unknown_param_stops():
     error = stops("repeat_unknown", "no param n")
     assert error.line == 11
+
+
+# slices of other widths
+
+def test_slices_keep_their_own_widths():
+    layout = compiled("slice_widths")
+    widths = sorted(round(s.y1 - s.y0, 3) for s in layout.shapes if s.layer == "gate" and s.kind == "p")
+    assert widths == [0.42, 0.84]
+
+    # both stand on the row's lower edge; the row is as tall as its widest slice
+    bottoms = {round(s.y0, 3) for s in layout.shapes if s.layer == "gate" and s.kind == "p"}
+    assert len(bottoms) == 1
+    stick = read(case("slice_widths"))
+    assert [row.width for row in stick.rows if row.kind == "p"] == [0.84]
+
+
+def test_slices_of_other_row_kinds_stop():
+    error = stops("slice_kinds", "rows differ")
+    assert error.line == 9
 
 
 # two n rows

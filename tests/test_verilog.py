@@ -67,3 +67,10 @@ def test_unknown_cell_fails(tmp_path, capsys):
     assert verilog.main([str(out), "ifr_mdslice", "nokit_inv", "--liberty", CASE]) == 1
     assert "no function for nokit_inv" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_constant_outputs_and_no_inputs():
+    lines = verilog.module("ifr_tie").splitlines()
+    assert "module ifr_tie (HI, LO);" in lines
+    assert not any(line.strip().startswith("input") for line in lines)
+    assert "    assign HI = 1'b1;" in lines and "    assign LO = 1'b0;" in lines

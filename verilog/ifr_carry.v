@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
-module ifr_carry (AT, AF, BT, BF, CIT, CIF, PC, ADD, COT, COF, XT, XF, ST, SF);
+module ifr_carry (AT, AF, BT, BF, CIT, CIF, PC, PCA, XT, XF, COT, COF, S);
     input AT;
     input AF;
     input BT;
@@ -10,61 +10,50 @@ module ifr_carry (AT, AF, BT, BF, CIT, CIF, PC, ADD, COT, COF, XT, XF, ST, SF);
     input CIT;
     input CIF;
     input PC;
-    input ADD;
-    output COT;
-    output COF;
+    input PCA;
     output XT;
     output XF;
-    output ST;
-    output SF;
+    output COT;
+    output COF;
+    output S;
 
-    assign COT = PC & ((((AT & BF) | (AF & BT)) & CIT) | (((AT & BT) | (AF & BF)) & AT & ADD));
-    assign COF = PC & ((((AT & BF) | (AF & BT)) & CIF) | (((AT & BT) | (AF & BF)) & AF & ADD));
     assign XT = PC & ((AT & BF) | (AF & BT));
     assign XF = PC & ((AT & BT) | (AF & BF));
-    assign ST = PC & ((((AT & BF) | (AF & BT)) & CIF) | (((AT & BT) | (AF & BF)) & CIT));
-    assign SF = PC & ((((AT & BF) | (AF & BT)) & CIT) | (((AT & BT) | (AF & BF)) & CIF));
+    assign COT = PCA & ((AT & BT) | (((AT & BF) | (AF & BT)) & CIT));
+    assign COF = PCA & ((AF & BF) | (((AT & BF) | (AF & BT)) & CIF));
+    assign S = PC & ((((AT & BF) | (AF & BT)) & CIF) | (((AT & BT) | (AF & BF)) & CIT));
 
     // the middle entry of each table of the slow corner's Liberty
     specify
-        (ADD => COF) = 0.767;
-        (ADD => COT) = 0.775;
-        (AF => COF) = 1.400;
-        (AF => COT) = 1.406;
-        (AF => SF) = 1.393;
-        (AF => ST) = 1.394;
-        (AF => XF) = 0.758;
-        (AF => XT) = 0.860;
-        (AT => COF) = 1.372;
-        (AT => COT) = 1.385;
-        (AT => SF) = 1.366;
-        (AT => ST) = 1.367;
-        (AT => XF) = 0.750;
-        (AT => XT) = 0.830;
-        (BF => COF) = 1.396;
-        (BF => COT) = 1.396;
-        (BF => SF) = 1.384;
-        (BF => ST) = 1.385;
-        (BF => XF) = 0.774;
-        (BF => XT) = 0.851;
-        (BT => COF) = 1.391;
-        (BT => COT) = 1.404;
-        (BT => SF) = 1.385;
-        (BT => ST) = 1.386;
-        (BT => XF) = 0.774;
-        (BT => XT) = 0.853;
-        (CIF => COF) = 0.648;
-        (CIF => SF) = 0.652;
-        (CIF => ST) = 0.656;
-        (CIT => COT) = 0.657;
-        (CIT => SF) = 0.649;
-        (CIT => ST) = 0.641;
-        (PC => COF) = (1.410, 0.410);
-        (PC => COT) = (1.417, 0.415);
-        (PC => SF) = (1.398, 0.399);
-        (PC => ST) = (1.399, 0.400);
-        (PC => XF) = (0.776, 0.459);
-        (PC => XT) = (0.864, 0.525);
+        (AF => COF) = 0.832;
+        (AF => COT) = 0.794;
+        (AF => S) = 1.041;
+        (AF => XF) = 0.621;
+        (AF => XT) = 0.611;
+        (AT => COF) = 0.786;
+        (AT => COT) = 0.834;
+        (AT => S) = 1.040;
+        (AT => XF) = 0.620;
+        (AT => XT) = 0.601;
+        (BF => COF) = 0.799;
+        (BF => COT) = 0.746;
+        (BF => S) = 1.006;
+        (BF => XF) = 0.588;
+        (BF => XT) = 0.564;
+        (BT => COF) = 0.751;
+        (BT => COT) = 0.806;
+        (BT => S) = 1.013;
+        (BT => XF) = 0.595;
+        (BT => XT) = 0.566;
+        (CIF => COF) = 0.283;
+        (CIF => S) = 0.507;
+        (CIT => COT) = 0.280;
+        (CIT => S) = 0.508;
+        (PC => S) = (1.055, 0.454);
+        (PC => XF) = (0.638, 0.484);
+        (PC => XT) = (0.624, 0.478);
+        (PCA => COF) = (0.355, 0.650);
+        (PCA => COT) = (0.354, 0.645);
     endspecify
 endmodule
 

@@ -2,33 +2,31 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
-module ifr_instage (D, INV, ZERO, PC, T, F);
+module ifr_instage (D, POS, NEG, ZERO, PC, T, F);
     input D;
-    input INV;
+    input POS;
+    input NEG;
     input ZERO;
     input PC;
     output T;
     output F;
 
-    assign T = PC & ~ZERO & (D ^ INV);
-    assign F = PC & (ZERO | ~(D ^ INV));
+    assign T = PC & ((D & POS) | (~D & NEG));
+    assign F = PC & ((~D & POS) | (D & NEG) | ZERO);
 
     // the middle entry of each table of the slow corner's Liberty
     specify
-        (PC => F) = (0.536, 0.390);
-        (PC => T) = (0.637, 0.383);
-        $hold(negedge PC, posedge D, -0.378);
-        $hold(negedge PC, negedge D, -0.420);
-        $setup(posedge D, posedge PC, 0.282);
-        $setup(negedge D, posedge PC, 0.360);
-        $hold(negedge PC, posedge INV, -0.490);
-        $hold(negedge PC, negedge INV, -0.438);
-        $setup(posedge INV, posedge PC, 0.328);
-        $setup(negedge INV, posedge PC, 0.304);
-        $hold(negedge PC, posedge ZERO, -0.214);
-        $hold(negedge PC, negedge ZERO, -0.340);
-        $setup(posedge ZERO, posedge PC, -0.024);
-        $setup(negedge ZERO, posedge PC, 0.048);
+        (NEG => F) = 0.576;
+        (NEG => T) = 0.528;
+        (PC => F) = (0.714, 0.532);
+        (PC => T) = (0.716, 0.481);
+        (POS => F) = 0.574;
+        (POS => T) = 0.518;
+        (ZERO => F) = 0.459;
+        $hold(negedge PC, posedge D, -0.184);
+        $hold(negedge PC, negedge D, -0.342);
+        $setup(posedge D, posedge PC, -0.098);
+        $setup(negedge D, posedge PC, 0.028);
     endspecify
 endmodule
 

@@ -1,4 +1,6 @@
 import argparse
+import glob
+import hashlib
 import json
 import os
 import sys
@@ -62,7 +64,8 @@ def when(values):
 
 
 class Runner:
-    def __init__(self, corner, netlists, lefs, folder, jobs):
+    def __init__(self, corner, netlists, lefs, folder, jobs, reuse=False):
+        self.reuse = reuse
         self.corner = corner
         self.netlists = netlists
         self.lefs = lefs
@@ -78,6 +81,35 @@ class Runner:
             self.seconds[cell] = self.seconds.get(cell, 0.0) + time.monotonic() - start
 
     def cell(self, name):
+        """A cell's measurements; with reuse, those of the last run in the same folder, where its
+        netlist, LEF, function and the characteriser are unchanged."""
+        path = os.path.join(self.folder, self.corner, name, "result.json")
+        key = self.key(name)
+        if self.reuse and os.path.isfile(path):
+            with open(path) as handle:
+                saved = json.load(handle)
+            if saved.get("key") == key:
+                return saved["data"]
+        data = self.measure(name)
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        with open(path, "w") as handle:
+            json.dump({"key": key, "data": data}, handle)
+        return data
+
+    def key(self, name):
+        digest = hashlib.sha256(repr(FUNCTIONS[name]).encode())
+        sources = sorted(glob.glob(os.path.join(os.path.dirname(__file__), "*.py")))
+        sources += [os.path.join(self.netlists, name + ".spice"), os.path.join(self.lefs, name + ".lef")]
+        sources += [ngspice.__file__, os.path.join(os.path.dirname(ngspice.__file__), "waves.py")]
+        for source in sources:
+            try:
+                with open(source, "rb") as handle:
+                    digest.update(handle.read())
+            except OSError:
+                digest.update(b"missing")
+        return digest.hexdigest()
+
+    def measure(self, name):
         netlist = os.path.join(self.netlists, name + ".spice")
         ports = ports_of(netlist, name)
         function = FUNCTIONS[name]
@@ -164,12 +196,14 @@ def main(argv=None):
     parser.add_argument("--work", default="build/char")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("-o", "--out", required=True, help="Liberty file")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take a cell from the last run in --work where nothing it depends on has changed")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     unknown = [cell for cell in args.cells if cell not in FUNCTIONS]
     if unknown:
         parser.error(f"no function for {', '.join(unknown)}")
-    runner = Runner(args.corner, args.netlists, args.lef, args.work, args.jobs)
+    runner = Runner(args.corner, args.netlists, args.lef, args.work, args.jobs, args.reuse)
 
     # cells side by side; their decks share the runner's pool
     cells = {}

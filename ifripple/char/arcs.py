@@ -31,8 +31,9 @@ HOLD = "hold_falling"
 
 
 def evaluate(expression, values):
-    """A Verilog-style expression of &, |, ^, ~ and ! over 0 and 1."""
-    text = re.sub(r"[~!]", " not ", expression)
+    """A Verilog-style expression of &, |, ^, ~ and ! over 0 and 1, and the constants 1'b0 and 1'b1."""
+    text = re.sub(r"\b1'[bB]([01])\b", r" \1 ", expression)
+    text = re.sub(r"[~!]", " not ", text)
     text = text.replace("&", " and ").replace("|", " or ").replace("^", " != ")
     try:
         return int(bool(eval(text, {"__builtins__": {}}, dict(values))))
@@ -40,36 +41,45 @@ def evaluate(expression, values):
         raise ValueError(f"cannot evaluate {expression!r}: {error}") from None
 
 
-def clock_of(name):
-    """The precharge pin of a cell, or None for a static cell."""
+def clocks_of(name):
+    """The precharge pins of a cell, the main clock first, from a precharge condition of the form
+    !PIN or !PIN & !PIN; none for a static cell."""
     cell = FUNCTIONS[name]
     if not cell.precharge:
-        return None
-    match = re.fullmatch(r"!\s*([A-Za-z_][A-Za-z0-9_]*)", cell.precharge.strip())
-    if not match:
-        raise ValueError(f"{name}: precharge {cell.precharge!r} is not of the form !PIN")
-    return match.group(1)
+        return []
+    terms = [term.strip() for term in cell.precharge.split("&")]
+    pins = [re.fullmatch(r"!\s*([A-Za-z_][A-Za-z0-9_]*)", term) for term in terms]
+    if not all(pins):
+        raise ValueError(f"{name}: precharge {cell.precharge!r} is not of the form !PIN or !PIN & !PIN")
+    return [match.group(1) for match in pins]
+
+
+def clock_of(name):
+    """The main precharge pin of a cell, or None for a static cell."""
+    clocks = clocks_of(name)
+    return clocks[0] if clocks else None
 
 
 def check_declaration(name):
-    """A precharged cell puts each input but its clock in exactly one of evaluate_inputs and
+    """A precharged cell puts each input but its clocks in exactly one of evaluate_inputs and
     precharge_inputs; a static cell in neither."""
     cell = FUNCTIONS[name]
-    clock = clock_of(name)
+    clocks = clocks_of(name)
     late, early = cell.evaluate_inputs, cell.precharge_inputs
-    unknown = [pin for pin in late + early if pin not in cell.inputs]
+    unknown = [pin for pin in late + early + clocks if pin not in cell.inputs]
     if unknown:
         raise ValueError(f"{name}: {', '.join(unknown)} declared but no input")
-    if clock is None:
+    if not clocks:
         if late or early:
             raise ValueError(f"{name}: a cell with no precharge has no evaluate or precharge inputs")
         return
-    if clock in late + early:
-        raise ValueError(f"{name}: the clock {clock} is declared as a data input")
+    for clock in clocks:
+        if clock in late + early:
+            raise ValueError(f"{name}: the clock {clock} is declared as a data input")
     both = sorted(set(late) & set(early))
     if both:
         raise ValueError(f"{name}: {', '.join(both)} both in evaluate_inputs and precharge_inputs")
-    missing = [pin for pin in cell.inputs if pin != clock and pin not in late + early]
+    missing = [pin for pin in cell.inputs if pin not in clocks and pin not in late + early]
     if missing:
         raise ValueError(f"{name}: {', '.join(missing)} in neither evaluate_inputs nor precharge_inputs")
 
@@ -85,15 +95,15 @@ def states(name):
 
 
 def arcs(name):
-    """Delay arcs of one cell. A precharged cell's clock raises the outputs whose function is true in
-    evaluate and drops them again; each of its evaluate inputs may arrive after the clock and then
+    """Delay arcs of one cell. A precharged cell's clocks raise the outputs whose function is true in
+    evaluate and drop them again; each of its evaluate inputs may arrive after the clock and then
     raise an output it is positive in, and nothing else."""
     check_declaration(name)
     cell = FUNCTIONS[name]
     clock = clock_of(name)
     found = []
     for output, expression in cell.outputs.items():
-        for pin in [clock] if clock else cell.inputs:
+        for pin in clocks_of(name) or cell.inputs:
             arc = _arc(name, cell, clock, pin, output, expression, False)
             if arc:
                 found.append(arc)

@@ -26,7 +26,14 @@ def _table(kind, template, rows):
 
 
 def function_text(expression):
-    return "(" + expression.replace("~", "!") + ")"
+    """Liberty's form of a Verilog expression: ! for ~, and 1 and 0 for the constants 1'b1 and 1'b0."""
+    text = re.sub(r"\b1'[bB]([01])\b", r"\1", expression.replace("~", "!"))
+    return "(" + text + ")"
+
+
+def _power(value):
+    """nW, printed with no negative zero."""
+    return f"{round(value, 6) + 0.0:.6f}"
 
 
 def max_capacitance(arcs, output, limit):
@@ -113,9 +120,11 @@ def _cell(name, data):
     function = FUNCTIONS[name]
     lines = [f"cell (\"{name}\") {{",
              f"    area : {data['area']:.4f};",
-             f"    cell_leakage_power : {sum(v for _, v in data['leakage']) / len(data['leakage']):.6f};"]
+             f"    cell_leakage_power : {_power(sum(v for _, v in data['leakage']) / len(data['leakage']))};"]
     for when, value in data["leakage"]:
-        lines += ["    leakage_power () {", f"        when : \"{when}\";", f"        value : {value:.6f};", "    }"]
+        if not when:
+            continue    # a cell with no inputs has its one state in cell_leakage_power
+        lines += ["    leakage_power () {", f"        when : \"{when}\";", f"        value : {_power(value)};", "    }"]
     for pg, kind in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")):
         lines += [f"    pg_pin (\"{pg}\") {{", f"        pg_type : \"{kind}\";", f"        voltage_name : \"{pg}\";", "    }"]
     for pin in function.inputs:

@@ -252,7 +252,8 @@ LEAK_LINE = re.compile(r"^leak\s+(\d+)\s+(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
 def leakage(cell, netlist, ports, corner, inputs, states, folder, title):
-    """Leakage power in nW of each state, from VPWR at DC."""
+    """Leakage power in nW of each state at DC: the power that every source delivers, the supplies,
+    the nwell's and the inputs' held high."""
     vdd = ngspice.CORNERS[corner]["vdd"]
     lines = ngspice.opening(title, corner, netlist)
     for port in inputs:
@@ -261,7 +262,9 @@ def leakage(cell, netlist, ports, corner, inputs, states, folder, title):
     for index, state in enumerate(states):
         for port, level in state:
             lines.append(f"alter @V{port}[dc] = {level * vdd:.6g}")
-        lines += ["op", f"let leak = -i(vpwr) * {vdd}", f"echo leak {index} $&leak"]
+        power = [f"i(vpwr) * {vdd}", f"i(vpb) * {vdd}"]
+        power += [f"i(v{port.lower()}) * {level * vdd:.6g}" for port, level in state if level]
+        lines += ["op", "let leak = -(" + " + ".join(power) + ")", f"echo leak {index} $&leak"]
     lines += [".endc", ".end"]
     output = ngspice.run("\n".join(lines) + "\n", folder)
     return parse_leakage(output, len(states))

@@ -43,90 +43,224 @@ class ifr_cdone:
     inverter_pfet = pfet(0.84)(d=D, g=nor, s=VPWR, b=VPB)
 
 
+def inverter(module, input_net, output_net, fingers, nfet_width, pfet_width, prefix):
+    """A static inverter of equal fingers, an nfet and a pfet each."""
+    m = module
+    for finger in range(1, fingers + 1):
+        m.add(nfet(nfet_width)(d=output_net, g=input_net, s=m.VGND, b=m.VNB), name=f"{prefix}_nfet{finger}")
+        m.add(pfet(pfet_width)(d=output_net, g=input_net, s=m.VPWR, b=m.VPB), name=f"{prefix}_pfet{finger}")
+
+
+# (fingers, nfet width, pfet width) in um: each cell is as fast as the kit's cell of the same drive into
+# four times that cell's input capacitance, at tt and ss (reports/cells.md). A buffer's first stage is
+# one finger of its output stage, since a stick row has one width.
+INVERTERS = {
+    "ifr_inv_1": (1, 0.70, 0.76),
+    "ifr_inv_2": (1, 1.40, 1.52),
+    "ifr_inv_4": (2, 1.40, 1.52),
+}
+BUFFERS = {
+    "ifr_buf_1": (1, 0.55, 0.70),
+    "ifr_buf_2": (2, 0.65, 0.84),
+    "ifr_buf_4": (3, 0.90, 1.10),
+}
+
+
+def static_ports(name):
+    """An empty module with sky130_fd_sc_hd's ports of a one-input cell, A -> Y."""
+    m = h.Module(name=name)
+    m.A = h.Input()
+    for port in ("VGND", "VNB", "VPB", "VPWR"):
+        setattr(m, port, h.Inout())
+    m.Y = h.Output()
+    return m
+
+
+def inverter_cell(name, size):
+    m = static_ports(name)
+    inverter(m, m.A, m.Y, *size, "out")
+    return m
+
+
+def buffer_cell(name, size):
+    m = static_ports(name)
+    m.X = h.Signal()
+    fingers, nfet_width, pfet_width = size
+    inverter(m, m.A, m.X, 1, nfet_width, pfet_width, "in")
+    inverter(m, m.X, m.Y, fingers, nfet_width, pfet_width, "out")
+    return m
+
+
+ifr_inv_1, ifr_inv_2, ifr_inv_4 = (inverter_cell(name, size) for name, size in INVERTERS.items())
+ifr_buf_1, ifr_buf_2, ifr_buf_4 = (buffer_cell(name, size) for name, size in BUFFERS.items())
+
+
+@h.module
+class ifr_tie:
+    VGND, VNB, VPB, VPWR = h.Inouts(4)
+    HI, LO = h.Outputs(2)
+
+    low, high = h.Signals(2)
+
+    # HI from a pfet whose gate a diode-connected nfet holds low
+    low_nfet = nfet(0.42)(d=low, g=low, s=VGND, b=VNB)
+    hi_pfet = pfet(0.42)(d=HI, g=low, s=VPWR, b=VPB)
+
+    # LO from an nfet whose gate a diode-connected pfet holds high
+    high_pfet = pfet(0.42)(d=high, g=high, s=VPWR, b=VPB)
+    lo_nfet = nfet(0.42)(d=LO, g=high, s=VGND, b=VNB)
+
+
 # Keeper length: every stack still evaluates at ss, 1.60 V, 100 C and 125 C (reports/cells.md).
 KEEPER_LENGTH = 0.7
 
+# Output inverters, skewed for the rising (evaluate) edge: nfet and pfet widths
+INVERTER = (0.42, 0.84)
+UNSKEWED = (0.42, 0.42)
 
-def domino_rail(module, dynamic, output, branches, prefix):
-    """A footed domino rail: precharge, keeper and output inverter on the dynamic node, and nfet
-    branches, each a list of gate nets from the dynamic node down, ending on its own PC foot."""
+# The carry cell routes in eight met1 rows only if no device is wider than 0.75 um in the n row or
+# 0.63 um in the p row (reports/cells.md). The carry ripples through the carry pair's stack and output
+# pfets: the stack takes the full 0.75 um, generate and kill with it, and each output pfet is three
+# 0.63 um fingers. The sum's inverter is skewed as far as 0.63 um allows; the X pair's keeps a 0.42 um
+# nfet, which holds XF low against PC's coupling as PC rises (reports/cells.md, XF while PC rises).
+X_INVERTER = (0.42, 0.63)
+SUM_INVERTER = (0.36, 0.63)
+CARRY_STACK_WIDTH = 0.75
+CARRY_INVERTER = (0.42, 1.89)
+
+
+def domino_rail(module, dynamic, output, branches, prefix, clock="PC", foot=None, widths=None,
+                inverter=INVERTER):
+    """A footed domino rail: precharge on the clock, keeper and output inverter on the dynamic node,
+    and nfet branches, each a list of gate nets from the dynamic node down to the foot, an nfet on
+    the clock. Rails given the same foot share it, and branches that end in the same gates share
+    those nfets and the nodes between them. widths maps a gate net, or the foot, to its nfet width."""
     m = module
     node = getattr(m, dynamic)
     out = getattr(m, output)
-    m.add(pfet(0.42)(d=node, g=m.PC, s=m.VPWR, b=m.VPB), name=f"{prefix}_precharge")
+    widths = widths or {}
+    m.add(pfet(0.42)(d=node, g=getattr(m, clock), s=m.VPWR, b=m.VPB), name=f"{prefix}_precharge")
     m.add(pfet(0.42, KEEPER_LENGTH, keeper=True)(d=node, g=out, s=m.VPWR, b=m.VPB), name=f"{prefix}_keeper")
-    m.add(nfet(0.42)(d=out, g=node, s=m.VGND, b=m.VNB), name=f"{prefix}_out_nfet")
-    m.add(pfet(0.42)(d=out, g=node, s=m.VPWR, b=m.VPB), name=f"{prefix}_out_pfet")
-    for number, gates in enumerate(branches, start=1):
-        upper = node
-        for depth, gate in enumerate(gates + ["PC"], start=1):
-            last = depth == len(gates) + 1
-            lower = m.VGND if last else m.add(h.Signal(name=f"{prefix}_{number}_{depth}"))
-            m.add(nfet(0.42)(d=upper, g=getattr(m, gate), s=lower, b=m.VNB),
-                  name=f"{prefix}_{number}_{depth}_{gate.lower()}")
-            upper = lower
+    m.add(nfet(inverter[0])(d=out, g=node, s=m.VGND, b=m.VNB), name=f"{prefix}_out_nfet")
+    m.add(pfet(inverter[1])(d=out, g=node, s=m.VPWR, b=m.VPB), name=f"{prefix}_out_pfet")
+
+    # the foot, once
+    foot = foot or f"{prefix}_foot"
+    if foot not in m.signals:
+        m.add(h.Signal(name=foot))
+        m.add(nfet(widths.get("foot", 0.42))(d=m.signals[foot], g=getattr(m, clock), s=m.VGND, b=m.VNB),
+              name=f"{foot}_nfet")
+
+    # each branch from the foot up; an inner node is named for the gates below it, and a stage that
+    # is a tuple holds its gates in parallel
+    for number, stages in enumerate(branches, start=1):
+        lower = foot
+        for depth, stage in enumerate(reversed(stages)):
+            gates = stage if isinstance(stage, tuple) else (stage,)
+            top = depth == len(stages) - 1
+            upper = dynamic if top else f"{lower}_{'_'.join(gate.lower() for gate in gates)}"
+            if not top and upper in m.signals:
+                lower = upper
+                continue
+            if not top:
+                m.add(h.Signal(name=upper))
+            for gate in gates:
+                single = len(gates) == 1
+                if top:
+                    name = f"{prefix}_{number}_{gate.lower()}"
+                else:
+                    name = f"{upper}_nfet" if single else f"{upper}_{gate.lower()}_nfet"
+                m.add(nfet(widths.get(gate, 0.42))(d=m.signals[upper], g=getattr(m, gate),
+                                                    s=m.signals[lower], b=m.VNB), name=name)
+            lower = upper
 
 
 @h.module
 class ifr_instage:
-    D, INV, ZERO, PC = h.Inputs(4)
+    D, POS, NEG, ZERO, PC = h.Inputs(5)
     VGND, VNB, VPB, VPWR = h.Inouts(4)
     T, F = h.Outputs(2)
 
-    DN, INVN, X, XN, ZN = h.Signals(5)
+    DN = h.Signal()
     X_T, X_F = h.Signals(2)
 
-    # Input inverters
+    # D inverter
     d_nfet = nfet(0.42)(d=DN, g=D, s=VGND, b=VNB)
     d_pfet = pfet(0.42)(d=DN, g=D, s=VPWR, b=VPB)
-    inv_nfet = nfet(0.42)(d=INVN, g=INV, s=VGND, b=VNB)
-    inv_pfet = pfet(0.42)(d=INVN, g=INV, s=VPWR, b=VPB)
-
-    # X = D ^ INV, a transmission-gate mux of D and DN
-    pass_d_nfet = nfet(0.42)(d=X, g=INVN, s=D, b=VNB)
-    pass_d_pfet = pfet(0.42)(d=X, g=INV, s=D, b=VPB)
-    pass_dn_nfet = nfet(0.42)(d=X, g=INV, s=DN, b=VNB)
-    pass_dn_pfet = pfet(0.42)(d=X, g=INVN, s=DN, b=VPB)
-
-    # XN and ZN
-    x_nfet = nfet(0.42)(d=XN, g=X, s=VGND, b=VNB)
-    x_pfet = pfet(0.42)(d=XN, g=X, s=VPWR, b=VPB)
-    zero_nfet = nfet(0.42)(d=ZN, g=ZERO, s=VGND, b=VNB)
-    zero_pfet = pfet(0.42)(d=ZN, g=ZERO, s=VPWR, b=VPB)
 
 
-# True rail: X_T falls when ZN & X; false rail: ZERO or XN, each branch on its own foot
-domino_rail(ifr_instage, "X_T", "T", [["ZN", "X"]], "t")
-domino_rail(ifr_instage, "X_F", "F", [["ZERO"], ["XN"]], "f")
+# POS and NEG each feed a D, DN pair split to the two rails; ZERO pulls the false rail alone.
+domino_rail(ifr_instage, "X_T", "T", [["D", "POS"], ["DN", "NEG"]], "t", foot="foot")
+domino_rail(ifr_instage, "X_F", "F", [["DN", "POS"], ["D", "NEG"], ["ZERO"]], "f", foot="foot")
 
 
 def carry() -> h.Module:
-    """Dual-rail carry, X and sum: six rails, each two branches on their own feet."""
+    """Dual-rail carry: X = A ^ B and the sum on PC, the carry pair on PCA."""
     m = h.Module(name="ifr_carry")
-    for name in ("AT", "AF", "BT", "BF", "CIT", "CIF", "PC", "ADD"):
+    for name in ("AT", "AF", "BT", "BF", "CIT", "CIF", "PC", "PCA"):
         setattr(m, name, h.Input())
     for name in ("VGND", "VNB", "VPB", "VPWR"):
         setattr(m, name, h.Inout())
-    for name in ("COT", "COF", "XT", "XF", "ST", "SF"):
+    for name in ("XT", "XF", "COT", "COF", "S"):
         setattr(m, name, h.Output())
-    for name in ("X_XT", "X_XF", "X_COT", "X_COF", "X_ST", "X_SF"):
+    for name in ("X_XT", "X_XF", "X_COT", "X_COF", "X_S"):
         setattr(m, name, h.Signal())
 
-    # X = A ^ B
-    domino_rail(m, "X_XT", "XT", [["AF", "BT"], ["AT", "BF"]], "xt")
-    domino_rail(m, "X_XF", "XF", [["AF", "BF"], ["AT", "BT"]], "xf")
+    # X = A ^ B: AT and AF each feed a BT, BF pair split to the two rails
+    domino_rail(m, "X_XT", "XT", [["BF", "AT"], ["BT", "AF"]], "xt", foot="x_foot",
+                inverter=X_INVERTER)
+    domino_rail(m, "X_XF", "XF", [["BT", "AT"], ["BF", "AF"]], "xf", foot="x_foot",
+                inverter=X_INVERTER)
 
-    # carry: propagate under XT, generate and kill under XF and ADD
-    domino_rail(m, "X_COT", "COT", [["XT", "CIT"], ["XF", "AT", "ADD"]], "cot")
-    domino_rail(m, "X_COF", "COF", [["XF", "AF", "ADD"], ["XT", "CIF"]], "cof")
+    # Carry: propagate through XT, generate and kill through XF, which is A & B or !A & !B. XF in
+    # place of the second operand rail keeps B's rails out of this stack, so that the cell routes.
+    wide = {gate: CARRY_STACK_WIDTH for gate in ("foot", "XT", "XF", "CIT", "CIF", "AT", "AF")}
+    domino_rail(m, "X_COT", "COT", [["CIT", "XT"], ["XF", "AT"]], "cot", clock="PCA", foot="carry_foot",
+                widths=wide, inverter=CARRY_INVERTER)
+    domino_rail(m, "X_COF", "COF", [["CIF", "XT"], ["XF", "AF"]], "cof", clock="PCA", foot="carry_foot",
+                widths=wide, inverter=CARRY_INVERTER)
 
-    # sum
-    domino_rail(m, "X_ST", "ST", [["XT", "CIF"], ["XF", "CIT"]], "st")
-    domino_rail(m, "X_SF", "SF", [["XT", "CIT"], ["XF", "CIF"]], "sf")
+    # sum, on a foot of its own
+    domino_rail(m, "X_S", "S", [["CIF", "XT"], ["CIT", "XF"]], "s", inverter=SUM_INVERTER)
     return m
 
 
 ifr_carry = carry()
+
+
+@h.module
+class ifr_logic:
+    AT, BT, XT, FAND, FOR, FXOR, PC = h.Inputs(7)
+    VGND, VNB, VPB, VPWR = h.Inouts(4)
+    L = h.Output()
+
+    X_L = h.Signal()
+
+
+# The data rails arrive last, so they sit next to X_L and the settled controls below them; the
+# branches share one foot, since the controls let only one branch conduct. The output pfet is
+# twice the nfet for the rising (evaluate) edge.
+domino_rail(ifr_logic, "X_L", "L", [["AT", "BT", "FAND"], [("AT", "BT"), "FOR"], ["XT", "FXOR"]], "l")
+
+
+@h.module
+class ifr_outmux:
+    S, L = h.Inputs(2)
+    VGND, VNB, VPB, VPWR = h.Inouts(4)
+    Y = h.Output()
+
+    nor = h.Signal()
+    stack = h.Signal()
+
+    # NOR of the results, at the rows' widths: nfets 0.65, pfets 1.5
+    nor_nfet_s = nfet(0.65)(d=nor, g=S, s=VGND, b=VNB)
+    nor_nfet_l = nfet(0.65)(d=nor, g=L, s=VGND, b=VNB)
+    nor_pfet_s = pfet(1.5)(d=stack, g=S, s=VPWR, b=VPB)
+    nor_pfet_l = pfet(1.5)(d=nor, g=L, s=stack, b=VPB)
+
+    # Driver for Y's 50 fF, two fingers in each row
+    driver_nfet = nfet(1.3)(d=Y, g=nor, s=VGND, b=VNB)
+    driver_pfet = pfet(3.0)(d=Y, g=nor, s=VPWR, b=VPB)
 
 
 # Delay stages of the matched-delay slice; the stick diagram's param k is the same.
@@ -145,11 +279,11 @@ def mdslice(stages=MDSLICE_STAGES) -> h.Module:
     for name in ("X_S1", "S1", "X_S2", "S2", "D0A", "D0", "nand"):
         setattr(m, name, h.Signal())
 
-    # input stage copy: three nfets in series, all on PC
-    domino_rail(m, "X_S1", "S1", [["PC", "PC"]], "s1")
+    # input stage copy: three nfets in series, all on PC; the copies' inverters are not skewed
+    domino_rail(m, "X_S1", "S1", [["PC", "PC"]], "s1", inverter=UNSKEWED)
 
     # logic gate copy: LOG and two data nfets over the foot
-    domino_rail(m, "X_S2", "S2", [["LOG", "S1", "S1"]], "s2")
+    domino_rail(m, "X_S2", "S2", [["LOG", "S1", "S1"]], "s2", inverter=UNSKEWED)
 
     # output mux copy: NAND and driver
     m.nand_top = nfet(0.42)(d=m.D0A, g=m.S2, s=m.nand, b=m.VNB)
@@ -190,5 +324,14 @@ CELLS = {
         ifr_instage,
         ifr_mdslice,
         ifr_carry,
+        ifr_inv_1,
+        ifr_inv_2,
+        ifr_inv_4,
+        ifr_buf_1,
+        ifr_buf_2,
+        ifr_buf_4,
+        ifr_tie,
+        ifr_logic,
+        ifr_outmux,
     )
 }

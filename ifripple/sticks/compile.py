@@ -375,7 +375,7 @@ def token_shapes(stick, r, c, cell, height, lengths, flat=False):
         return shapes
 
     if row.kind in ("n", "p"):
-        width = row.width
+        width = row.tokens[c].width or row.width
         least = rule("difftap.2_sc")
         if width < least - 1e-9:
             raise StickError(stick.path, row.line, f"device width {width} um is under {least} um (difftap.2)")
@@ -403,12 +403,12 @@ def token_shapes(stick, r, c, cell, height, lengths, flat=False):
         elif cell.diffusion:
             add("diff", 0, 0, 0, width, group=group, kind=row.kind)
             if cell.li:
-                add("li", -LI_HALF, 0, LI_HALF, width, net=cell.li)
+                add("li", -LI_HALF, 0, LI_HALF, height, net=cell.li)
         else:
             if cell.li:
-                add("li", -LI_HALF, 0, LI_HALF, width, net=cell.li)
+                add("li", -LI_HALF, 0, LI_HALF, height, net=cell.li)
             if cell.poly:
-                add("poly", -length / 2, 0, length / 2, width, net=cell.poly)
+                add("poly", -length / 2, 0, length / 2, height, net=cell.poly)
         return shapes
 
     # met1 row; a lone pad grows to the least met1 area
@@ -624,7 +624,8 @@ def _row_extras(stick, r, grid, xs, height, width):
     reach = rule("hvtp.3")
     for first, last in runs:
         extras.append(Shape("hvtp", xs[first] - grid[r][first].length / 2 - reach, -reach,
-                            xs[last] + grid[r][last].length / 2 + reach, row.width + reach,
+                            xs[last] + grid[r][last].length / 2 + reach,
+                            (row.tokens[first].width or row.width) + reach,
                             group=("hvtp", r, first), row=r))
     return extras
 

@@ -33,6 +33,7 @@ class Token:
     keeper: bool = False  # hvt gate, '!'
     contact: bool = False  # met1 row: mcon down to li1, '+'
     feed: str = None      # diffusion row: '^' passes through a gap, '~' passes over bare diffusion
+    width: float = None   # diffusion row: its slice's width, where slices differ
 
 
 @dataclass
@@ -276,11 +277,15 @@ def _expand(path, lines, values):
 
 
 def _join(path, slices):
-    """Slices side by side, a gate column of '.' between neighbours."""
+    """Slices side by side, a gate column of '.' between neighbours. A p or n row may be of another
+    width in each slice; the row is as tall as its widest."""
     first = slices[0]
+
+    def shape(rows):
+        return [(row.kind, None if row.kind in ("n", "p") else row.width) for row in rows]
+
     for other in slices[1:]:
-        shape = [(row.kind, row.width) for row in other]
-        if shape != [(row.kind, row.width) for row in first]:
+        if shape(other) != shape(first):
             raise StickError(path, other[0].line, "a slice whose rows differ from the first slice's")
     rows = []
     for index, row in enumerate(first):
@@ -290,8 +295,12 @@ def _join(path, slices):
                 tokens.append(Token(text=".", column=len(tokens)))
             for token in piece[index].tokens:
                 token.column = len(tokens)
+                if row.kind in ("n", "p"):
+                    token.width = piece[index].width
                 tokens.append(token)
-        rows.append(Row(kind=row.kind, width=row.width, tokens=tokens, line=row.line, part=row.part))
+        widths = [piece[index].width for piece in slices if piece[index].width is not None]
+        width = max(widths) if widths else None
+        rows.append(Row(kind=row.kind, width=width, tokens=tokens, line=row.line, part=row.part))
     return rows
 
 

@@ -1,0 +1,297 @@
+"""The bit slice on extracted cells: carry ripple in an 8-bit chain beside the kit's fa_1, and the
+energy of a bit."""
+
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+from ifripple.bench import ngspice
+from ifripple.bench.waves import WaveError, crossing, read_table
+from ifripple.char.__main__ import CharError
+from ifripple.char.__main__ import ports_of as characterised_ports
+from ifripple.char.compare import interpolate
+from ifripple.char.liberty import LOADS, SLEWS, LibertyError, read_library
+from ifripple.views.lef import LefError, read_size
+
+BITS = 8
+KIT_ADDER = "sky130_fd_sc_hd__fa_1"
+
+# ngspice's default chgtol is more than a few-fF node holds: the plan's section 8 setting, checked
+# against a 0.5 ps, reltol 1e-4 run of the same deck (tests/test_slice_bench.py)
+OPTIONS = ".options reltol=2e-3 chgtol=1e-17 trtol=3"
+STEP_PS = 2
+
+# sources, ns: PC and PCA rise, the operand rails follow as the input stage's would, the carry-in
+# comes once the X rails have settled, and everything falls back with PC
+EDGE = 0.05
+PC_RISE = 0.5
+OPERANDS = 0.6
+CARRY_IN = 1.5
+PC_FALL = 4.5
+STOP = 12.0
+
+# loads, fF: X and S outputs see one gate each until the slice is wired whole
+OUTPUT_LOAD_FF = 2.0
+
+# the kit's met1, sky130_fd_sc_hd__nom.tlef: CPERSQDIST x 0.14 um plus EDGECAPACITANCE on both sides
+MET1_FF_PER_UM = (25.7784e-6 * 0.14 + 2 * 40.567e-6) * 1e3
+TAP = "ifr_tap"
+LIBERTY = {"tt": "ifripple__tt_025C_1v80.lib", "ss": "ifripple__ss_100C_1v60.lib"}
+DONE = "ifr_cdone"
+CARRY = "ifr_carry"
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    add: bool            # PCA cycles with PC, and the carry-in rail fires
+    a: tuple             # operand bits, bit 0 first
+    b: tuple
+    carry_in: int
+
+
+PROPAGATE_ONES = Case("ripple_true", True, (1,) * BITS, (0,) * BITS, 1)
+PROPAGATE_ZEROS = Case("ripple_false", True, (0,) * BITS, (1,) * BITS, 0)
+MIXED_ADD = Case("energy_add", True, (0, 0, 1, 1, 0, 0, 1, 1), (0, 1, 0, 1, 0, 1, 0, 1), 1)
+MIXED_LOGIC = Case("energy_logic", False, MIXED_ADD.a, MIXED_ADD.b, 0)
+CASES = (PROPAGATE_ONES, PROPAGATE_ZEROS, MIXED_ADD, MIXED_LOGIC)
+
+
+def ports_of(netlist, cell):
+    """Port names of the cell's .subckt, in order."""
+    try:
+        return characterised_ports(netlist, cell).split()
+    except CharError as error:
+        raise BenchError(str(error)) from None
+
+
+def instance(name, cell, ports, nets):
+    """An X line, each port on the net that nets gives it (supplies on their own names)."""
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise BenchError(f"{cell}: no net for {', '.join(missing)}")
+    return f"X{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
+def pin_centre(lef, pin):
+    """x of a pin's first rectangle centre, um."""
+    try:
+        with open(lef) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"{lef}: cannot read: {error.strerror}; run `make lef`") from None
+    match = re.search(rf"PIN {pin}\b.*?RECT\s+([-0-9.]+)\s+[-0-9.]+\s+([-0-9.]+)", text, re.S)
+    if not match:
+        raise BenchError(f"{lef}: no pin {pin}")
+    return (float(match.group(1)) + float(match.group(2))) / 2
+
+
+def hop_length(lef_folder):
+    """um of met1 from a carry output to the next carry's input, over ifr_cdone and the tap between
+    them (architecture, section 4): the longer of the two rails."""
+    try:
+        carry, _ = read_size(os.path.join(lef_folder, CARRY + ".lef"))
+        done, _ = read_size(os.path.join(lef_folder, DONE + ".lef"))
+        tap, _ = read_size(os.path.join(lef_folder, TAP + ".lef"))
+    except LefError as error:
+        raise BenchError(f"{error}; run `make lef`") from None
+    lef = os.path.join(lef_folder, CARRY + ".lef")
+    lengths = [carry - pin_centre(lef, out) + done + tap + pin_centre(lef, into)
+               for out, into in (("COT", "CIT"), ("COF", "CIF"))]
+    return max(lengths)
+
+
+def rail(level_rises, start, stop):
+    """PWL of a rail that rises at start and falls at stop, or stays low."""
+    if not level_rises:
+        return "0"
+    return (f"pwl(0 0 {start}n 0 {start + EDGE}n {{vdd}} {stop}n {{vdd}} {stop + EDGE}n 0)")
+
+
+def slice_deck(corner, carry_netlist, done_netlist, adder_netlist, hop_ff, case):
+    """Both chains in one deck: BITS ifr_carry with ifr_cdone on every carry pair and a last carry as
+    the load of bit BITS-1; beside them BITS fa_1 and a last fa_1, on supplies of their own."""
+    carry_ports = ports_of(carry_netlist, CARRY)
+    done_ports = ports_of(done_netlist, DONE)
+    adder_ports = ports_of(adder_netlist, KIT_ADDER)
+    lines = [f"* ifr_carry and {KIT_ADDER} chains of {BITS} bits, case {case.name}, corner {corner}",
+             ngspice.header(corner).rstrip()]
+    for netlist in (carry_netlist, done_netlist, adder_netlist):
+        lines.append(f".include {os.path.abspath(netlist)}")
+    lines += ["Vcarry vcarry 0 {vdd}", "Vdone vdone 0 {vdd}", "Vadder vadder 0 {vdd}", "Vgnd vgnd 0 0"]
+
+    # clocks
+    lines.append(f"Vpc pc 0 {rail(True, PC_RISE, PC_FALL)}")
+    lines.append(f"Vpca pca 0 {rail(case.add, PC_RISE, PC_FALL)}")
+
+    # the domino chain
+    supplies = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vcarry", "VPWR": "vcarry"}
+    for bit in range(BITS + 1):
+        a, b = (case.a[bit], case.b[bit]) if bit < BITS else (0, 0)
+        live = bit < BITS
+        for name, level in (("at", a), ("af", 1 - a), ("bt", b), ("bf", 1 - b)):
+            lines.append(f"V{name}{bit} {name}{bit} 0 {rail(live and level, OPERANDS, PC_FALL)}")
+        nets = dict(supplies, AT=f"at{bit}", AF=f"af{bit}", BT=f"bt{bit}", BF=f"bf{bit}", CIT=f"c{bit}t",
+                    CIF=f"c{bit}f", PC="pc", PCA="pca", XT=f"xt{bit}", XF=f"xf{bit}", COT=f"c{bit + 1}t",
+                    COF=f"c{bit + 1}f", S=f"s{bit}")
+        lines.append(instance(f"carry{bit}", CARRY, carry_ports, nets))
+        for output in ("xt", "xf", "s"):
+            lines.append(f"C{output}{bit} {output}{bit} 0 {OUTPUT_LOAD_FF}f")
+        if live:
+            done = dict(supplies, VPB="vdone", VPWR="vdone", CT=f"c{bit + 1}t", CF=f"c{bit + 1}f", D=f"d{bit}")
+            lines.append(instance(f"done{bit}", DONE, done_ports, done))
+            lines += [f"Chop{bit}t c{bit + 1}t 0 {hop_ff:.4g}f", f"Chop{bit}f c{bit + 1}f 0 {hop_ff:.4g}f"]
+    lines.append(f"Vc0t c0t 0 {rail(case.add and case.carry_in, CARRY_IN, PC_FALL)}")
+    lines.append(f"Vc0f c0f 0 {rail(case.add and not case.carry_in, CARRY_IN, PC_FALL)}")
+
+    # the kit's adder: operands and carry-in step at the same times as the rails; in an energy case
+    # the operands go back with PC, in a ripple case they stay, so that the carry-in's fall ripples
+    supplies = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vadder", "VPWR": "vadder"}
+    back = STOP + 1.0 if case in (PROPAGATE_ONES, PROPAGATE_ZEROS) else PC_FALL
+    for bit in range(BITS + 1):
+        a, b = (case.a[bit], case.b[bit]) if bit < BITS else (0, 0)
+        lines.append(f"Vfa{bit} fa{bit} 0 {rail(a, OPERANDS, back)}")
+        lines.append(f"Vfb{bit} fb{bit} 0 {rail(b, OPERANDS, back)}")
+        nets = dict(supplies, A=f"fa{bit}", B=f"fb{bit}", CIN=f"f{bit}", COUT=f"f{bit + 1}", SUM=f"fs{bit}")
+        lines.append(instance(f"adder{bit}", KIT_ADDER, adder_ports, nets))
+        lines.append(f"Cfs{bit} fs{bit} 0 {OUTPUT_LOAD_FF}f")
+        if bit < BITS:
+            lines.append(f"Chopf{bit} f{bit + 1} 0 {hop_ff:.4g}f")
+    lines.append(f"Vf0 f0 0 {rail(case.carry_in, CARRY_IN, PC_FALL)}")
+
+    names = ["v(pc)"] + [f"v(c{k}t)" for k in range(BITS + 1)] + [f"v(c{k}f)" for k in range(BITS + 1)]
+    names += [f"v(f{k})" for k in range(BITS + 1)]
+    names += ["i(vcarry)", "i(vdone)", "i(vadder)", "i(vpc)", "i(vpca)", "v(pca)"]
+    lines += [OPTIONS, ".control", "set num_threads=1", f"tran {STEP_PS}p {STOP}n 0 {STEP_PS}p",
+              "wrdata wave.txt " + " ".join(names), ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def ripple(times, waves, rising, start, stop):
+    """ns a bit from the crossing at node 1 to the one at node BITS, half VDD."""
+    vdd_half = max(max(wave) for wave in waves) / 2
+    first = crossing(times, waves[1], vdd_half, rising, start, stop)
+    last = crossing(times, waves[BITS], vdd_half, rising, start, stop)
+    return (last - first) / (BITS - 1)
+
+
+def energy(times, current, voltage, start, stop):
+    """fJ delivered by a source between start and stop (ns): the integral of v times -i."""
+    total = 0.0
+    for k in range(1, len(times)):
+        a, b = max(times[k - 1], start), min(times[k], stop)
+        if b <= a:
+            continue
+        power0 = -current[k - 1] * voltage[k - 1]
+        power1 = -current[k] * voltage[k]
+        total += (power0 + power1) / 2 * (b - a)
+    return total * 1e6   # W ns is nJ; in fJ
+
+
+def measure(table, case, vdd):
+    times = [t * 1e9 for t in table["time"]]
+    figures = {}
+    flat = [vdd] * len(times)
+    if case is PROPAGATE_ONES:
+        figures["ripple_true_ps"] = ripple(times, [table[f"v(c{k}t)"] for k in range(BITS + 1)], True,
+                                           CARRY_IN, PC_FALL) * 1e3
+        figures["fa_rise_ps"] = ripple(times, [table[f"v(f{k})"] for k in range(BITS + 1)], True,
+                                       CARRY_IN, PC_FALL) * 1e3
+        figures["fa_fall_ps"] = ripple(times, [table[f"v(f{k})"] for k in range(BITS + 1)], False,
+                                       PC_FALL, STOP) * 1e3
+    elif case is PROPAGATE_ZEROS:
+        figures["ripple_false_ps"] = ripple(times, [table[f"v(c{k}f)"] for k in range(BITS + 1)], True,
+                                            CARRY_IN, PC_FALL) * 1e3
+    else:
+        carry = energy(times, table["i(vcarry)"], flat, 0, STOP)
+        clocks = (energy(times, table["i(vpc)"], table["v(pc)"], 0, STOP)
+                  + energy(times, table["i(vpca)"], table["v(pca)"], 0, STOP))
+        kind = "add" if case.add else "logic"
+        figures[f"{kind}_fj_a_bit"] = (carry + clocks) / BITS
+        figures[f"fa_{kind}_fj_a_bit"] = energy(times, table["i(vadder)"], flat, 0, STOP) / BITS / 2
+    return figures
+
+
+def liberty_ripple(path, hop_ff, carry_in, carry_out, done_in):
+    """ps a bit that the Liberty gives for the same chain: the carry arc's delay into the next
+    carry's input, an ifr_cdone input and the hop, at the slew the arc itself gives (its fixed point)."""
+    cells = read_library(path)
+    try:
+        carry, done = cells[CARRY], cells[DONE]
+        tables = carry["arcs"][(carry_in, carry_out)]
+        load = carry["pins"][carry_in]["capacitance"] + done["pins"][done_in]["capacitance"] + hop_ff * 1e-3
+    except KeyError as error:
+        raise BenchError(f"{path}: no {error.args[0]} for the chain; run `make lib`") from None
+    slew = SLEWS[len(SLEWS) // 2]
+    for _ in range(50):
+        slew = interpolate(SLEWS, LOADS, tables["rise_transition"], slew, load, f"{carry_in} to {carry_out}")
+    return interpolate(SLEWS, LOADS, tables["cell_rise"], slew, load, f"{carry_in} to {carry_out}") * 1e3
+
+
+def run_case(corner, netlists, hop_ff, case, folder):
+    paths = [os.path.join(netlists, name + ".spice") for name in (CARRY, DONE, KIT_ADDER)]
+    text, names = slice_deck(corner, *paths, hop_ff, case)
+    work = os.path.join(folder, f"{corner}_{case.name}")
+    ngspice.run(text, work)
+    table = read_table(os.path.join(work, "wave.txt"), names)
+    return measure(table, case, ngspice.CORNERS[corner]["vdd"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ifripple.bench.slice")
+    parser.add_argument("--netlists", default="build/extracted", help="netlists from signoff extract")
+    parser.add_argument("--lef", default="lef")
+    parser.add_argument("--lib", default="lib", help="the cells' Liberty, for the ripple they predict")
+    parser.add_argument("--out", default="build/bench/slice", help="run folders")
+    parser.add_argument("--corners", default="tt,ss")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    args = parser.parse_args(argv)
+    corners = args.corners.split(",")
+    unknown = [corner for corner in corners if corner not in LIBERTY]
+    if unknown:
+        parser.error(f"unknown corner {', '.join(unknown)}")
+    try:
+        length = hop_length(args.lef)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    hop_ff = length * MET1_FF_PER_UM
+    jobs = [(corner, case) for corner in corners for case in CASES]
+    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, len(jobs)))) as pool:
+        futures = {job: pool.submit(run_case, job[0], args.netlists, hop_ff, job[1], args.out) for job in jobs}
+    results = {}
+    failed = False
+    for (corner, case), future in futures.items():
+        try:
+            results.update({f"{corner}.{key}": value for key, value in future.result().items()})
+        except (BenchError, WaveError, ngspice.SimulationError) as error:
+            print(f"error: {corner} {case.name}: {error}", file=sys.stderr)
+            failed = True
+    if failed:
+        return 1
+    print(f"# python -m ifripple.bench.slice: {BITS}-bit chains on {args.netlists}; {OPTIONS[1:]}, "
+          f"largest step {STEP_PS} ps; each carry rail loaded by the next ifr_carry, an ifr_cdone and "
+          f"{hop_ff:.3g} fF of met1 ({length:.2f} um, one hop over ifr_cdone and the tap)")
+    for key, value in sorted(results.items()):
+        print(f"{key} = {value:.4g}")
+    for corner in corners:
+        print(f"{corner}.ripple_ratio = {results[f'{corner}.ripple_true_ps'] / results[f'{corner}.fa_rise_ps']:.4g}")
+        path = os.path.join(args.lib, LIBERTY[corner])
+        try:
+            for rail, pins in (("true", ("CIT", "COT", "CT")), ("false", ("CIF", "COF", "CF"))):
+                print(f"{corner}.ripple_{rail}_liberty_ps = {liberty_ripple(path, hop_ff, *pins):.4g}")
+        except (BenchError, LibertyError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+import os
+
+import pytest
+
+from ifripple.bench import slice as bench
+from ifripple.bench.waves import WaveError
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def steps(times, at, rising=True, vdd=1.8):
+    return [(vdd if t >= at else 0.0) if rising else (0.0 if t >= at else vdd) for t in times]
+
+
+TIMES = [k * 0.001 for k in range(6001)]
+
+
+def test_ripple_is_the_mean_hop_from_node_one():
+    # node 0 is the source; nodes 1..BITS step 0.1 ns apart
+    waves = [steps(TIMES, 1.0)] + [steps(TIMES, 1.5 + 0.1 * k) for k in range(bench.BITS)]
+    assert bench.ripple(TIMES, waves, True, 1.0, 4.0) == pytest.approx(0.1, abs=0.002)
+
+
+def test_ripple_of_a_falling_chain():
+    waves = [steps(TIMES, 4.6, False)] + [steps(TIMES, 4.7 + 0.15 * k, False) for k in range(bench.BITS)]
+    assert bench.ripple(TIMES, waves, False, 4.5, 6.0) == pytest.approx(0.15, abs=0.002)
+
+
+def test_ripple_that_never_arrives_fails():
+    waves = [steps(TIMES, 1.0)] * bench.BITS + [[0.0] * len(TIMES)]
+    with pytest.raises(WaveError):
+        bench.ripple(TIMES, waves, True, 1.0, 4.0)
+
+
+def test_energy_of_a_known_pulse():
+    # 1 mA out of a 1.8 V source for 1 ns: 1.8 pJ
+    times = [0.0, 1.0, 1.0 + 1e-9, 2.0, 2.0 + 1e-9, 3.0]
+    current = [0.0, 0.0, -1e-3, -1e-3, 0.0, 0.0]
+    volts = [1.8] * len(times)
+    assert bench.energy(times, current, volts, 0.0, 3.0) == pytest.approx(1800.0, rel=1e-6)
+    assert bench.energy(times, current, volts, 0.0, 1.5) == pytest.approx(900.0, rel=1e-3)
+
+
+def test_energy_outside_the_window_is_not_counted():
+    times = [0.0, 1.0, 1.0 + 1e-9, 2.0, 2.0 + 1e-9, 3.0]
+    current = [0.0, 0.0, -1e-3, -1e-3, 0.0, 0.0]
+    assert bench.energy(times, current, [1.8] * 6, 2.1, 3.0) == 0.0
+
+
+def test_energy_of_a_source_taking_charge_back_is_negative():
+    times = [0.0, 1.0, 1.0 + 1e-9, 2.0]
+    assert bench.energy(times, [0.0, 0.0, 1e-3, 1e-3], [1.8] * 4, 0.0, 2.0) < 0
+
+
+def test_instance_without_a_net_fails():
+    with pytest.raises(bench.BenchError, match="no net for B"):
+        bench.instance("x", "cell", ["A", "B"], {"A": "a"})
+
+
+def test_hop_runs_over_cdone_and_tap(tmp_path):
+    def lef(name, width, pins):
+        text = f"MACRO {name}\n  SIZE {width:.3f} BY 5.100 ;\n"
+        for pin, x in pins.items():
+            text += f"  PIN {pin}\n    PORT\n      LAYER li1 ;\n        RECT {x - 0.1:.3f} 1.0 {x + 0.1:.3f} 1.2 ;\n"
+            text += "    END\n  END {pin}\n"
+        (tmp_path / f"{name}.lef").write_text(text + f"END {name}\n")
+    lef(bench.CARRY, 20.0, {"CIT": 1.0, "CIF": 2.0, "COT": 18.0, "COF": 15.0})
+    lef(bench.DONE, 2.3, {})
+    lef(bench.TAP, 0.46, {})
+    # COF to CIF is the longer: 20 - 15 + 2.3 + 0.46 + 2
+    assert bench.hop_length(str(tmp_path)) == pytest.approx(9.76)
+
+
+def test_hop_without_a_lef_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="make lef"):
+        bench.hop_length(str(tmp_path))
+
+
+def test_met1_capacitance_per_um_is_the_kit_figure():
+    # about 0.085 fF a um for a 0.14 um wire, from the kit's technology LEF
+    assert bench.MET1_FF_PER_UM == pytest.approx(0.0847, rel=0.01)
+
+
+# the deck's options against a finer run of the same deck
+
+def kit_adder(folder):
+    """The kit's fa_1 subcircuit from its SPICE, alone in folder."""
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set; the bench reads sky130_fd_sc_hd"
+    path = os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    text = open(path).read()
+    start = text.index(f".subckt {bench.KIT_ADDER} ")
+    end = text.index(".ends", start) + len(".ends")
+    (folder / f"{bench.KIT_ADDER}.spice").write_text(text[start:end] + "\n")
+
+
+def test_ripple_agrees_with_a_finer_run(tmp_path):
+    """The chain on the schematics at tt: the bench's options against reltol 1e-4 and a 0.5 ps step."""
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for cell in (bench.CARRY, bench.DONE):
+        (netlists / f"{cell}.spice").write_text(open(os.path.join(ROOT, "netlists", cell + ".spice")).read())
+    kit_adder(netlists)
+    paths = [str(netlists / f"{cell}.spice") for cell in (bench.CARRY, bench.DONE, bench.KIT_ADDER)]
+    text, names = bench.slice_deck("tt", *paths, 2.0, bench.PROPAGATE_ONES)
+    finer = text.replace(bench.OPTIONS, ".options reltol=1e-4 chgtol=1e-18 trtol=1")
+    finer = finer.replace(f"tran {bench.STEP_PS}p {bench.STOP}n 0 {bench.STEP_PS}p", f"tran 0.2p {bench.STOP}n 0 0.5p")
+    assert finer.count("0.5p") == 1 and "reltol=1e-4" in finer
+    figures = {}
+    for variant, deck in (("plain", text), ("finer", finer)):
+        bench.ngspice.run(deck, str(tmp_path / variant))
+        table = bench.read_table(str(tmp_path / variant / "wave.txt"), names)
+        figures[variant] = bench.measure(table, bench.PROPAGATE_ONES, 1.8)
+    for key in ("ripple_true_ps", "fa_rise_ps", "fa_fall_ps"):
+        assert abs(figures["plain"][key] - figures["finer"][key]) < 2.0, key

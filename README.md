@@ -12,6 +12,7 @@ doc/sticks.md) that `ifripple.sticks` compiles to layout. LVS ties the two.
 | `make` | builds the library's views and rewrites the committed ones: netlists, layouts (build/gds), LEF, Liberty, Verilog, datasheets; it characterises, as `make lib` does |
 | `make lib` | extracts the layouts and characterises them at tt and ss (about 35 CPU minutes), rewriting lib/ |
 | `make pictures` | draws the datasheets' layout pictures with KLayout (`KLAYOUT_PY`, default `$PYTHON_EXE`) |
+| `make slice` | the slice bench on the extracted cells: carry ripple, energy a bit, beside the kit's fa_1 (a few CPU minutes) |
 | `make check` | runs the tests, rebuilds the committed views into build/, and runs the whole sign-off |
 
 `make venv` creates the two virtual environments that both commands need (`.venv` with gdstk, numpy and
@@ -65,7 +66,8 @@ or a budget). CI prints the list after the sign-off. No release is cut while it 
 | `ifripple/sticks/` | stick-diagram reader, channel router and compiler (gdstk) |
 | `ifripple/circuits/` | Hdl21 circuits of the cells |
 | `ifripple/views/` | LEF, Verilog and datasheet writers, layout pictures |
-| `ifripple/bench/` | ngspice benches on extracted netlists and their measurements |
+| `ifripple/alu.py` | the ALU's function: Table 1, the decoder's control words, the reference result |
+| `ifripple/bench/` | ngspice benches on extracted netlists and their measurements (domino cells, the slice) |
 | `ifripple/char/` | the characteriser and the comparison with the kit's Liberty |
 | `cells/` | stick diagrams, one a cell |
 | `netlists/`, `lef/`, `lib/`, `verilog/` | committed views, generated |

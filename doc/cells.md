@@ -9,17 +9,18 @@ evaluates. Ports follow sky130_fd_sc_hd: inputs, then VGND VNB VPB VPWR, then ou
 | `ifr_tap` | VGND VPWR | nwell tie to VPWR, substrate tie to VGND | yes |
 | `ifr_fill_1/2/4/8` | VGND VNB VPB VPWR | fill, 1 to 8 sites | yes |
 | `ifr_cdone` | CT CF -> D | D = CT \| CF, static (NOR2 and inverter) | yes |
-| `ifr_instage` | D INV ZERO PC -> T F | T = !ZERO & (D ^ INV), F = ZERO \| !(D ^ INV) | yes |
-| `ifr_carry` | AT AF BT BF CIT CIF PC ADD -> COT COF XT XF ST SF | dual-rail carry, X = A ^ B, S = X ^ CI when ADD | yes |
+| `ifr_instage` | D POS NEG ZERO PC -> T F | T = D&POS \| !D&NEG, F = !D&POS \| D&NEG \| ZERO; POS, NEG, ZERO one-hot | yes |
+| `ifr_carry` | AT AF BT BF CIT CIF PC PCA -> XT XF COT COF S | X = A ^ B and S = XT&CIF \| XF&CIT on PC; COT = A&B \| XT&CIT, COF = !A&!B \| XT&CIF on PCA | yes |
 | `ifr_mdslice` | PC LOG -> MD | matched delay of the logical path, k equal stages | yes, k = 2 |
-| `ifr_logic` | AT AF BT BF PC LOG -> NT NF OT OF | N = A & B, O = A \| B when LOG | no |
-| `ifr_outmux` | ST SF XT XF NT NF OT OF FADD FXOR FAND FOR -> Y | result select and bus driver | no |
+| `ifr_logic` | AT BT XT FAND FOR FXOR PC -> L | L = FAND & AT & BT \| FOR & (AT \| BT) \| FXOR & XT, one footed rail; FAND, FOR, FXOR one-hot or all low | yes |
+| `ifr_outmux` | S L -> Y | Y = S \| L, static (NOR2 and driver), sized for Y's 50 fF | yes |
 | `ifr_ctree` | D0 D1 D2 D3 -> Z | C-element node of the completion tree | no |
-| `ifr_pcbuf` | REQ ADD -> PC PCA | precharge buffer | no |
-| `ifr_opdec` | OP[3:0] CIN -> AINV AZERO BINV ADD LOG FADD FXOR FAND FOR CSEL | opcode decoder, Table 1 of the Garside paper | no |
-| `ifr_donesel` | TREE MD ADD -> DONE | DONE = ADD ? TREE : MD, each edge delayed | no |
-| `ifr_inv_1/2/4`, `ifr_buf_1/2/4` | A -> Y | static inverter, buffer | no |
-| `ifr_tie` | -> HI LO | tie cell | no |
+| `ifr_pcbuf` | REQ ADD -> PC PCA | precharge buffer: PC = REQ, PCA = REQ & ADD | no |
+| `ifr_opdec` | OP[3:0] CIN -> APOS ANEG AZERO BPOS BNEG ADD LOG FAND FOR FXOR CSEL | opcode decoder, Table 1 of the Garside paper (`ifripple.alu`) | no |
+| `ifr_donesel` | TREE MD -> DONE | DONE = TREE delayed \| MD delayed, each edge through its own chain, no select | no |
+| `ifr_inv_1/2/4` | A -> Y | Y = !A, static inverter, drive 1, 2, 4 | yes |
+| `ifr_buf_1/2/4` | A -> Y | Y = A, two static inverters, drive 1, 2, 4 | yes |
+| `ifr_tie` | -> HI LO | HI = 1, LO = 0, each through a transistor whose gate a diode-connected transistor holds | yes |
 
 ## The matched-delay slice
 
@@ -27,7 +28,9 @@ ifr_mdslice copies the logical path stage by stage: a domino stage with three nf
 input stage's true rail (all on PC), a domino stage with LOG, two data nfets and the foot like the
 logic cell's AND rail, a NAND and driver like the output mux, then k buffers of two inverters, which
 delay both edges alike. ifr_logic and ifr_outmux are to keep those structures, or the copy follows
-them. k is the stick diagram's `param k` and the circuit's `MDSLICE_STAGES`; it is to be the fewest
+them. As built, they differ from the copy: ifr_logic's AND rail has AT and BT over FAND, and ifr_outmux
+is a NOR2 and driver, whose evaluate edge passes one nfet where the NAND passes two; the copy is still
+to follow them (signoff/pending, brief:mdslice:copy). k is the stick diagram's `param k` and the circuit's `MDSLICE_STAGES`; it is to be the fewest
 stages that meet the done margins at every corner, which only the macro's benches can tell.
 
 ## Output loads

@@ -37,6 +37,7 @@ poly lines through it.
 | `rename FROM TO` | a net renamed after the grid is written out, `rename D{k} MD` |
 | `cell NAME` | the cell; the file's name must match |
 | `sites N` | optional: the width in sites; fewer than the columns need is an error |
+| `pads flat` | optional: channel stacks wide and low, so that more met1 rows fit; `tall` is the default |
 | `ports IN ... -> OUT ...` | signal ports and their directions, for LEF; each needs a `*` mark in the grid |
 | `grid` ... `end` | the rows, top to bottom as drawn |
 
@@ -60,7 +61,7 @@ The LEF class follows from the grid, as the kit's classes do:
 | `m` | a met1 row: met1 wires over everything but the rails, with contacts down to li1 or poly |
 | `well` | the nwell edge: rows above it are stacked down from VPWR, rows below it up from VGND |
 | `channel` | between a p row and an n row, or two n rows: the compiler writes the met1 rows that join them (below); between a p row and an n row the well edge lies in its middle |
-| `next` | ends a slice: slices stand side by side, each with the same rows, a gap column between them |
+| `next` | ends a slice: slices stand side by side, each with the same kinds of rows, a gap column between them |
 
 Columns alternate: even columns (0, 2, ...) are contact columns, odd columns are gate columns. Every row
 has the same odd number of columns.
@@ -104,6 +105,14 @@ meets the channel in one column only, stops the compiler. `cells/ifr_instage.sti
 Between two n rows, the upper row takes part with its feedthroughs and with the nets that the lower
 row carries too; its other nets belong to the channel above it. A lower row's contact can climb over
 the upper row's bare diffusion (`NET~`), and its gate through a gap (`NET^`).
+
+## Slices of other widths
+
+Each slice gives its p and n rows their own widths, so a gate that needs a wider device than its
+neighbours takes a slice of its own. A row stands as tall as its widest slice, and the devices of a
+narrower slice are drawn from the row's lower edge. `cells/ifr_instage.stick` draws its output pfets
+0.84 um wide this way, beside precharge pfets and keepers 0.42 um wide, and `cells/ifr_carry.stick` its
+carry stack 0.75 um wide beside 0.42 um stacks.
 
 ## Repeats
 

@@ -1,9 +1,10 @@
 # Cells built
 
-Areas are the `CELL.area_um2` figures of `signoff run signoff/ifripple.toml` (signoff 1.6c, the run
-of `make check` on 2026-12-20); sizes and transistor counts are what `python -m ifripple.sticks`
-printed in the same build. The kit's cells are sky130_fd_sc_hd, 2.72 um tall, areas from their LEF
-SIZE. Our template is 5.10 um tall, so a one-site cell is 1.875 times the kit's.
+Areas are the `CELL.area_um2` figures of `signoff run signoff/ifripple.toml` (signoff 1.6c, the run on
+2026-12-20 with the Liberty now committed); sizes and transistor counts are what `python -m
+ifripple.sticks` printed in the same build, gates as drawn (LVS merges the fingers of one device). The
+kit's cells are sky130_fd_sc_hd, 2.72 um tall, areas from their LEF SIZE. Our template is 5.10 um tall,
+so a one-site cell is 1.875 times the kit's.
 
 | cell | size (um) | area (um2) | transistors | nearest kit cell | kit area (um2) |
 |---|---|---|---|---|---|
@@ -13,46 +14,70 @@ SIZE. Our template is 5.10 um tall, so a one-site cell is 1.875 times the kit's.
 | ifr_fill_4 | 1.84 x 5.10 | 9.384 | 0 | fill_4 | 5.005 |
 | ifr_fill_8 | 3.68 x 5.10 | 18.768 | 0 | fill_8 | 10.010 |
 | ifr_cdone | 2.30 x 5.10 | 11.730 | 6 | or2_1 (2.30 x 2.72) | 6.256 |
-| ifr_instage | 11.96 x 5.10 | 60.996 | 27 | xor2_1 (3.22 x 2.72), which makes only D ^ INV | 8.758 |
+| ifr_instage | 9.66 x 5.10 | 49.266 | 18 | xor2_1 (3.22 x 2.72), which makes only one rail | 8.758 |
 | ifr_mdslice (k = 2) | 13.80 x 5.10 | 70.380 | 29 | none: a delay line | |
-| ifr_carry | 28.98 x 5.10 | 147.798 | 62 | fa_1 (7.36 x 2.72), a static full adder | 20.019 |
+| ifr_carry | 23.00 x 5.10 | 117.300 | 44 (40 devices) | fa_1 (7.36 x 2.72), a static full adder | 20.019 |
+| ifr_logic | 5.98 x 5.10 | 30.498 | 14 (13 devices) | none: one domino rail of three branches | |
+| ifr_outmux | 2.76 x 5.10 | 14.076 | 8 (6 devices) | or2_4 (3.22 x 2.72) | 8.758 |
+| ifr_inv_1/2/4, ifr_buf_1/2/4, ifr_tie | see Static cells | | | | |
 
-ifr_carry is the widest cell (63 sites). Each of its six rails (XT, XF, COT, COF, ST, SF) is its own
-two-branch nfet stack with the dynamic node between the branches and a foot at each end, plus a
-precharge pfet, a keeper and an output inverter: 38 nfets in the stacks and 24 around them. Stacks that
-share transistors between rails were tried first: their inner nodes need wires, and in one n row and
-one p row with a met1 channel between, the densest column then had 10 nets crossing it against the
-8 met1 rows that fit (the search over block orders is not kept). Without shared inner nodes the
-densest column has 8. COT and COF generate and kill through XF, A and ADD, so their deepest stack
-is four nfets high.
+The bit slice (two ifr_instage, ifr_carry, ifr_logic, ifr_outmux and ifr_cdone) has 101 devices, 108
+gates as drawn, against the plan's 110 (section 8).
+
+ifr_carry is the widest cell (50 sites), one n row and one p row with eight met1 rows of channel
+between. Eight rows fit only if no device is wider than 0.75 um in the n row or 0.63 um in the p row, so
+these are the widths its slices take, and its circuit is sized to them:
+
+| rail | evaluate network | foot | precharge, keeper | inverter n / p (um) |
+|---|---|---|---|---|
+| XT, XF (PC) | AT and AF each feed a BT, BF pair split to the two rails: 7 nfets, 0.42 um | one for the pair, 0.42 um | 0.42; W 0.42, L 0.7 | 0.42 / 0.63 |
+| COT, COF (PCA) | CIT and CIF over one XT nfet (propagate); XF over AT, XF over AF (generate, kill): 6 nfets, 0.75 um | one for the pair, 0.75 um | 0.42; W 0.42, L 0.7 | 0.42 / 1.89, three fingers |
+| S (PC) | CIF over XT, CIT over XF: 4 nfets, 0.42 um | its own, 0.42 um | 0.42; W 0.42, L 0.7 | 0.36 / 0.63 |
+
+Generate and kill take XF in place of the second operand rail: XF & AT is AT & BT, and XF & AF is AF &
+BF, for every legal pair of operands, so the function is the architecture's, and only AT, AF, XT and XF
+pass from the X pair to the carry stack. With BT and BF there, seven nets cross between the two stacks
+whichever order the cell takes, the seven met1 rows that fit beside 0.84 um rows; a search over segment
+orders and p-row placements found no such layout in fewer than nine rows. The cost is that generate and
+kill wait for XF, one X stage after the operands, so a carry chain starts one carry stage later; the
+ripple a bit is not affected. The carry-in sits next to the dynamic node, and XF on top of its branch,
+as each arrives last in its stack.
 
 ifr_cdone has the kit's or2_1 width; the rest of its height is the template's, which is sized for the
 dual-rail domino cells. Its nfets are 0.36 um, so its schematic names `sky130_fd_pr__special_nfet_01v8`
 and LVS and the logic check simulate that device.
 
-ifr_instage is laid out in one n row and one p row with a routed met1 channel between them; it is wide
-(26 sites). Its circuit: inverters of D, INV, X and ZERO (8), a transmission-gate XOR X = D ^ INV (4),
-and two footed domino rails, T pulled down by ZN and X (3 nfets), F by ZERO or XN (two branches, each
-on its own foot, 4 nfets); each rail has a precharge pfet, a pfet_01v8_hvt keeper and an output
-inverter (4). The architecture's transistor budget is at most 120 a bit slice: two input stages take 54 and the
-carry 62, 116 before the logic cell, the output mux and the completion node.
+ifr_instage (21 sites) is one n row and one p row with a routed channel. Its circuit: a D inverter
+(2), one foot on PC for both rails, POS and NEG each over a D, DN pair split to the two dynamic nodes,
+and ZERO from X_F to the foot (8 nfets, all 0.42 um); each rail has a precharge pfet, a keeper and an
+output inverter of 0.42 um nfet and 0.84 um pfet (8). 18 transistors.
+
+ifr_logic is one footed domino rail of three branches over one shared foot: AT, BT and FAND in series,
+BT and AT in parallel over FOR, and XT over FXOR, all nfets 0.42 um; the data rails sit next to X_L and
+the controls, settled during precharge, below them. With a precharge pfet, a keeper, an output nfet of
+0.42 um and an output pfet of 0.84 um (two fingers) it has 13 devices, 14 gates as drawn. The whole
+stack is one strip of diffusion in the n row, and X_L, the OR branch's inner node and the foot node are
+joined in the channel. Its width is set by the n row and the keeper's hvtp spacing: 13 sites.
+
+ifr_outmux is a NOR2 (nfets 0.65 um, series pfets 1.5 um) and a driver of two fingers in each row
+(nfet 1.3 um, pfet 3.0 um in all), on either side of the shared Y contact: 6 sites.
 
 ## ifr_instage delay
 
 From `python -m ifripple.bench.domino ifr_instage --netlist build/extracted/ifr_instage.spice`, on the
 netlist that `signoff extract` wrote from the layout (2026-12-20, ngspice 45, the kit's combined
-models; full output in reports/ifr_instage_delay.txt). Inputs D, INV, ZERO are held; PC rises and falls
-with a 50 ps ramp; each output carries 2 fF. Delays are 50 % of PC to 50 % of the output, the worst of
-the four input cases (two for each rail).
+models; full output in reports/ifr_instage_delay.txt). Inputs D, POS, NEG, ZERO are held; PC rises and
+falls with a 50 ps ramp; each output carries 2 fF. Delays are 50 % of PC to 50 % of the output, the
+worst of the five input cases (two for T, three for F).
 
 | corner | PC rise to T rise (ps) | PC rise to F rise (ps) | PC fall to T fall (ps) | PC fall to F fall (ps) |
 |---|---|---|---|---|
-| tt, 1.80 V, 25 C | 235.2 | 186.0 | 157.5 | 146.0 |
-| ss, 1.60 V, 100 C | 395.4 | 300.4 | 237.3 | 222.9 |
-| ss, 1.60 V, 125 C | 398.0 | 300.5 | 233.9 | 219.6 |
+| tt, 1.80 V, 25 C | 230.4 | 251.5 | 217.2 | 243.7 |
+| ss, 1.60 V, 100 C | 399.5 | 439.0 | 323.9 | 366.2 |
+| ss, 1.60 V, 125 C | 403.0 | 442.7 | 318.0 | 359.8 |
 
 In every case and corner the rising rail reached 100 % of VDD before PC fell, and the other rail stayed
-under 3 % of VDD (2.8 % at most). The bench's limits are the logic check's: the rising rail within 10 %
+under 1 % of VDD (0.97 % at most). The bench's limits are the logic check's: the rising rail within 10 %
 of VDD before PC falls, the other never above 10 %; it exits non-zero on a miss, and this run passed.
 
 ## ifr_mdslice delay
@@ -72,22 +97,95 @@ fewer fails it, is for the macro's benches (smoke8, exh4 and rand8) to show.
 ## ifr_carry delay
 
 The same bench, `python -m ifripple.bench.domino ifr_carry --netlist build/extracted/ifr_carry.spice`
-(2026-12-20; output in reports/ifr_carry_delay.txt). Rail inputs are held from the start, so each
-delay includes the X stage ahead of the carry and sum stages; PC rise to the rail's rise, worst over
-the cases that raise it:
+(2026-12-20; output in reports/ifr_carry_delay.txt), with PCA on PC as in an add. Rail inputs are held
+from the start, so each delay includes the X stage ahead of the carry and sum stages; PC rise to the
+rail's rise, worst over the cases that raise it:
 
-| corner | XT | XF | COT | COF | ST | SF |
+| corner | XT | XF | COT | COF | S |
+|---|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 264.1 | 279.2 | 454.2 | 449.8 | 533.4 |
+| ss, 1.60 V, 100 C | 442.2 | 460.4 | 742.6 | 736.6 | 896.8 |
+| ss, 1.60 V, 125 C | 444.7 | 462.4 | 742.8 | 736.4 | 897.4 |
+
+Every stack evaluates at ss, 100 C and 125 C: in each case the rail that rises reaches 100 % of VDD
+before PC falls. While PC and PCA rise, XF, which is to stay low in the xor case, peaks at 3.20 % of VDD
+at tt, 4.53 % at ss, 100 C and 4.68 % at ss, 125 C, under the plan's 5 % with a thin margin; XT in the
+xnor case peaks at 3.78 % at most, and every other rail that stays low under 2.1 %. The first-form
+carry peaked at 12.4 % here; the bump is likely PC's rise coupling into the X stack through its
+parallel wiring, which was not isolated.
+
+## ifr_logic delay
+
+The same bench, `python -m ifripple.bench.domino ifr_logic --netlist build/extracted/ifr_logic.spice`
+(output in reports/ifr_logic_delay.txt). Each branch fires alone, its inputs held high from the start;
+PC rise to L rise, and PC fall to L fall:
+
+| corner | AND: AT, BT, FAND (ps) | OR: AT, FOR (ps) | OR: BT, FOR (ps) | XOR: XT, FXOR (ps) | PC fall to L fall, worst (ps) |
+|---|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 324.6 | 251.0 | 242.7 | 237.2 | 257.1 |
+| ss, 1.60 V, 100 C | 592.3 | 446.3 | 432.7 | 422.5 | 383.1 |
+| ss, 1.60 V, 125 C | 597.7 | 450.1 | 437.3 | 426.9 | 375.7 |
+
+The four-high AND branch evaluates at every corner, L reaching 100 % of VDD before PC falls. With AT
+and FAND high and BT low, and with AT, BT and FXOR high and XT low, L stays under 1.1 % of VDD.
+
+## ifr_outmux at 50 fF
+
+From its Liberty and the kit's, `python -m ifripple.char.compare --corner tt --load 0.05 ifr_outmux
+sky130_fd_sc_hd__or2_2 sky130_fd_sc_hd__or2_4` and the same at ss: an input slew of 150 ps, 50 fF on the
+output, the worst arc of each cell.
+
+| cell, corner | area (µm²) | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | cycle energy (fJ) |
 |---|---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 376.7 | 331.6 | 708.6 | 692.7 | 701.7 | 649.2 |
-| ss, 1.60 V, 100 C | 621.6 | 547.6 | 1191 | 1175 | 1181 | 1088 |
-| ss, 1.60 V, 125 C | 622.8 | 548.0 | 1190 | 1177 | 1180 | 1088 |
+| ifr_outmux, tt | 14.08 | 213.9 | 276.3 | 146.7 | 128.8 | 50.7 |
+| sky130_fd_sc_hd__or2_2, tt | 6.26 | 299.0 | 463.1 | 261.4 | 164.6 | 29.6 |
+| sky130_fd_sc_hd__or2_4, tt | 8.76 | 238.9 | 363.5 | 159.9 | 105.6 | 57.8 |
+| ifr_outmux, ss | 14.08 | 286.1 | 380.1 | 187.8 | 193.6 | 42.0 |
+| sky130_fd_sc_hd__or2_2, ss | 6.26 | 479.9 | 958.4 | 409.5 | 318.8 | 24.7 |
+| sky130_fd_sc_hd__or2_4, ss | 8.76 | 390.6 | 634.1 | 253.3 | 184.7 | 47.9 |
 
-The four-high generate stack (XF, AT, ADD and the foot) evaluates at ss, 100 C and 125 C: COT rises to
-100 % of VDD in the generate case. While PC rises, XF, which is to stay low in the xor case, peaks at
-9.1 % of VDD at tt and 12.4 % at ss, 125 C, and falls back within 150 ps; in every other case the rail
-that stays low peaks under 3.3 %. The bench therefore fails ifr_carry at ss, 100 C and 125 C (xor
-case, other_peak_pct 12.12 and 12.43 against its limit of 10; the run's last lines). The cause is not
-established; this is open (signoff/pending, brief:carry:pc_coupling).
+ifr_outmux is faster than or2_4 on both edges at both corners, at 1.6 times its area; its falling slew
+is longer than or2_4's at tt. Its slowest slew at ss stays far inside the 1.0 ns max_transition, and its
+Liberty states max_capacitance 50 fF, Y's load (doc/cells.md, Output loads).
+
+## The slice bench
+
+`python -m ifripple.bench.slice` (`make slice`), on the netlists that `signoff extract` wrote from our
+layouts and from the kit's fa_1 layout (2026-12-20; output in reports/slice_bench.txt). One deck holds
+both chains of eight bits, each on its own supply: eight ifr_carry with an ifr_cdone on every carry pair,
+each carry rail also loaded by the next carry (a ninth cell after bit 7) and by one hop of met1 over
+ifr_cdone and the tap, 32.6 um from the cells' LEF at the kit's 0.085 fF a um, 2.76 fF; beside them
+nine fa_1, COUT to CIN, with the same hop. XT, XF, S and each fa_1's SUM carry 2 fF. Every bit
+propagates; PC and PCA rise, then the operand rails, then bit 0's carry-in; the ripple a bit is from
+bit 1's carry-in to bit 7's carry-out at 50 %, over seven stages. ngspice with `.options reltol=2e-3
+chgtol=1e-17 trtol=3` and a 2 ps largest step; `tests/test_slice_bench.py` holds the ripple within 2 ps
+of a reltol 1e-4, 0.5 ps run of the same deck on the schematics.
+
+| figure | tt, 1.80 V, 25 C | ss, 1.60 V, 100 C | target |
+|---|---|---|---|
+| ripple CIT to COT, a bit (ps) | 157.7 | 248.1 | at most 150 at tt |
+| ripple CIF to COF, a bit (ps) | 158.7 | 250.9 | at most 150 at tt |
+| the same from the cells' Liberty (ps) | 151.2, 150.8 | 238.2, 239.0 | |
+| fa_1 CIN to COUT rising, a bit (ps) | 228.6 | 378.0 | |
+| fa_1 CIN to COUT falling, a bit (ps) | 410.0 | 708.7 | |
+| energy of an add, a bit (fJ) | 182.5 | 145.9 | reported |
+| energy of a logical operation, X rails only, a bit (fJ) | 66.5 | 53.4 | reported |
+| fa_1, the same operands, a bit (fJ) | 24.5 and 22.4 | 19.3 and 17.6 | |
+
+The ripple misses the 150 ps target at tt by 5 %; it is 0.69 times fa_1's rising ripple and 0.38 times
+its falling one. The Liberty figure takes the CIT to COT arc at the load of the next carry's CIT, an
+ifr_cdone's CT and the hop, and at the slew the arc itself gives; it is 4 % under the chain's. The chain's
+edges are not straight ramps as the characteriser's are; the difference was not analysed further. The carry
+pair's dynamic node and output run a third of the cell from its stack to its inverters (their wiring is
+about 5 fF of the two nets), and the hop is long because COT and COF leave from the cell's left end; this
+stays open as `brief:slice:ripple`.
+
+The energies are of one whole cycle (precharge and evaluate) of the carry cell alone, from its supply and
+the PC and PCA sources, over the eight bits of operands 0b11001100 and 0b10101010 with a carry-in of 1
+(the add) or none (the logical operation, PCA low); fa_1's are the same operand changes and back, halved.
+The domino carry draws 7.5 times fa_1's energy in an add: every cycle precharges and discharges one of
+each rail pair and swings PC and PCA, where a static adder moves only the nodes whose values change.
+The energy is not yet compared with a hand sum of C x VDD^2 (`brief:slice:energy_check`).
 
 ## Keeper length
 
@@ -103,7 +201,88 @@ and Pclm; the kit's ngspice set-up (`set ng_nomodcheck`) skips that check, so si
 faulty bin without a word. From L 0.51 up the current falls smoothly (7.5 uA at 0.7, 5.0 uA at 1.0), so
 keepers use L 0.7 um, out of that range.
 
+## Static cells
+
+Sizes and transistor counts are what `python -m ifripple.sticks` printed; areas are the `CELL.area_um2`
+figures of `signoff run signoff/ifripple.toml --only drc,abutment,lvs,pex,lef,original,logic`
+(signoff 1.6c, 2026-12-20). A stick row has one width, so a wide device is several fingers of it, and a
+buffer's first stage is one finger of its output stage. Every pfet is a pfet_01v8 where the kit's cells
+use pfet_01v8_hvt, which at W 1 um and |Vgs| = |Vds| = VDD carries 0.73 of its current at tt and 0.68 at
+ss (single-device ngspice operating points), so our pfets are narrower than the kit's.
+
+| cell | fingers x nfet / pfet W (um) | size (um) | area (um2) | transistors | kit cell and its devices | kit size (um) |
+|---|---|---|---|---|---|---|
+| ifr_inv_1 | 1 x 0.70 / 0.76 | 1.38 x 5.10 | 7.038 | 2 | inv_1: 1 x 0.65 / 1.00 | 1.38 x 2.72 |
+| ifr_inv_2 | 1 x 1.40 / 1.52 | 1.38 x 5.10 | 7.038 | 2 | inv_2: 2 x 0.65 / 1.00 | 1.38 x 2.72 |
+| ifr_inv_4 | 2 x 1.40 / 1.52 | 1.84 x 5.10 | 9.384 | 4 | inv_4: 4 x 0.65 / 1.00 | 2.30 x 2.72 |
+| ifr_buf_1 | 1 x 0.55 / 0.70, then 1 x 0.55 / 0.70 | 1.84 x 5.10 | 9.384 | 4 | buf_1: 0.52 / 0.79, then 0.52 / 0.79 | 1.38 x 2.72 |
+| ifr_buf_2 | 1 x 0.65 / 0.84, then 2 x 0.65 / 0.84 | 2.30 x 5.10 | 11.730 | 6 | buf_2: 0.42 / 0.64, then 2 x 0.65 / 1.00 | 1.84 x 2.72 |
+| ifr_buf_4 | 1 x 0.90 / 1.10, then 3 x 0.90 / 1.10 | 3.22 x 5.10 | 16.422 | 8 | buf_4: 0.65 / 1.00, then 4 x 0.65 / 1.00 | 2.76 x 2.72 |
+| ifr_tie | 0.42 / 0.42, two of each | 1.38 x 5.10 | 7.038 | 4 | conb_1: two poly resistors | 1.38 x 2.72 |
+
+The inverters are as wide as the kit's, ifr_inv_4 a site narrower. The buffers are a site wider than the
+kit's: each poly contact's li1 pad must keep li.3 from the li1 of the contact column beside it, which
+sets a pitch of 0.34 um there instead of 0.215, and every gate of the inner node X stands beside a
+column whose li1 runs through every row between the diffusions (X itself, or Y). ifr_buf_4 drives
+through three fingers of 0.90 / 1.10 rather than four of the kit's size: one site narrower, and faster
+into the load below.
+
+ifr_tie drives HI through a pfet whose gate a diode-connected nfet holds low, and LO through an nfet
+whose gate a diode-connected pfet holds high; no pin and no gate is wired to a rail. Ramped up from 0 V
+with every node at 0 V, it brings HI to 90 % of VDD within 0.9 ns of the supply's end at tt (1.5 ns at
+ss), with 10 fF on each output.
+
+### Delay against the kit
+
+One ngspice 45 deck a corner, written for this comparison and not kept in the repository, holds both
+sides: the netlists that `signoff extract signoff/ifripple.toml`
+wrote for our cells and for the kit's (named in full, as `sky130_fd_sc_hd__inv_1`). It reads
+`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt` (or `ss`), at 1.80 V and 25 C (1.60 V
+and 100 C), beside the kit's spinit as `.spiceinit`, with `.options reltol=2e-3 chgtol=1e-17 trtol=3`
+and `.tran 1p 7n 0 2p` (largest step 2 ps). One ideal ramp of 150 ps from 20 to 80 % (250 ps from 0 to
+100 %) drives every cell, each through its own 0 V source, rising at 1 ns and falling at 4 ns. Each
+output carries four times the pin A capacitance of the kit's cell in its tt Liberty, at both corners:
+
+| drive | inv_1 | inv_2 | inv_4 | buf_1 | buf_2 | buf_4 |
+|---|---|---|---|---|---|---|
+| load (fF) | 9.21 | 17.84 | 36.02 | 8.41 | 6.91 | 9.60 |
+
+Delays are 50 % of A to 50 % of the output, by the output's edge, in ps. The last column is the kit's
+Liberty at 150 ps and the same load, interpolated linearly in its tables, for reference only:
+
+| corner | drive | ours, rise | kit, rise | ours, fall | kit, fall | kit Liberty, rise / fall |
+|---|---|---|---|---|---|---|
+| tt | inv_1 | 143.2 | 154.3 | 87.1 | 90.5 | 130.2 / 92.1 |
+| tt | inv_2 | 139.4 | 149.0 | 80.1 | 87.2 | 133.8 / 83.7 |
+| tt | inv_4 | 137.8 | 150.2 | 79.1 | 88.0 | 147.6 / 85.3 |
+| tt | buf_1 | 158.7 | 169.2 | 161.2 | 170.6 | 150.8 / 157.4 |
+| tt | buf_2 | 124.8 | 144.5 | 151.4 | 188.1 | 142.4 / 172.5 |
+| tt | buf_4 | 125.8 | 142.8 | 161.2 | 195.6 | 143.1 / 184.3 |
+| ss | inv_1 | 172.9 | 193.3 | 118.5 | 122.6 | 169.2 / 145.5 |
+| ss | inv_2 | 165.2 | 185.5 | 108.9 | 118.6 | 180.6 / 139.0 |
+| ss | inv_4 | 162.7 | 187.2 | 107.6 | 119.6 | 201.7 / 139.2 |
+| ss | buf_1 | 220.2 | 244.5 | 214.3 | 230.1 | 257.5 / 246.5 |
+| ss | buf_2 | 170.9 | 209.6 | 194.6 | 255.4 | 232.2 / 284.4 |
+| ss | buf_4 | 169.6 | 197.6 | 205.6 | 260.5 | 237.5 / 288.2 |
+
+In the deck every cell of ours is faster than the kit's of the same drive, on both edges at both
+corners; the closest is ifr_inv_1's fall, 3.8 % faster at tt and 3.4 % at ss. The same deck with
+reltol 1e-4, chgtol 1e-18, trtol 1 and 0.5 ps steps moved no delay by more than 0.1 ps.
+
+The kit's Liberty does not agree with the deck on the kit's own cells: its rises are up to 16 % shorter
+(inv_1 at tt, 130.2 against 154.3 ps). Against the Liberty figures five of ours are slower: ifr_inv_1's
+rise at tt by 10.0 % and at ss by 2.2 %, ifr_inv_2's rise at tt by 4.2 %, and ifr_buf_1's rise and fall
+at tt by 5.2 % and 2.4 %. That gap lies between the kit's characterisation and this deck (models,
+extraction, input waveform), not between the cells, which the deck compares on one footing.
+
+Input capacitance, the charge on the rising edge over VDD in the same deck at tt, ours against the
+kit's: inv_1 2.62 / 2.42 fF, inv_2 4.35 / 4.70, inv_4 8.83 / 9.60, buf_1 2.68 / 2.23, buf_2 2.93 / 1.92,
+buf_4 3.50 / 2.58. The buffers' inputs are 20 to 53 % above the kit's, since their first stage is a
+finger of the output stage's width. The inverters' rising outputs have 5 to 7 % longer 20 to 80 %
+slews at tt than the kit's (121 against 115 ps for inv_1), though their delays are shorter: the
+pfet_01v8 starts to conduct earlier in the falling input ramp.
+
 ## Build time
 
-`make gds` for the nine cells takes 0.5 to 0.6 s on this machine (three runs of
-`/usr/bin/time make gds`: 0.51, 0.58, 0.64 s); the bound is 10 s.
+`make gds` for the eighteen cells takes 3.6 to 4.2 s on this machine with four simulations sharing its
+cores (three runs of `/usr/bin/time make gds`: 3.69, 4.16, 3.64 s); the bound is 10 s.

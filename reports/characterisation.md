@@ -1,6 +1,7 @@
 # Characterisation
 
-`make lib` characterises ifr_cdone, ifr_instage, ifr_mdslice and ifr_carry at two corners and writes
+`make lib` characterises every cell with a function (the domino cells, ifr_cdone, ifr_outmux, the
+inverters, buffers and the tie) at two corners and writes
 lib/ifripple__tt_025C_1v80.lib (tt, 25 °C, 1.80 V) and lib/ifripple__ss_100C_1v60.lib (ss, 100 °C,
 1.60 V, the worst case). Each is simulated by ngspice on the netlist that `signoff extract` writes from
 the layout, with the kit's device models (libs.tech/combined). The Verilog `specify` delays are the
@@ -106,40 +107,50 @@ capacitance is not met yet: no inverter cell is built to extract.
 
 ## CPU time
 
-The ngspice seconds of each cell (wall time of each one-thread run, summed), from
-build/char/CORNER.seconds.json of the `make lib` run that wrote the committed Liberty, on this 8-core
-machine with eight runs at a time, one corner after the other, while other simulations shared the cores
-(so the figures are high by up to about a third):
+The ngspice seconds of each cell (wall time of each one-thread run, summed), from the run of `python -m
+ifripple.char --jobs 4` at each corner that wrote the committed Liberty, the two corners side by side on
+this 8-core machine while other simulations shared the cores:
 
 | cell | tt (s) | ss (s) |
 |---|---|---|
-| ifr_cdone | 92 | 190 |
-| ifr_instage | 1081 | 2544 |
-| ifr_mdslice | 131 | 301 |
-| ifr_carry | 4067 | 4432 |
-| all | 5371 | 7467 |
+| ifr_cdone | 56 | 57 |
+| ifr_instage | 564 | 572 |
+| ifr_mdslice | 84 | 74 |
+| ifr_carry | 1280 | 1259 |
+| ifr_logic | 219 | 226 |
+| ifr_outmux | 52 | 63 |
+| ifr_inv_1 | 28 | 28 |
+| ifr_inv_2 | 28 | 33 |
+| ifr_inv_4 | 30 | 32 |
+| ifr_buf_1 | 31 | 34 |
+| ifr_buf_2 | 38 | 36 |
+| ifr_buf_4 | 33 | 36 |
+| ifr_tie | 5 | 8 |
+| all | 2448 | 2458 |
 
-The whole `make lib`, extraction included, took 27 min 40 s of wall time and 133 CPU minutes. ifr_carry
-has 38 arcs (its operand rails now have theirs) and up to 12 side states an arc; ifr_instage's six setup
-and hold sweeps take most of its time.
+Each corner took 10 to 11 minutes of wall time. ifr_carry has 29 arcs (its operand and carry-in rails
+have theirs, and PCA both edges into COT and COF) and up to 12 side states an arc; ifr_instage's setup
+and hold sweeps of D take most of its time. `make check` runs all of it again, into build/lib.
 
 ## Against the kit
 
 At tt, an input slew of 150 ps and a load of 12 fF, from `python -m ifripple.char.compare --corner tt
-ifr_instage sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__xnor2_1` and `... ifr_cdone sky130_fd_sc_hd__or2_1`.
-Each figure is the worst arc into any output, interpolated in the Liberty tables; cycle energy is the
-largest rise plus fall of one arc.
+ifr_instage sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__xnor2_1 ifr_cdone sky130_fd_sc_hd__or2_1`. Each
+figure is the worst arc into any output, interpolated in the Liberty tables; cycle energy is the largest
+rise plus fall of one arc.
 
 | cell | area (µm²) | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | cycle energy (fJ) |
 |---|---|---|---|---|---|---|
-| ifr_instage | 61.00 | 405.2 | 270.9 | 310.7 | 121.7 | 37.3 |
+| ifr_instage | 49.27 | 432.8 | 366.4 | 186.4 | 135.4 | 74.6 |
 | sky130_fd_sc_hd__xor2_1 | 8.76 | 309.3 | 233.8 | 284.6 | 108.4 | 16.6 |
 | sky130_fd_sc_hd__xnor2_1 | 8.76 | 325.1 | 217.3 | 305.2 | 113.8 | 25.7 |
 | ifr_cdone | 11.73 | 188.9 | 239.0 | 129.7 | 102.4 | 23.9 |
 | sky130_fd_sc_hd__or2_1 | 6.26 | 181.3 | 309.4 | 123.3 | 90.7 | 19.6 |
 
-ifr_instage's delays are from PC: its data inputs settle during precharge, and the arc that matters in
-the ALU is evaluate to T or F. It makes both rails, which takes an xor2_1 and an xnor2_1 in static
-logic, so against the pair its area is 3.5 times and its cycle energy 0.9 times. It is 31 % slower
-than xor2_1 on the rising edge: its output inverters have 0.42 um pfets, so the rising output, the one
-that evaluates, is also the slow one.
+ifr_instage makes both rails of an operand that may be passed, inverted or forced to zero, which takes
+an xor2_1 and an xnor2_1 (and more) in static logic; against the pair its area is 2.8 times. Its worst
+rising arc at this load is 40 % slower than xor2_1's, and its cycle energy, which includes its one foot
+and both precharge pfets on PC, is 1.8 times the pair's.
+
+The static cells' comparison with the kit's (inv, buf, conb) is not made here yet; reports/cells.md
+gives their delays from a deck of both sides.

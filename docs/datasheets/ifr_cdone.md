@@ -38,4 +38,4 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 | CF | D | rise | 175.1 | 129.4 | 6.1 | 264.6 | 169.6 | 5.1 |
 | CF | D | fall | 226.3 | 102.4 | 14.2 | 354.9 | 191.4 | 11.2 |
 
-Leakage, the mean of the sampled states: 0.238 nW at tt, 1.525 nW at ss.
+Leakage, the mean of the sampled states: 0.244 nW at tt, 1.532 nW at ss.

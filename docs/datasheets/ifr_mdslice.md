@@ -39,4 +39,4 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 | PC | MD | fall | 616.8 | 98.9 | 81.6 | 940.6 | 163.1 | 65.2 |
 | LOG | MD | rise | 858.3 | 256.8 | 58.3 | 1365.4 | 356.5 | 46.7 |
 
-Leakage, the mean of the sampled states: 0.126 nW at tt, 1.027 nW at ss.
+Leakage, the mean of the sampled states: 0.157 nW at tt, 1.057 nW at ss.
