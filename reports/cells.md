@@ -185,7 +185,23 @@ the PC and PCA sources, over the eight bits of operands 0b11001100 and 0b1010101
 (the add) or none (the logical operation, PCA low); fa_1's are the same operand changes and back, halved.
 The domino carry draws 7.5 times fa_1's energy in an add: every cycle precharges and discharges one of
 each rail pair and swings PC and PCA, where a static adder moves only the nodes whose values change.
-The energy is not yet compared with a hand sum of C x VDD^2 (`brief:slice:energy_check`).
+A hand sum of C x VDD^2 over the nodes that make a whole swing in a logical operation checks the
+logical figure: PC, one X dynamic node and its output with its 2 fF. Each node's capacitance is its
+wiring, the sum of the extracted netlist's capacitors on it (build/extracted/ifr_carry.spice, coupling
+counted whole), plus W x L x 8.32 fF/um2 and 2 x W x 0.28 fF/um for every gate on it (a 4.15 nm oxide
+and the usual overlap), plus 1.3 fF/um2 of drain area (1.0 for a pfet) and 0.1 fF/um of drain perimeter
+for every drain or source on it, from the netlist's ad and pd, at zero bias:
+
+| node | wiring (fF) | gates (fF) | junctions (fF) | load (fF) | sum (fF) |
+|---|---|---|---|---|---|
+| PC | 2.88 | 3.80 | 0 | | 6.68 |
+| x_xt | 1.97 | 1.90 | 1.04 | | 4.90 |
+| XT | 3.87 | 4.80 | 0.95 | 2.0 | 11.62 |
+| all | | | | | 23.20 |
+
+23.20 fF x (1.8 V)^2 is 75.2 fJ against the bench's 66.5 fJ a bit at tt: the bench is 12 % lower, as
+zero-bias junctions and coupling counted whole overstate the sum; the inner nodes of the stacks, which
+share charge but do not swing whole, are left out of it.
 
 ## Keeper length
 
