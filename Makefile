@@ -75,10 +75,10 @@ pictures: gds
 	  $(KLAYOUT_PY) -m ifripple.views.picture $(GDS_DIR)/$$cell.gds $(SHEET_DIR)/$$cell.png || exit 1; \
 	done
 
-# the slice bench on the extracted cells and the kit's fa_1
+# the slice bench on the extracted cells and the kit's fa_1; a wrong result fails it
 slice: extracted
 	signoff extract signoff/ifripple.toml sky130_fd_sc_hd__fa_1
-	$(PY) -m ifripple.bench.slice --lib $(LIB_DIR)
+	$(PY) -m ifripple.bench.slice --lib $(LIB_DIR) --lef $(LEF_DIR) --schematics $(NETLIST_DIR)
 
 macro wrapper alu:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 1
@@ -91,6 +91,7 @@ test: tools
 check: test gds
 	$(MAKE) --no-print-directory netlists lef lib verilog datasheets NETLIST_DIR=build/netlists LEF_DIR=build/lef \
 	  LIB_DIR=build/lib VERILOG_DIR=build/verilog SHEET_DIR=build/datasheets
+	$(MAKE) --no-print-directory slice NETLIST_DIR=build/netlists LEF_DIR=build/lef LIB_DIR=build/lib
 	signoff run signoff/ifripple.toml
 
 clean:

@@ -99,7 +99,8 @@ First review
      - minor
      - k is the fewest stages that meet the margin at every corner.
      - md_short fault on smoke8 done_margin_ps
-     - open: no ifr_mdslice yet
+     - open: ifr_mdslice is built with k = 4, the fewest stages with which the slice bench sees Y
+       settle before MD rises at tt and ss (reports/cells.md); smoke8 and the fault are not written
    * - 12
      - A keeper gate beside a pfet_01v8 gate needs the hvtp spacing, more than a 0.46 um gate pitch.
      - minor
@@ -134,8 +135,9 @@ Second review
        with those outputs at that load and DONE unloaded, and both delay chains are sized there
        (Cells, Output loads; ifr_outmux, ifr_donesel, ifr_mdslice).
      - done_margin_ps and reset_margin_ps in exh4, rand8 and smoke8 at the stated load
-     - open: ifr_carry's Liberty gives COT and COF max_capacitance 20 fF; ifr_outmux, ifr_donesel
-       and the margin benches are not built (``brief:review:output_load``)
+     - open: the Liberty gives COT and COF max_capacitance 20 fF and Y 50 fF; ifr_outmux drives Y's
+       50 fF in the slice bench, which loads Y so and finds it settled before ifr_mdslice's MD rises;
+       ifr_donesel and the margin benches are not built (``brief:review:output_load``)
 
 Lean slice revision
 -------------------
@@ -175,3 +177,22 @@ built so far.
        next carry, an ifr_cdone and 2.76 fF of met1 (a 32.6 um hop, from the cells' LEF); chain8's slope
        once the macro is extracted
      - open: 157.7 ps a bit at tt (reports/cells.md, ``brief:slice:ripple``); chain8 is not written
+   * - 16
+     - The keeper bench's evaluates were ADD and AND with complementary operands; CIF fires in both
+       adds and CIT is never held by its keeper, and in the ANDs the precharge pfet, not the keeper,
+       holds the carry nodes, so unprobed = 0 could not be met.
+     - serious
+     - ADD(a, b), ADC(~a, ~b, CIN = 1), AND(a, b) and AND(~a, ~b); a node whose clock is low is not
+       counted as probed.
+     - keeper bench unprobed and end_pct; keeper_removed fault
+     - open: the keeper bench is not written; the slice bench runs all four operations on one bit and
+       finds them correct at tt and ss
+   * - 17
+     - CI on 2 cores: exh4 alone would take about 95 minutes at the plan's rate, more at the accurate
+       options.
+     - serious
+     - Simulated time is cut, never function or vectors: decks drive REQ from DONE, one deck a control
+       word in parallel, lean control and far columns, the first extracted ifr_alu4 timed first.
+     - timing of the first extracted ifr_alu4; CI time of each landing
+     - open: no macro yet; the slice bench, now in ``make check``, costs about 50 CPU minutes
+       (reports/cells.md), and CI's time on 2 cores is unmeasured (``brief:budget:ci``)

@@ -550,3 +550,15 @@ def test_reuse_only_while_nothing_changed(tmp_path, monkeypatch):
     assert plain.cell("ifr_cdone") == {"area": 3}
     runner.pool.shutdown()
     plain.pool.shutdown()
+
+
+def test_deck_runs_to_the_end_of_a_window_off_the_grid():
+    """A slew of 53.1329 ps ends its last window at 5.4443930 ns, which six digits would cut short."""
+    arc = Arc("test_inverter", "A", "Y", "negative_unate", ((),))
+    point = (0.0531329, 0.00356533, ())
+    text, _ = simulate.deck("test_inverter", "inverter.spice", "A VGND VNB VPB VPWR Y", "tt", arc.pin, [point],
+                            ["Y"], "off the grid", measured="Y")
+    stop = float(re.search(r"^tran \S+n (\S+)n", text, re.M).group(1))
+    _, second = simulate.edges(point[0], point[1])
+    end = second + simulate.ramp(point[0]) + simulate.settle(point[0], point[1])
+    assert stop >= end - simulate.END_SLACK

@@ -112,7 +112,7 @@ def test_mdslice_stages_follow_the_parameter():
     def devices(stages):
         return sum(1 for line in spice(mdslice(stages)).splitlines() if line.startswith("X"))
 
-    assert devices(1) == 25
+    assert devices(1) == 42
     assert devices(3) == devices(1) + 8
 
 

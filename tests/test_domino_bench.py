@@ -104,3 +104,11 @@ def test_options_agree_with_a_finer_run(tmp_path):
         figures[variant] = domino.measure(table, case, ngspice.CORNERS["tt"]["vdd"])
     for key in ("evaluate_ps", "precharge_ps"):
         assert abs(figures["plain"][key] - figures["finer"][key]) < 2.0
+
+
+def test_the_matched_delay_gets_a_longer_window():
+    fall, stop = domino.window("ifr_mdslice")
+    assert fall > domino.PC_FALL and stop > fall
+    assert domino.window("ifr_instage") == (domino.PC_FALL, domino.STOP)
+    text, _ = domino.deck("ifr_mdslice", SCHEMATIC, "tt", domino.CELLS["ifr_mdslice"]["cases"][0])
+    assert f"{fall}n {{vdd}} {fall + domino.EDGE}n 0" in text and f"tran {domino.STEP_PS}p {stop}n" in text

@@ -10,7 +10,7 @@ module ifr_inv_1 (A, Y);
 
     // the middle entry of each table of the slow corner's Liberty
     specify
-        (A => Y) = (0.199, 0.131);
+        (A => Y) = (0.183, 0.132);
     endspecify
 endmodule
 

@@ -10,7 +10,7 @@ module ifr_inv_2 (A, Y);
 
     // the middle entry of each table of the slow corner's Liberty
     specify
-        (A => Y) = (0.138, 0.093);
+        (A => Y) = (0.129, 0.094);
     endspecify
 endmodule
 

@@ -11,8 +11,8 @@ module ifr_mdslice (PC, LOG, MD);
 
     // the middle entry of each table of the slow corner's Liberty
     specify
-        (LOG => MD) = 1.365;
-        (PC => MD) = (1.844, 0.941);
+        (LOG => MD) = 2.251;
+        (PC => MD) = (2.248, 1.533);
     endspecify
 endmodule
 

@@ -9,7 +9,8 @@ from dataclasses import dataclass
 from ifripple.bench import ngspice
 from ifripple.bench.waves import WaveError, crossing, read_table, value_at
 
-# PC edges, ns; inputs are set before PC rises and held
+# PC edges, ns; inputs are set before PC rises and held. A cell may give a longer evaluate and
+# precharge (the matched delay, which is a delay line).
 PC_RISE = 1.0
 PC_FALL = 3.0
 STOP = 4.0
@@ -34,6 +35,7 @@ class Case:
 CELLS = {
     "ifr_mdslice": {
         "ports": "PC LOG VGND VNB VPB VPWR MD",
+        "window": (4.5, 7.0),
         "outputs": ["MD"],
         "cases": [
             Case("logical", (("LOG", 1),), "MD", None),
@@ -87,35 +89,41 @@ CELLS = {
 }
 
 
+def window(cell):
+    """PC's falling edge and the run's end, ns."""
+    return CELLS[cell].get("window", (PC_FALL, STOP))
+
+
 def deck(cell, netlist, corner, case):
     spec = CELLS[cell]
+    fall, stop = window(cell)
     lines = ngspice.opening(f"{cell} precharge and evaluate, case {case.name}, corner {corner}", corner, netlist)
     for port, level in case.inputs:
         lines.append(f"V{port} {port} 0 {{{level}*vdd}}")
-    lines.append(f"Vpc PC 0 PWL(0 0 {PC_RISE}n 0 {PC_RISE + EDGE}n {{vdd}} {PC_FALL}n {{vdd}} "
-                 f"{PC_FALL + EDGE}n 0)")
+    lines.append(f"Vpc PC 0 PWL(0 0 {PC_RISE}n 0 {PC_RISE + EDGE}n {{vdd}} {fall}n {{vdd}} "
+                 f"{fall + EDGE}n 0)")
     for output in spec["outputs"]:
         lines.append(f"Cload_{output} {output} 0 {LOAD_FF}f")
     lines.append(f"Xdut {spec['ports']} {cell}")
     names = ["pc"] + [output.lower() for output in spec["outputs"]]
-    lines += [".control", "set num_threads=1", f"tran {STEP_PS}p {STOP}n 0 {STEP_PS}p",
+    lines += [".control", "set num_threads=1", f"tran {STEP_PS}p {stop}n 0 {STEP_PS}p",
               "wrdata wave.txt " + " ".join(f"v({name})" for name in names), ".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
 
-def measure(table, case, vdd):
+def measure(table, case, vdd, fall=PC_FALL, stop=STOP):
     """Delays in ps from PC at 50 % to the rising rail at 50 %, and back; checks of the other rail."""
     half = vdd / 2
     times = [t * 1e9 for t in table["time"]]
     pc = table["pc"]
-    pc_up = crossing(times, pc, half, True, 0, PC_FALL)
-    pc_down = crossing(times, pc, half, False, PC_FALL, STOP)
+    pc_up = crossing(times, pc, half, True, 0, fall)
+    pc_down = crossing(times, pc, half, False, fall, stop)
     figures = {}
     if case.rises:
         rise = table[case.rises.lower()]
         figures["evaluate_ps"] = (crossing(times, rise, half, True, pc_up, pc_down) - pc_up) * 1e3
-        figures["precharge_ps"] = (crossing(times, rise, half, False, pc_down, STOP) - pc_down) * 1e3
-        figures["settled_pct"] = 100 * value_at(times, rise, PC_FALL) / vdd
+        figures["precharge_ps"] = (crossing(times, rise, half, False, pc_down, stop) - pc_down) * 1e3
+        figures["settled_pct"] = 100 * value_at(times, rise, fall) / vdd
     if case.stays:
         figures["other_peak_pct"] = 100 * max(table[case.stays.lower()]) / vdd
     return figures
@@ -146,7 +154,7 @@ def run_case(cell, netlist, corner, case, folder):
     work = os.path.join(folder, f"{corner}_{case.name}")
     ngspice.run(text, work)
     table = read_table(os.path.join(work, "wave.txt"), names)
-    return measure(table, case, ngspice.CORNERS[corner]["vdd"])
+    return measure(table, case, ngspice.CORNERS[corner]["vdd"], *window(cell))
 
 
 def main(argv=None):

@@ -244,11 +244,46 @@ def run_case(corner, netlists, hop_ff, case, folder):
     return measure(table, case, ngspice.CORNERS[corner]["vdd"])
 
 
+def liberty_path(path, stages, slew):
+    """ps from the first input to the last output along rising arcs: each stage (cell, input, output,
+    load in pF) at the slew the stage before it gives."""
+    cells = read_library(path)
+    total = 0.0
+    for cell, pin, output, load in stages:
+        try:
+            tables = cells[cell]["arcs"][(pin, output)]
+        except KeyError:
+            raise BenchError(f"{path}: no arc {pin} to {output} of {cell}; run `make lib`") from None
+        what = f"{cell} {pin} to {output}"
+        total += interpolate(SLEWS, LOADS, tables["cell_rise"], slew, load, what)
+        slew = interpolate(SLEWS, LOADS, tables["rise_transition"], slew, load, what)
+    return total * 1e3
+
+
+def logical_path(path):
+    """The XOR path of one bit, as the one-bit part wires it: PC to A's true rail, AT to XT, XT to L,
+    L to Y at its 50 fF; each load the pins that the rail drives there."""
+    from ifripple.bench import onebit   # it builds on this module
+    cells = read_library(path)
+    try:
+        pins = {cell: {pin: values["capacitance"] for pin, values in cells[cell]["pins"].items()}
+                for cell in (CARRY, onebit.LOGIC, onebit.OUTMUX)}
+    except KeyError as error:
+        raise BenchError(f"{path}: no {error.args[0]}; run `make lib`") from None
+    stages = [(onebit.STAGE, "PC", "T", pins[CARRY]["AT"] + pins[onebit.LOGIC]["AT"]),
+              (CARRY, "AT", "XT", pins[onebit.LOGIC]["XT"]),
+              (onebit.LOGIC, "XT", "L", pins[onebit.OUTMUX]["L"]),
+              (onebit.OUTMUX, "L", "Y", onebit.Y_LOAD_FF * 1e-3)]
+    return liberty_path(path, stages, SLEWS[0])
+
+
 def main(argv=None):
+    from ifripple.bench import onebit   # it builds on this module
     parser = argparse.ArgumentParser(prog="python -m ifripple.bench.slice")
     parser.add_argument("--netlists", default="build/extracted", help="netlists from signoff extract")
+    parser.add_argument("--schematics", default="netlists", help="the cells' schematics, for the count")
     parser.add_argument("--lef", default="lef")
-    parser.add_argument("--lib", default="lib", help="the cells' Liberty, for the ripple they predict")
+    parser.add_argument("--lib", default="lib", help="the cells' Liberty, for the delays they predict")
     parser.add_argument("--out", default="build/bench/slice", help="run folders")
     parser.add_argument("--corners", default="tt,ss")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
@@ -259,23 +294,40 @@ def main(argv=None):
         parser.error(f"unknown corner {', '.join(unknown)}")
     try:
         length = hop_length(args.lef)
+        count = onebit.transistors(args.schematics)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     hop_ff = length * MET1_FF_PER_UM
-    jobs = [(corner, case) for corner in corners for case in CASES]
+
+    # the chains, and the one-bit decks, longest first
+    jobs = [(corner, ("onebit", k)) for corner in corners for k in range(onebit.DECKS)]
+    jobs += [(corner, case) for corner in corners for case in CASES]
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, len(jobs)))) as pool:
-        futures = {job: pool.submit(run_case, job[0], args.netlists, hop_ff, job[1], args.out) for job in jobs}
+        futures = {}
+        for corner, job in jobs:
+            if isinstance(job, Case):
+                futures[(corner, job)] = pool.submit(run_case, corner, args.netlists, hop_ff, job, args.out)
+            else:
+                operations = onebit.batches()[job[1]]
+                futures[(corner, job)] = pool.submit(onebit.run, corner, args.netlists, hop_ff, args.out,
+                                                     operations, f"onebit{job[1]}")
     results = {}
+    operations = {corner: [] for corner in corners}
     failed = False
-    for (corner, case), future in futures.items():
+    for (corner, job), future in futures.items():
+        name = job.name if isinstance(job, Case) else f"onebit{job[1]}"
         try:
-            results.update({f"{corner}.{key}": value for key, value in future.result().items()})
+            if isinstance(job, Case):
+                results.update({f"{corner}.{key}": value for key, value in future.result().items()})
+            else:
+                operations[corner] += future.result()
         except (BenchError, WaveError, ngspice.SimulationError) as error:
-            print(f"error: {corner} {case.name}: {error}", file=sys.stderr)
+            print(f"error: {corner} {name}: {error}", file=sys.stderr)
             failed = True
     if failed:
         return 1
+
     print(f"# python -m ifripple.bench.slice: {BITS}-bit chains on {args.netlists}; {OPTIONS[1:]}, "
           f"largest step {STEP_PS} ps; each carry rail loaded by the next ifr_carry, an ifr_cdone and "
           f"{hop_ff:.3g} fF of met1 ({length:.2f} um, one hop over ifr_cdone and the tap)")
@@ -290,7 +342,38 @@ def main(argv=None):
         except (BenchError, LibertyError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
-    return 0
+
+    # one bit through the sixteen opcodes
+    print(f"# one bit slice through {len(onebit.OPERATIONS)} operations a corner, Y at {onebit.Y_LOAD_FF:g} fF, "
+          f"largest step {onebit.STEP_PS} ps; energies are the mean of a class, a whole cycle, from the "
+          f"slice's supply and the PC and PCA sources")
+    print(f"transistors_a_bit = {count}")
+    for corner in corners:
+        found = sorted(operations[corner], key=lambda result: (result["op"].opcode, result["op"].a,
+                                                                result["op"].b, result["op"].cin))
+        onebit.write_table(found, os.path.join(args.out, f"{corner}_operations.txt"))
+        missed = onebit.failures(found)
+        for mnemonic, misses in missed.items():
+            print(f"{corner}.{mnemonic} = {'match' if not misses else f'{len(misses)} mismatches'}")
+            for result in misses:
+                op = result["op"]
+                seen = result.get("error") or f"saw {result['seen']}, MD {result['md']}"
+                print(f"error: {corner} {mnemonic} a={op.a} b={op.b} cin={op.cin}: expected "
+                      f"{op.expected}; {seen}", file=sys.stderr)
+                failed = True
+        try:
+            figures = onebit.summary(found)
+            figures["xor_path_ps"] = onebit.path_delay(found)
+            figures["xor_path_liberty_ps"] = logical_path(os.path.join(args.lib, LIBERTY[corner]))
+        except (BenchError, LibertyError) as error:
+            print(f"error: {corner}: {error}", file=sys.stderr)
+            return 1
+        for key, value in figures.items():
+            print(f"{corner}.{key} = {value:.4g}")
+        if figures["md_margin_ps"] <= 0:
+            print(f"error: {corner}: Y settles {-figures['md_margin_ps']:.4g} ps after MD rises", file=sys.stderr)
+            failed = True
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

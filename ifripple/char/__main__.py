@@ -9,9 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 from ifripple.bench import ngspice
 from ifripple.bench.waves import WaveError
-from ifripple.cells import FUNCTIONS
 from ifripple.char import constraints, liberty, simulate
 from ifripple.char.arcs import arcs, constraints as constraints_of, states
+from ifripple.char.kit import KIT_LEF, KitError, function_of, is_kit, kit_area, kit_file
 from ifripple.views.lef import LefError, read_size
 
 PROBE = (simulate.SLEWS[2], simulate.LOADS[2])
@@ -39,8 +39,11 @@ def ports_of(netlist, cell):
     raise CharError(f"{netlist}: no .subckt {cell}; run `make extracted` again, or give --netlists")
 
 
-def area_of(lef):
-    width, height = read_size(lef)
+def area_of(name, lefs):
+    """um2: from our LEF, or for a kit cell from the kit's."""
+    if is_kit(name):
+        return kit_area(name)
+    width, height = read_size(os.path.join(lefs, name + ".lef"))
     return width * height
 
 
@@ -97,9 +100,10 @@ class Runner:
         return data
 
     def key(self, name):
-        digest = hashlib.sha256(repr(FUNCTIONS[name]).encode())
+        digest = hashlib.sha256(repr(function_of(name)).encode())
         sources = sorted(glob.glob(os.path.join(os.path.dirname(__file__), "*.py")))
-        sources += [os.path.join(self.netlists, name + ".spice"), os.path.join(self.lefs, name + ".lef")]
+        lef = kit_file(KIT_LEF) if is_kit(name) else os.path.join(self.lefs, name + ".lef")
+        sources += [os.path.join(self.netlists, name + ".spice"), lef]
         sources += [ngspice.__file__, os.path.join(os.path.dirname(ngspice.__file__), "waves.py")]
         for source in sources:
             try:
@@ -112,7 +116,7 @@ class Runner:
     def measure(self, name):
         netlist = os.path.join(self.netlists, name + ".spice")
         ports = ports_of(netlist, name)
-        function = FUNCTIONS[name]
+        function = function_of(name)
         outputs = list(function.outputs)
         work = os.path.join(self.folder, self.corner, name)
         title = f"{name} at {self.corner}"
@@ -184,7 +188,7 @@ class Runner:
         limit_data = {}
         for item, future in limits.items():
             limit_data.setdefault(item.pin, {})[item.kind] = dict(future.result(), clock=item.clock)
-        return {"area": area_of(os.path.join(self.lefs, name + ".lef")), "inputs": inputs,
+        return {"area": area_of(name, self.lefs), "inputs": inputs,
                 "leakage": leakage, "arcs": arc_data, "constraints": limit_data}
 
 
@@ -196,11 +200,17 @@ def main(argv=None):
     parser.add_argument("--work", default="build/char")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("-o", "--out", required=True, help="Liberty file")
+    parser.add_argument("--library", help="the Liberty's library name; default ifripple's of the corner")
     parser.add_argument("--reuse", action="store_true",
                         help="take a cell from the last run in --work where nothing it depends on has changed")
-    parser.add_argument("cells", nargs="+")
+    parser.add_argument("cells", nargs="+", help="ours, or one of the compared kit cells (ifripple/char/kit.py)")
     args = parser.parse_args(argv)
-    unknown = [cell for cell in args.cells if cell not in FUNCTIONS]
+    unknown = []
+    for cell in args.cells:
+        try:
+            function_of(cell)
+        except KeyError:
+            unknown.append(cell)
     if unknown:
         parser.error(f"no function for {', '.join(unknown)}")
     runner = Runner(args.corner, args.netlists, args.lef, args.work, args.jobs, args.reuse)
@@ -212,7 +222,7 @@ def main(argv=None):
         try:
             for name in args.cells:
                 cells[name] = futures[name].result()
-        except CharError as error:
+        except (CharError, KitError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
         except LefError as error:
@@ -229,7 +239,7 @@ def main(argv=None):
             # decks not yet started are dropped once a cell has failed
             runner.pool.shutdown(wait=True, cancel_futures=True)
     values = dict(ngspice.CORNERS[args.corner], name=CORNER[args.corner])
-    text = liberty.library(LIBRARY[args.corner], values, cells)
+    text = liberty.library(args.library or LIBRARY[args.corner], values, cells)
 
     # written beside the target and renamed, so that a failed write leaves no part of a Liberty
     part = args.out + ".part"

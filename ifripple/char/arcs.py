@@ -4,7 +4,7 @@ import itertools
 import re
 from dataclasses import dataclass
 
-from ifripple.cells import FUNCTIONS
+from ifripple.char.kit import function_of
 
 
 @dataclass(frozen=True)
@@ -44,7 +44,7 @@ def evaluate(expression, values):
 def clocks_of(name):
     """The precharge pins of a cell, the main clock first, from a precharge condition of the form
     !PIN or !PIN & !PIN; none for a static cell."""
-    cell = FUNCTIONS[name]
+    cell = function_of(name)
     if not cell.precharge:
         return []
     terms = [term.strip() for term in cell.precharge.split("&")]
@@ -63,7 +63,7 @@ def clock_of(name):
 def check_declaration(name):
     """A precharged cell puts each input but its clocks in exactly one of evaluate_inputs and
     precharge_inputs; a static cell in neither."""
-    cell = FUNCTIONS[name]
+    cell = function_of(name)
     clocks = clocks_of(name)
     late, early = cell.evaluate_inputs, cell.precharge_inputs
     unknown = [pin for pin in late + early + clocks if pin not in cell.inputs]
@@ -86,7 +86,7 @@ def check_declaration(name):
 
 def states(name):
     """Every input assignment the cell's legal expression allows."""
-    cell = FUNCTIONS[name]
+    cell = function_of(name)
     for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
         values = dict(zip(cell.inputs, levels))
         if cell.legal and not evaluate(cell.legal, values):
@@ -99,7 +99,7 @@ def arcs(name):
     evaluate and drop them again; each of its evaluate inputs may arrive after the clock and then
     raise an output it is positive in, and nothing else."""
     check_declaration(name)
-    cell = FUNCTIONS[name]
+    cell = function_of(name)
     clock = clock_of(name)
     found = []
     for output, expression in cell.outputs.items():
@@ -118,7 +118,7 @@ def constraints(name):
     """Setup against the clock's rise and hold against its fall, for each precharge input, with the
     side states in which the input decides some output in evaluate."""
     check_declaration(name)
-    cell = FUNCTIONS[name]
+    cell = function_of(name)
     clock = clock_of(name)
     found = []
     for pin in cell.precharge_inputs:

@@ -5,8 +5,8 @@ import os
 from ifripple.bench import ngspice
 from ifripple.bench.waves import WaveError, crossing, value_at
 from ifripple.char.arcs import HOLD, SETUP, evaluate
+from ifripple.char.kit import function_of
 from ifripple.char.simulate import DELAY_AT, LOADS, SLEWS, pwl, ramp, read_point
-from ifripple.cells import FUNCTIONS
 
 # both pins move at the grid's middle slew; every output carries the least load
 SLEW = SLEWS[2]
@@ -65,7 +65,7 @@ def waves(kind, offset, extent, rising, vdd):
 def expected(cell, pin, clock, state, level):
     """Each output's level in evaluate with the constrained input at level."""
     values = dict(state, **{pin: level, clock: 1})
-    return {output: evaluate(expression, values) for output, expression in FUNCTIONS[cell].outputs.items()}
+    return {output: evaluate(expression, values) for output, expression in function_of(cell).outputs.items()}
 
 
 def works(times, outputs, kind, edges, want, vdd):
@@ -118,7 +118,7 @@ def least_working(results):
 def deck(cell, netlist, ports, corner, pin, clock, kind, sweeps, extent, title):
     """One deck: each sweep (state, rising, offset) moves the input once, the others held."""
     vdd = ngspice.CORNERS[corner]["vdd"]
-    function = FUNCTIONS[cell]
+    function = function_of(cell)
     lines = ngspice.opening(title, corner, netlist)
     first_state, first_rising, first_offset = sweeps[0]
     for port, level in first_state:
@@ -148,7 +148,7 @@ def deck(cell, netlist, ports, corner, pin, clock, kind, sweeps, extent, title):
 
 def judge(cell, pin, clock, kind, sweeps, extent, folder, count, vdd):
     """Whether each sweep of a deck run in folder works."""
-    outputs = list(FUNCTIONS[cell].outputs)
+    outputs = list(function_of(cell).outputs)
     verdicts = []
     for index, (state, rising, offset) in enumerate(sweeps):
         columns = read_point(os.path.join(folder, f"sweep{index}.txt"), count)
@@ -177,7 +177,7 @@ def run(cell, netlist, ports, corner, constraint, folder, title):
     """Rise and fall constraint in ns, the worst over the side states."""
     vdd = ngspice.CORNERS[corner]["vdd"]
     extent = COARSE[0]
-    count = 2 + len(FUNCTIONS[cell].outputs)
+    count = 2 + len(function_of(cell).outputs)
     cases = [(state, rising) for state in constraint.states for rising in (True, False)]
 
     def sweep(points, name):

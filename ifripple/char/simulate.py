@@ -89,7 +89,9 @@ def deck(cell, netlist, ports, corner, pin, points, outputs, title, measured=Non
             f"{t * 1e-9:.6g} {v:.6g}" for t, v in pulse(0, 1, vdd, slew, load)) + " ]")
         lines.append(f"alter Cload_{measured} = {load * 1e-12:.6g}")
         largest = largest_step(load)
-        lines.append(f"tran {min(largest, ramp(slew) / 20):.6g}n {stop:.6g}n 0 {largest:.6g}n")
+
+        # nine digits, as wrdata writes time: at a slew off the grid six would end the run short of its window
+        lines.append(f"tran {min(largest, ramp(slew) / 20):.6g}n {stop:.9g}n 0 {largest:.6g}n")
         lines.append(f"wrdata point{index}.txt " + " ".join(names))
         lines.append("destroy all")
     lines += [".endc", ".end"]

@@ -51,13 +51,14 @@ def inverter(module, input_net, output_net, fingers, nfet_width, pfet_width, pre
         m.add(pfet(pfet_width)(d=output_net, g=input_net, s=m.VPWR, b=m.VPB), name=f"{prefix}_pfet{finger}")
 
 
-# (fingers, nfet width, pfet width) in um: each cell is as fast as the kit's cell of the same drive into
-# four times that cell's input capacitance, at tt and ss (reports/cells.md). A buffer's first stage is
-# one finger of its output stage, since a stick row has one width.
+# (fingers, nfet width, pfet width) in um: into four times the input capacitance of the kit's cell of the
+# same drive, each cell's delays are shorter than that cell's at tt and ss, and its slews too, within 1 %
+# (reports/characterisation.md, Against the kit). A buffer's first stage is one finger of its output
+# stage, since a stick row has one width.
 INVERTERS = {
-    "ifr_inv_1": (1, 0.70, 0.76),
-    "ifr_inv_2": (1, 1.40, 1.52),
-    "ifr_inv_4": (2, 1.40, 1.52),
+    "ifr_inv_1": (1, 0.70, 0.86),
+    "ifr_inv_2": (1, 1.40, 1.76),
+    "ifr_inv_4": (2, 1.40, 1.70),
 }
 BUFFERS = {
     "ifr_buf_1": (1, 0.55, 0.70),
@@ -116,7 +117,6 @@ KEEPER_LENGTH = 0.7
 
 # Output inverters, skewed for the rising (evaluate) edge: nfet and pfet widths
 INVERTER = (0.42, 0.84)
-UNSKEWED = (0.42, 0.42)
 
 # The carry cell routes in eight met1 rows only if no device is wider than 0.75 um in the n row or
 # 0.63 um in the p row (reports/cells.md). The carry ripples through the carry pair's stack and output
@@ -264,11 +264,16 @@ class ifr_outmux:
 
 
 # Delay stages of the matched-delay slice; the stick diagram's param k is the same.
-MDSLICE_STAGES = 2
+MDSLICE_STAGES = 4
+
+# The copy of Y's 50 fF is taken at half scale, with the driver at half (one finger of the output
+# mux's two): gate capacitors of both kinds, so that the load holds over the whole swing.
+MDSLICE_LOAD_COLUMNS = 6
 
 
 def mdslice(stages=MDSLICE_STAGES) -> h.Module:
-    """The logical path's matched delay: two domino stages, a NAND and driver, and buffers."""
+    """The logical path's matched delay: copies of the input stage's rail, the X rail, the logic
+    cell's XOR rail and the output mux with its load, then k buffers."""
     module = h.Module(name="ifr_mdslice")
     module.PC = h.Input()
     module.LOG = h.Input()
@@ -276,22 +281,26 @@ def mdslice(stages=MDSLICE_STAGES) -> h.Module:
         setattr(module, name, h.Inout())
     module.MD = h.Output()
     m = module
-    for name in ("X_S1", "S1", "X_S2", "S2", "D0A", "D0", "nand"):
+    for name in ("X_S1", "S1", "X_S2", "S2", "X_S3", "S3", "stack", "nor", "D0"):
         setattr(m, name, h.Signal())
 
-    # input stage copy: three nfets in series, all on PC; the copies' inverters are not skewed
-    domino_rail(m, "X_S1", "S1", [["PC", "PC"]], "s1", inverter=UNSKEWED)
+    # Rail copies: LOG stands where the settled operand and control nfets stand, so that the copy
+    # fires only in logical operations.
+    domino_rail(m, "X_S1", "S1", [["LOG", "LOG"]], "s1")
+    domino_rail(m, "X_S2", "S2", [["S1", "S1"]], "s2", inverter=X_INVERTER)
+    domino_rail(m, "X_S3", "S3", [["S2", "LOG"]], "s3")
 
-    # logic gate copy: LOG and two data nfets over the foot
-    domino_rail(m, "X_S2", "S2", [["LOG", "S1", "S1"]], "s2", inverter=UNSKEWED)
+    # output mux copy: the NOR's pull-up whole, its L nfet, and one finger of the driver
+    m.nor_pfet_s = pfet(1.5)(d=m.stack, g=m.S3, s=m.VPWR, b=m.VPB)
+    m.nor_pfet_l = pfet(1.5)(d=m.nor, g=m.S3, s=m.stack, b=m.VPB)
+    m.nor_nfet_l = nfet(0.65)(d=m.nor, g=m.S3, s=m.VGND, b=m.VNB)
+    m.driver_nfet = nfet(0.65)(d=m.D0, g=m.nor, s=m.VGND, b=m.VNB)
+    m.driver_pfet = pfet(1.5)(d=m.D0, g=m.nor, s=m.VPWR, b=m.VPB)
 
-    # output mux copy: NAND and driver
-    m.nand_top = nfet(0.42)(d=m.D0A, g=m.S2, s=m.nand, b=m.VNB)
-    m.nand_bottom = nfet(0.42)(d=m.nand, g=m.S2, s=m.VGND, b=m.VNB)
-    m.nand_left = pfet(0.42)(d=m.D0A, g=m.S2, s=m.VPWR, b=m.VPB)
-    m.nand_right = pfet(0.42)(d=m.D0A, g=m.S2, s=m.VPWR, b=m.VPB)
-    m.driver_nfet = nfet(0.42)(d=m.D0, g=m.D0A, s=m.VGND, b=m.VNB)
-    m.driver_pfet = pfet(0.42)(d=m.D0, g=m.D0A, s=m.VPWR, b=m.VPB)
+    # half of Y's load
+    for column in range(1, MDSLICE_LOAD_COLUMNS + 1):
+        m.add(nfet(0.65)(d=m.VGND, g=m.D0, s=m.VGND, b=m.VNB), name=f"load{column}_nfet")
+        m.add(pfet(1.5)(d=m.VPWR, g=m.D0, s=m.VPWR, b=m.VPB), name=f"load{column}_pfet")
 
     # delay stages, two inverters each
     previous = m.D0

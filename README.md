@@ -12,8 +12,8 @@ doc/sticks.md) that `ifripple.sticks` compiles to layout. LVS ties the two.
 | `make` | builds the library's views and rewrites the committed ones: netlists, layouts (build/gds), LEF, Liberty, Verilog, datasheets; it characterises, as `make lib` does |
 | `make lib` | extracts the layouts and characterises them at tt and ss (about 35 CPU minutes), rewriting lib/ |
 | `make pictures` | draws the datasheets' layout pictures with KLayout (`KLAYOUT_PY`, default `$PYTHON_EXE`) |
-| `make slice` | the slice bench on the extracted cells: carry ripple, energy a bit, beside the kit's fa_1 (a few CPU minutes) |
-| `make check` | runs the tests, rebuilds the committed views into build/, and runs the whole sign-off |
+| `make slice` | the slice bench on the extracted cells: carry ripple, one bit through the sixteen opcodes, delays, energy a bit and the matched delay's margin, beside the kit's fa_1 (about 50 CPU minutes); a wrong result fails it |
+| `make check` | runs the tests, rebuilds the committed views into build/, runs the slice bench on them, and runs the whole sign-off |
 
 `make venv` creates the two virtual environments that both commands need (`.venv` with gdstk, numpy and
 pytest; `.venv-hdl21` with hdl21 7.0.0 and sky130-hdl21 7.0.0). `.ci/run` does all of this on a clean
@@ -68,7 +68,7 @@ or a budget). CI prints the list after the sign-off. No release is cut while it 
 | `ifripple/views/` | LEF, Verilog and datasheet writers, layout pictures |
 | `ifripple/alu.py` | the ALU's function: Table 1, the decoder's control words, the reference result |
 | `ifripple/bench/` | ngspice benches on extracted netlists and their measurements (domino cells, the slice) |
-| `ifripple/char/` | the characteriser and the comparison with the kit's Liberty |
+| `ifripple/char/` | the characteriser, the kit's cells it also measures, and the comparison with the kit's |
 | `cells/` | stick diagrams, one a cell |
 | `netlists/`, `lef/`, `lib/`, `verilog/` | committed views, generated |
 | `docs/datasheets/` | one page a cell, generated |

@@ -24,14 +24,26 @@ evaluates. Ports follow sky130_fd_sc_hd: inputs, then VGND VNB VPB VPWR, then ou
 
 ## The matched-delay slice
 
-ifr_mdslice copies the logical path stage by stage: a domino stage with three nfets in series like the
-input stage's true rail (all on PC), a domino stage with LOG, two data nfets and the foot like the
-logic cell's AND rail, a NAND and driver like the output mux, then k buffers of two inverters, which
-delay both edges alike. ifr_logic and ifr_outmux are to keep those structures, or the copy follows
-them. As built, they differ from the copy: ifr_logic's AND rail has AT and BT over FAND, and ifr_outmux
-is a NOR2 and driver, whose evaluate edge passes one nfet where the NAND passes two; the copy is still
-to follow them (signoff/pending, brief:mdslice:copy). k is the stick diagram's `param k` and the circuit's `MDSLICE_STAGES`; it is to be the fewest
-stages that meet the done margins at every corner, which only the macro's benches can tell.
+ifr_mdslice copies the slowest logical path stage by stage: the input stage's true rail, the carry
+cell's X rail and the logic cell's XOR rail (XT over FXOR), each a footed domino rail with its keeper
+and an output inverter of the same sizes, then the output mux's NOR and driver into a copy of Y's
+load, then k buffers of two inverters, which delay both edges alike. LOG stands where the copied
+rails have their settled operand and control nfets, so the copy fires only in logical operations and
+costs nothing in an add.
+
+The copy differs from the path in three ways, all covered by the k stages and measured by the slice
+bench's matched-delay margin:
+
+- the logic rail's copy has the XOR branch only, so its dynamic node lacks the drains of the AND and
+  OR branches;
+- the NOR copy has no S nfet, and both of its pfets switch together, where the real S pfet is on
+  already;
+- the driver is one finger of the output mux's two, into half of Y's 50 fF: six columns of gate
+  capacitors of both kinds on D0, so that the load holds over the whole swing.
+
+k is the stick diagram's `param k` and the circuit's `MDSLICE_STAGES`; it is to be the fewest stages
+that meet the done margins at every corner, which only the macro's benches can tell. As drawn, k = 4,
+the fewest that the slice bench finds Y settled before MD rises at tt and ss (reports/cells.md).
 
 ## Output loads
 

@@ -15,7 +15,7 @@ so a one-site cell is 1.875 times the kit's.
 | ifr_fill_8 | 3.68 x 5.10 | 18.768 | 0 | fill_8 | 10.010 |
 | ifr_cdone | 2.30 x 5.10 | 11.730 | 6 | or2_1 (2.30 x 2.72) | 6.256 |
 | ifr_instage | 9.66 x 5.10 | 49.266 | 18 | xor2_1 (3.22 x 2.72), which makes only one rail | 8.758 |
-| ifr_mdslice (k = 2) | 13.80 x 5.10 | 70.380 | 29 | none: a delay line | |
+| ifr_mdslice (k = 4) | 27.60 x 5.10 | 140.760 | 54 | none: a copy of the logical path and a delay line | |
 | ifr_carry | 23.00 x 5.10 | 117.300 | 44 (40 devices) | fa_1 (7.36 x 2.72), a static full adder | 20.019 |
 | ifr_logic | 5.98 x 5.10 | 30.498 | 14 (13 devices) | none: one domino rail of three branches | |
 | ifr_outmux | 2.76 x 5.10 | 14.076 | 8 (6 devices) | or2_4 (3.22 x 2.72) | 8.758 |
@@ -83,16 +83,24 @@ of VDD before PC falls, the other never above 10 %; it exits non-zero on a miss,
 ## ifr_mdslice delay
 
 The same bench, `python -m ifripple.bench.domino ifr_mdslice --netlist build/extracted/ifr_mdslice.spice`
-(2026-12-20; output in reports/ifr_mdslice_delay.txt), with LOG held high, and again with LOG low:
+(output in reports/ifr_mdslice_delay.txt), with LOG held high, and again with LOG low. The cell is a
+delay line, so this bench holds PC high for 3.5 ns instead of 2 ns:
 
 | corner | PC rise to MD rise (ps) | PC fall to MD fall (ps) | MD with LOG low, peak |
 |---|---|---|---|
-| tt, 1.80 V, 25 C | 955.5 | 503.3 | under 0.001 % of VDD |
-| ss, 1.60 V, 100 C | 1603 | 790.5 | under 0.001 % of VDD |
-| ss, 1.60 V, 125 C | 1601 | 778.7 | under 0.001 % of VDD |
+| tt, 1.80 V, 25 C | 1241 | 886.1 | under 0.001 % of VDD |
+| ss, 1.60 V, 100 C | 2021 | 1384 | under 0.001 % of VDD |
+| ss, 1.60 V, 125 C | 2016 | 1368 | under 0.001 % of VDD |
 
-These are the slice alone with 2 fF on MD. Whether k = 2 meets the done margin, and whether one stage
-fewer fails it, is for the macro's benches (smoke8, exh4 and rand8) to show.
+These are the cell alone with 2 fF on MD. In the slice bench (below) MD rises after Y has settled in
+every logical operation at tt and ss with k = 4. Against k = 5 (run at tt and ss) each stage adds
+about 110 ps at tt and 175 ps at ss, and k = 2 (run at tt) left Y settling 116 ps after MD, so k = 3
+would fall short by about 5 ps at tt. Whether k = 4 meets the macro's done margin,
+and whether one stage fewer fails it, is for the macro's benches (smoke8, exh4 and rand8) to show.
+
+ifr_mdslice is 54 transistors: three domino rails of 7 (precharge, keeper, output inverter, foot and
+two stack nfets), the NOR copy (3) and one driver finger (2), six columns of gate capacitors (12) and
+k = 4 stages of two minimum inverters (16). It routes in its channel only with `pads flat`.
 
 ## ifr_carry delay
 
@@ -203,6 +211,75 @@ for every drain or source on it, from the netlist's ad and pd, at zero bias:
 zero-bias junctions and coupling counted whole overstate the sum; the inner nodes of the stacks, which
 share charge but do not swing whole, are left out of it.
 
+### One bit through the sixteen opcodes
+
+The bench's second part (`python -m ifripple.bench.slice`, the run of 2026-12-20 whose output is
+reports/slice_bench.txt) wires one bit slice of extracted cells: two ifr_instage (A's with POS, NEG and
+ZERO, B's with ZERO tied low), ifr_carry, ifr_logic, ifr_outmux with 50 fF on Y, and ifr_cdone on the
+carry-out; around it, on a supply of its own, the carry-in ifr_instage clocked by PCA with D = CSEL, a
+second ifr_carry loading the carry-out with the hop's met1, and ifr_mdslice on PC and LOG with 2 fF on
+MD. The controls are `ifripple.alu.controls` for each opcode and carry-in, moved 0.2 ns into precharge
+through 100 ohm. Each of the sixteen opcodes runs with every a, b and carry-in of one bit (128
+operations a corner, four decks of four opcodes; PC high for 1.5 ns of a 3 ns cycle at tt, 2.8 ns of
+5 ns at ss). The kit's fa_1 takes the same a, b and carry-in, with 50 fF on SUM. ngspice with the options
+above and a 10 ps largest step; `tests/test_onebit_bench.py` holds every delay within 2 ps of a
+reltol 1e-4, 0.5 ps run of three of the operations on the schematics.
+
+Y, the carry-out (COT, COF, or neither in a logical operation) and MD (high in a logical operation,
+low in an add), read as PC falls, match the reference for all 128 operations at tt and at ss; a
+mismatch would fail the bench and `make check`.
+
+| figure | tt, 1.80 V, 25 C | ss, 1.60 V, 100 C |
+|---|---|---|
+| evaluate, PC rise to Y at 90 %, worst (ps) | 1151 | 1847 |
+| reset, PC fall to Y at 10 %, worst (ps) | 616.4 | 926.0 |
+| EOR (a = 1, b = 0), PC to Y at 50 % (ps) | 1002 | 1664 |
+| the same path from the cells' Liberty (ps) | 1083 | 1832 |
+| least time from Y settled (within 10 %) to MD rising, logical operations (ps) | 104.6 | 183.2 |
+| energy a cycle, add (fJ) | 425.3 | 339.3 |
+| energy a cycle, AND and OR (fJ) | 296.4 | 236.3 |
+| energy a cycle, XOR (fJ) | 318.1 | 253.5 |
+| fa_1, the same operands, add / AND and OR / XOR (fJ) | 78.1 / 75.4 / 78.9 | 61.9 / 59.7 / 62.6 |
+
+The energies are the mean over a class of one whole cycle from the slice's supply and the PC and PCA
+sources; 50 fF on Y alone is 162 fJ a cycle whenever Y rises at tt. The Liberty path is PC to T of A's
+ifr_instage (loaded by the carry's and the logic cell's AT), AT to XT of ifr_carry, XT to L of
+ifr_logic and L to Y of ifr_outmux at 50 fF, each at the slew of the stage before, from the smallest
+slew of the tables; it is 8 % over the bench at tt and 10 % at ss, as each arc is the slowest side
+state its `when` allows and the bench's stages see one.
+
+A hand sum of C x VDD^2 checks the energy: AND with a = b = 1 and with a = b = 0 fire the same input
+and X rails, and differ by the nodes that swing only when Y rises. From a run of the bench's first tt
+deck alone (the same deck, with ifr_mdslice at k = 5 on its own supply) the two cycles take 456.3 and
+185.7 fJ, 270.5 fJ apart. By the method of the hand sum above:
+
+| node | wiring (fF) | gates (fF) | junctions (fF) | load (fF) | sum (fF) |
+|---|---|---|---|---|---|
+| Y | 0.71 | 0 | 1.88 | 50.0 | 52.59 |
+| nor (ifr_outmux) | 1.76 | 7.77 | 1.44 | | 10.97 |
+| L, in ifr_logic and ifr_outmux | 2.03 | 6.57 | 0.96 | | 9.56 |
+| x_l (ifr_logic) | 2.80 | 2.28 | 1.57 | | 6.65 |
+| all | | | | | 79.77 |
+
+79.77 fF x (1.8 V)^2 is 258.5 fJ, 4.4 % under the bench's difference; the driver's crossing current
+into 50 fF and the AND branch's inner nodes are left out of the sum.
+
+### The slice against the kit's fa_1 and the first form
+
+| figure | lean slice | first form | fa_1 |
+|---|---|---|---|
+| transistors a bit | 101 | 116, before the logic cell, output mux and completion node | 28 |
+| area a bit, cells only (um2) | 272.1 | 269.8, the same cells missing | 20.0 |
+| carry ripple a bit, tt (ps) | 157.7 | about 434 | 228.6 rising, 410.0 falling |
+| result, PC rise to Y at 90 %, worst, tt (ps) | 1151 | not built | |
+| energy of an add a bit, tt (fJ) | 425.3 with Y at 50 fF; 182.5 the carry alone | about 29 times fa_1's add | 78.1 with SUM at 50 fF; 24.5 in the chain |
+
+The lean figures are this bench's (transistors from the schematics, areas the cells' LEF: two
+ifr_instage, ifr_carry, ifr_logic, ifr_outmux, ifr_cdone). The first form's transistor count and areas
+are those the sticks compiler and signoff gave for its two ifr_instage and its ifr_carry (this report as
+committed with them); its ripple and energy are the figures the plan's revision states (Design review
+of the plan, Lean slice revision), which were not rerun here. fa_1's area is its LEF SIZE.
+
 ## Keeper length
 
 The keepers are pfet_01v8_hvt, W 0.42 um, L 0.7 um. The deepest stack in the cell is three nfets (ZN, X
@@ -228,9 +305,9 @@ ss (single-device ngspice operating points), so our pfets are narrower than the 
 
 | cell | fingers x nfet / pfet W (um) | size (um) | area (um2) | transistors | kit cell and its devices | kit size (um) |
 |---|---|---|---|---|---|---|
-| ifr_inv_1 | 1 x 0.70 / 0.76 | 1.38 x 5.10 | 7.038 | 2 | inv_1: 1 x 0.65 / 1.00 | 1.38 x 2.72 |
-| ifr_inv_2 | 1 x 1.40 / 1.52 | 1.38 x 5.10 | 7.038 | 2 | inv_2: 2 x 0.65 / 1.00 | 1.38 x 2.72 |
-| ifr_inv_4 | 2 x 1.40 / 1.52 | 1.84 x 5.10 | 9.384 | 4 | inv_4: 4 x 0.65 / 1.00 | 2.30 x 2.72 |
+| ifr_inv_1 | 1 x 0.70 / 0.86 | 1.38 x 5.10 | 7.038 | 2 | inv_1: 1 x 0.65 / 1.00 | 1.38 x 2.72 |
+| ifr_inv_2 | 1 x 1.40 / 1.76 | 1.38 x 5.10 | 7.038 | 2 | inv_2: 2 x 0.65 / 1.00 | 1.38 x 2.72 |
+| ifr_inv_4 | 2 x 1.40 / 1.70 | 1.84 x 5.10 | 9.384 | 4 | inv_4: 4 x 0.65 / 1.00 | 2.30 x 2.72 |
 | ifr_buf_1 | 1 x 0.55 / 0.70, then 1 x 0.55 / 0.70 | 1.84 x 5.10 | 9.384 | 4 | buf_1: 0.52 / 0.79, then 0.52 / 0.79 | 1.38 x 2.72 |
 | ifr_buf_2 | 1 x 0.65 / 0.84, then 2 x 0.65 / 0.84 | 2.30 x 5.10 | 11.730 | 6 | buf_2: 0.42 / 0.64, then 2 x 0.65 / 1.00 | 1.84 x 2.72 |
 | ifr_buf_4 | 1 x 0.90 / 1.10, then 3 x 0.90 / 1.10 | 3.22 x 5.10 | 16.422 | 8 | buf_4: 0.65 / 1.00, then 4 x 0.65 / 1.00 | 2.76 x 2.72 |
@@ -249,6 +326,11 @@ with every node at 0 V, it brings HI to 90 % of VDD within 0.9 ns of the supply'
 ss), with 10 fF on each output.
 
 ### Delay against the kit
+
+The inverters' pfets have since been widened (from 0.76, 1.52 and 2 x 1.52 um) so that their rising
+slews, too, are shorter than the kit's; this section gives the first sizes, and reports/characterisation.md
+(Against the kit, Static cells) compares the cells as now drawn, Liberty against Liberty, with the kit's
+cells characterised by the same method.
 
 One ngspice 45 deck a corner, written for this comparison and not kept in the repository, holds both
 sides: the netlists that `signoff extract signoff/ifripple.toml`

@@ -152,5 +152,160 @@ an xor2_1 and an xnor2_1 (and more) in static logic; against the pair its area i
 rising arc at this load is 40 % slower than xor2_1's, and its cycle energy, which includes its one foot
 and both precharge pfets on PC, is 1.8 times the pair's.
 
-The static cells' comparison with the kit's (inv, buf, conb) is not made here yet; reports/cells.md
-gives their delays from a deck of both sides.
+### Static cells
+
+Each static cell is set beside the kit's cell of the same function and drive, pin for pin as
+ifripple/char/kit.py pairs them:
+
+| ours | kit's | pins, ours to the kit's |
+|---|---|---|
+| ifr_inv_1, ifr_inv_2, ifr_inv_4 | sky130_fd_sc_hd__inv_1, inv_2, inv_4 | A to A, Y to Y |
+| ifr_buf_1, ifr_buf_2, ifr_buf_4 | sky130_fd_sc_hd__buf_1, buf_2, buf_4 | A to A, Y to X |
+| ifr_tie | sky130_fd_sc_hd__conb_1 | HI to HI, LO to LO |
+
+`python -m ifripple.char.compare --pairs` reads both Liberty files at an input slew of 150 ps and a load
+of four times the kit cell's input `capacitance` as the kit's Liberty of that corner states it, the
+same load for both sides and in both comparisons below. Delays and slews are the worst arc, interpolated
+bilinearly in each Liberty's tables; cycle energy is rise plus fall internal energy of one arc at that
+point; leakage is the mean of the Liberty's leakage states. A pin, a figure or a unit that one side
+lacks stops the command.
+
+The cells are compared twice. First against the kit's Liberty. Then against the kit's cells as our
+characteriser measures them on the netlists that `signoff extract` writes from the kit's layouts, with
+the same models, extraction and method as ours: that is the fair comparison. The two differ on the
+kit's own cells: the kit's inv_1 at tt, 150 ps and 12 fF, rises in 174.8 ps by our characteriser and in
+146.5 ps by its Liberty, and falls in 102.1 against 102.9 ps (see Kit cells as a test, below).
+
+The runs, at tt and again at ss (`--corner ss`, `_ss` files):
+
+```
+signoff extract signoff/ifripple.toml ifr_inv_1 ifr_inv_2 ifr_inv_4 ifr_buf_1 ifr_buf_2 ifr_buf_4 ifr_tie \
+    sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_1 \
+    sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__conb_1
+python -m ifripple.char --corner tt --jobs 2 -o build/lib_tt_static.lib \
+    ifr_inv_1 ifr_inv_2 ifr_inv_4 ifr_buf_1 ifr_buf_2 ifr_buf_4 ifr_tie
+python -m ifripple.char --corner tt --jobs 2 --work build/char_kit \
+    --library sky130_fd_sc_hd_by_ifripple__tt_025C_1v80 -o build/lib_kit_tt.lib \
+    sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_1 \
+    sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__conb_1
+python -m ifripple.char.compare --pairs --corner tt --ours build/lib_tt_static.lib \
+    --kit build/lib_kit_tt.lib ifr_inv_1 ifr_inv_2 ifr_inv_4 ifr_buf_1 ifr_buf_2 ifr_buf_4 ifr_tie
+python -m ifripple.char.compare --pairs --corner tt --ours build/lib_tt_static.lib \
+    ifr_inv_1 ifr_inv_2 ifr_inv_4 ifr_buf_1 ifr_buf_2 ifr_buf_4 ifr_tie
+```
+
+build/lib_tt_static.lib and build/lib_ss_static.lib hold our seven cells with the inverters as resized
+below; its buffers and tie carry the same figures as the committed Liberty, and once the inverters are
+merged into lib/, the same commands without `--ours` give these tables. The kit's seven cells took 181 s
+of ngspice at tt and 195 s at ss, two runs at a time.
+
+Against the kit's cells by our characteriser, tt:
+
+| cell | load (fF) | area (µm²) | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | input capacitance (fF) | cycle energy (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|---|---|
+| ifr_inv_1 | 9.21 | 7.04 | 133.0 | 85.4 | 113.4 | 63.1 | 2.67 | 6.90 | 201.73 |
+| sky130_fd_sc_hd__inv_1 | 9.21 | 3.75 | 153.8 | 88.4 | 117.1 | 64.9 | 2.36 | 5.80 | 4.70 |
+| ours / kit | | 1.875 | 0.865 | 0.967 | 0.968 | 0.972 | 1.129 | 1.190 | 42.953 |
+| ifr_inv_2 | 17.84 | 7.04 | 128.5 | 78.2 | 107.4 | 60.8 | 4.52 | 11.65 | 316.02 |
+| sky130_fd_sc_hd__inv_2 | 17.84 | 3.75 | 148.6 | 84.6 | 110.9 | 63.8 | 4.59 | 8.63 | 9.39 |
+| ours / kit | | 1.875 | 0.865 | 0.924 | 0.969 | 0.953 | 0.985 | 1.350 | 33.652 |
+| ifr_inv_4 | 36.02 | 9.38 | 129.9 | 77.0 | 108.8 | 61.9 | 9.11 | 18.08 | 621.86 |
+| sky130_fd_sc_hd__inv_4 | 36.02 | 6.26 | 149.8 | 85.5 | 112.4 | 65.9 | 9.40 | 17.62 | 18.78 |
+| ours / kit | | 1.500 | 0.867 | 0.900 | 0.968 | 0.939 | 0.969 | 1.026 | 33.109 |
+| ifr_buf_1 | 8.41 | 9.38 | 158.8 | 160.5 | 114.5 | 59.5 | 2.60 | 20.42 | 260.09 |
+| sky130_fd_sc_hd__buf_1 | 8.41 | 3.75 | 169.3 | 170.0 | 128.3 | 59.1 | 2.17 | 16.99 | 9.23 |
+| ours / kit | | 2.500 | 0.938 | 0.944 | 0.893 | 1.008 | 1.199 | 1.202 | 28.179 |
+| ifr_buf_2 | 6.91 | 11.73 | 124.9 | 150.6 | 49.1 | 33.8 | 2.89 | 34.14 | 580.19 |
+| sky130_fd_sc_hd__buf_2 | 6.91 | 5.00 | 144.3 | 187.1 | 52.1 | 37.1 | 1.90 | 28.22 | 13.95 |
+| ours / kit | | 2.344 | 0.865 | 0.805 | 0.943 | 0.911 | 1.520 | 1.210 | 41.591 |
+| ifr_buf_4 | 9.60 | 16.42 | 125.9 | 160.8 | 42.4 | 32.7 | 3.47 | 61.43 | 1054.66 |
+| sky130_fd_sc_hd__buf_4 | 9.60 | 7.51 | 142.6 | 195.0 | 42.8 | 35.8 | 2.56 | 51.99 | 23.48 |
+| ours / kit | | 2.188 | 0.883 | 0.825 | 0.991 | 0.914 | 1.355 | 1.181 | 44.921 |
+| ifr_tie | – | 7.04 | – | – | – | – | – | – | 0.00 |
+| sky130_fd_sc_hd__conb_1 | – | 3.75 | – | – | – | – | – | – | 0.00 |
+| ours / kit | | 1.875 | – | – | – | – | – | – | – |
+
+The same at ss:
+
+| cell | load (fF) | area (µm²) | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | input capacitance (fF) | cycle energy (fJ) | leakage (pW) |
+|---|---|---|---|---|---|---|---|---|---|
+| ifr_inv_1 | 8.96 | 7.04 | 157.7 | 115.4 | 137.0 | 76.6 | 2.62 | 5.80 | 1153.13 |
+| sky130_fd_sc_hd__inv_1 | 8.96 | 3.75 | 190.4 | 119.0 | 152.2 | 79.9 | 2.31 | 4.98 | 7.73 |
+| ours / kit | | 1.875 | 0.828 | 0.970 | 0.900 | 0.959 | 1.133 | 1.165 | 149.176 |
+| ifr_inv_2 | 17.82 | 7.04 | 152.1 | 107.1 | 128.9 | 72.4 | 4.41 | 9.85 | 1518.86 |
+| sky130_fd_sc_hd__inv_2 | 17.82 | 3.75 | 184.8 | 116.3 | 145.3 | 78.3 | 4.46 | 7.44 | 11.91 |
+| ours / kit | | 1.875 | 0.823 | 0.921 | 0.887 | 0.925 | 0.987 | 1.323 | 127.565 |
+| ifr_inv_4 | 35.89 | 9.38 | 152.2 | 105.4 | 129.9 | 71.9 | 8.82 | 15.22 | 3004.44 |
+| sky130_fd_sc_hd__inv_4 | 35.89 | 6.26 | 185.9 | 117.0 | 146.3 | 78.8 | 9.09 | 15.20 | 23.81 |
+| ours / kit | | 1.500 | 0.819 | 0.900 | 0.887 | 0.913 | 0.970 | 1.001 | 126.174 |
+| ifr_buf_1 | 8.24 | 9.38 | 218.3 | 212.4 | 149.8 | 88.2 | 2.58 | 16.63 | 1704.92 |
+| sky130_fd_sc_hd__buf_1 | 8.24 | 3.75 | 242.0 | 228.3 | 176.6 | 89.2 | 2.14 | 13.90 | 11.93 |
+| ours / kit | | 2.500 | 0.902 | 0.930 | 0.848 | 0.989 | 1.209 | 1.196 | 142.934 |
+| ifr_buf_2 | 6.76 | 11.73 | 169.9 | 193.1 | 63.4 | 47.3 | 2.85 | 27.71 | 3357.56 |
+| sky130_fd_sc_hd__buf_2 | 6.76 | 5.00 | 208.3 | 253.3 | 72.1 | 53.8 | 1.86 | 22.92 | 16.92 |
+| ours / kit | | 2.344 | 0.816 | 0.762 | 0.879 | 0.879 | 1.532 | 1.209 | 198.437 |
+| ifr_buf_4 | 9.66 | 16.42 | 169.7 | 205.2 | 54.9 | 45.6 | 3.43 | 49.97 | 5678.61 |
+| sky130_fd_sc_hd__buf_4 | 9.66 | 7.51 | 197.6 | 259.6 | 59.9 | 50.9 | 2.51 | 42.22 | 31.54 |
+| ours / kit | | 2.188 | 0.859 | 0.790 | 0.915 | 0.897 | 1.365 | 1.184 | 180.030 |
+| ifr_tie | – | 7.04 | – | – | – | – | – | – | 0.00 |
+| sky130_fd_sc_hd__conb_1 | – | 3.75 | – | – | – | – | – | – | 0.00 |
+| ours / kit | | 1.875 | – | – | – | – | – | – | – |
+
+Against the kit's Liberty, ours over the kit's (our figures as above; the command prints the kit's
+rows too):
+
+| cell, corner | area | rise delay | fall delay | rise slew | fall slew | input capacitance | cycle energy | leakage |
+|---|---|---|---|---|---|---|---|---|
+| ifr_inv_1, tt | 1.875 | 1.021 | 0.927 | 1.184 | 0.969 | 1.158 | 1.292 | 37.871 |
+| ifr_inv_2, tt | 1.875 | 0.960 | 0.935 | 1.092 | 0.967 | 1.014 | 1.457 | 74.395 |
+| ifr_inv_4, tt | 1.500 | 0.880 | 0.902 | 0.963 | 0.947 | 1.011 | 1.062 | 139.345 |
+| ifr_buf_1, tt | 2.500 | 1.053 | 1.020 | 1.044 | 1.028 | 1.239 | 1.289 | 220.230 |
+| ifr_buf_2, tt | 2.344 | 0.877 | 0.873 | 1.044 | 0.993 | 1.673 | 1.308 | 147.475 |
+| ifr_buf_4, tt | 2.188 | 0.880 | 0.872 | 0.999 | 0.980 | 1.445 | 1.279 | 219.505 |
+| ifr_tie, tt | 1.875 | – | – | – | – | – | – | 0.000 |
+| ifr_inv_1, ss | 1.875 | 0.944 | 0.802 | 1.025 | 0.796 | 1.167 | 1.190 | 0.286 |
+| ifr_inv_2, ss | 1.875 | 0.843 | 0.771 | 0.903 | 0.815 | 0.989 | 1.393 | 0.332 |
+| ifr_inv_4, ss | 1.500 | 0.756 | 0.758 | 0.775 | 0.759 | 0.983 | 1.008 | 0.492 |
+| ifr_buf_1, ss | 2.500 | 0.855 | 0.867 | 0.863 | 0.812 | 1.253 | 1.254 | 0.388 |
+| ifr_buf_2, ss | 2.344 | 0.734 | 0.681 | 0.838 | 0.763 | 1.690 | 1.253 | 0.597 |
+| ifr_buf_4, ss | 2.188 | 0.714 | 0.712 | 0.779 | 0.803 | 1.422 | 1.235 | 0.818 |
+| ifr_tie, ss | 1.875 | – | – | – | – | – | – | 0.000 |
+
+In the fair comparison every one of our cells drives its load at least as fast as the kit's at both
+corners: every delay and slew is shorter, by 0.9 to 24 %, but for ifr_buf_1's falling slew at tt, 59.5
+against 59.1 ps (0.8 % longer). Its output node carries more wiring than the kit's buf_1 (0.52 against
+0.36 fF in the extraction) and larger drains (0.49 against 0.34 µm² of diffusion), which its 0.55 µm
+nfet, against the kit's 0.52, does not quite make up; at 0.8 % it was left as drawn.
+
+The inverters were resized for this comparison. As first drawn (pfets 0.76, 1.52 and 2 x 1.52 µm),
+their rising delays at tt were 6.5 to 8.1 % shorter than the kit's in the fair comparison, but their
+rising slews 5.6, 7.5 and 4.3 % longer (123.6 against 117.1 ps for ifr_inv_1): our pfet_01v8 has a lower
+threshold than the kit's pfet_01v8_hvt, so it starts to conduct earlier in the falling input ramp and
+the output rises over more of the ramp. The pfets are now 0.86, 1.76 and 2 x 1.70 µm in the same
+outlines; their rising slews are 3.1 to 3.2 % shorter than the kit's at tt, at a cost of 3.9 to 5.4 %
+more input capacitance and 3.2 to 5.2 % more cycle energy than before.
+
+Against the kit's Liberty, ours look slower where the kit's Liberty is faster than the models give the
+kit's own layout: on rising edges, and on a buffer's falling output, whose first stage rises. At tt,
+ifr_inv_1's rising delay by 2.1 % and slew by 18 %, ifr_inv_2's rising slew by 9.2 %, ifr_buf_1's delays
+by 5.3 and 2.0 % and slews by 4.4 and 2.8 %, ifr_buf_2's rising slew by 4.4 %; at ss only ifr_inv_1's
+rising slew, by 2.5 %. Each of these is faster than the kit's cell in the fair comparison.
+
+Our cells are 1.5 to 2.5 times the kit's area (a 5.10 µm row against 2.72 µm), and draw 1.03 to 1.35
+times its cycle energy at tt. The buffers' inputs are 1.2 to 1.5 times the kit's, since their first
+stage is a finger of the output stage's width. Leakage is 28 to 45 times the kit's at tt and 126 to 198
+times at ss in the fair comparison, from the state with the pfet off: ifr_inv_1 with A high leaks
+400 pW at tt where the kit's inv_1, with a pfet_01v8_hvt, leaks 5.9 pW. The kit's Liberty gives far
+more leakage at ss than our characteriser finds on the kit's layout (4.03 nW against 7.7 pW for inv_1);
+that difference was not looked into. ifr_tie and conb_1 both leak under 0.5 fW in our characterisation,
+the Liberty's last digit; the kit's Liberty gives conb_1 3.24 pW at tt.
+
+### Kit cells as a test of the characteriser
+
+`tests/test_char_kit.py::test_falling_delays_agree_with_the_kit` extracts sky130_fd_sc_hd__inv_1 and
+sky130_fd_sc_hd__nor2_1 with `signoff extract --to` into the test's own folder and measures their arcs
+(inv_1 A to Y; nor2_1 A to Y and B to Y, the other input low) at tt at nine points of the kit's own
+grid, so that the kit's figures need no interpolation: input slews 53, 122 and 282 ps, loads 3.6, 9.5
+and 25 fF. The median error of the 27 falling delays against the kit's Liberty must be within 5 %. In
+the run that passed it was -1.5 % (1.6 % unsigned), and the rising delays, printed but not judged,
++19.9 %. It takes about 22 s of CPU, extraction included.

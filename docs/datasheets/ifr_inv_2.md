@@ -15,7 +15,7 @@ Inverter, drive strength 2.
 
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| A | input | 4.29 | 4.18 |
+| A | input | 4.52 | 4.41 |
 | Y | output | 60.00 | 60.00 |
 
 An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
@@ -32,7 +32,7 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A | Y | rise | 118.2 | 92.0 | 13.9 | 138.2 | 108.7 | 11.6 |
-| A | Y | fall | 66.1 | 52.6 | -2.9 | 93.1 | 60.3 | -2.3 |
+| A | Y | rise | 110.3 | 84.7 | 15.0 | 129.2 | 98.1 | 12.4 |
+| A | Y | fall | 66.6 | 52.7 | -3.4 | 93.8 | 60.3 | -2.7 |
 
-Leakage, the mean of the sampled states: 0.296 nW at tt, 1.469 nW at ss.
+Leakage, the mean of the sampled states: 0.316 nW at tt, 1.519 nW at ss.

@@ -17,15 +17,15 @@ Precharged while `!PC`: the outputs are low, and the data inputs may move only t
 
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| PC | input | 5.52 | 5.42 |
-| LOG | input | 0.70 | 0.69 |
-| MD | output | 50.40 | 36.10 |
+| PC | input | 6.96 | 6.86 |
+| LOG | input | 4.40 | 4.34 |
+| MD | output | 50.50 | 36.20 |
 
 An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
 
 ## Size
 
-13.80 × 5.10 µm, 30 sites, 70.38 µm², 29 transistors.
+27.60 × 5.10 µm, 60 sites, 140.76 µm², 54 transistors.
 
 ## Timing and energy
 
@@ -35,8 +35,8 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| PC | MD | rise | 1142.6 | 256.8 | 74.5 | 1843.9 | 356.5 | 59.9 |
-| PC | MD | fall | 616.8 | 98.9 | 81.6 | 940.6 | 163.1 | 65.2 |
-| LOG | MD | rise | 858.3 | 256.8 | 58.3 | 1365.4 | 356.5 | 46.7 |
+| PC | MD | rise | 1406.8 | 255.5 | 156.3 | 2247.9 | 354.9 | 124.3 |
+| PC | MD | fall | 998.4 | 97.4 | 167.2 | 1533.1 | 160.9 | 133.8 |
+| LOG | MD | rise | 1425.0 | 255.5 | 158.3 | 2251.5 | 355.0 | 125.7 |
 
-Leakage, the mean of the sampled states: 0.157 nW at tt, 1.057 nW at ss.
+Leakage, the mean of the sampled states: 1.313 nW at tt, 7.591 nW at ss.
