@@ -11,6 +11,7 @@ class CellFunction:
     legal: str = None              # allowed input states, for dual-rail pairs
     about: str = ""
     max_load: dict = field(default_factory=dict)   # output -> pF, where less than the table's last load
+    loads: tuple = None            # the cell's own load grid, pF, where it drives past the library's
     supplies: list = field(default_factory=lambda: ["VGND", "VNB", "VPB", "VPWR"])
 
     # a precharged cell's inputs but its clock, each in one list: those that may rise in evaluate get
@@ -71,6 +72,18 @@ FUNCTIONS = {
         inputs=["CT", "CF"],
         outputs={"D": "CT | CF"},
         about="completion OR node of one carry rail pair",
+    ),
+    "ifr_pcbuf": CellFunction(
+        inputs=["REQ", "ADD"],
+        outputs={"PC": "REQ", "PCA": "REQ & ADD"},
+        about="precharge buffer: PC for every slice, and PCA, high only in adds, for the carry pairs",
+        max_load={"PC": 0.1466, "PCA": 0.0512},  # python -m ifripple.bench.pcbuf, loads of nine slices
+        loads=(0.005, 0.015, 0.04, 0.08, 0.16),
+    ),
+    "ifr_donesel": CellFunction(
+        inputs=["TREE", "MD"],
+        outputs={"DONE": "TREE | MD"},
+        about="done select: the completion tree or the matched delay, each edge delayed by a chain of its own",
     ),
     "ifr_inv_1": CellFunction(inputs=["A"], outputs={"Y": "~A"}, about="inverter, drive strength 1"),
     "ifr_inv_2": CellFunction(inputs=["A"], outputs={"Y": "~A"}, about="inverter, drive strength 2"),

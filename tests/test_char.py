@@ -562,3 +562,34 @@ def test_deck_runs_to_the_end_of_a_window_off_the_grid():
     _, second = simulate.edges(point[0], point[1])
     end = second + simulate.ramp(point[0]) + simulate.settle(point[0], point[1])
     assert stop >= end - simulate.END_SLACK
+
+
+# a cell with a load grid of its own
+
+def test_cell_grid_drives_the_tables(tmp_path, monkeypatch):
+    netlists, lefs = tmp_path / "net", tmp_path / "lef"
+    netlists.mkdir()
+    lefs.mkdir()
+    (netlists / "ifr_pcbuf.spice").write_text(".subckt ifr_pcbuf REQ ADD VGND VNB VPB VPWR PC PCA\n.ends\n")
+    (lefs / "ifr_pcbuf.lef").write_text("SIZE 7.82 BY 5.1 ;\n")
+    loads = []
+
+    def points(cell, netlist, ports, corner, arc, grid, outputs, folder, title):
+        loads.extend(load for _, load, _ in grid)
+        edge = {"delay": 0.1, "slew": 0.05, "energy": 0.001}
+        return [{"rise": edge, "fall": edge} for _ in grid]
+
+    monkeypatch.setattr(simulate, "run_points", points)
+    monkeypatch.setattr(simulate, "capacitances", lambda *args: [(0.001, 0.001)] * len(args[6]))
+    monkeypatch.setattr(simulate, "leakage", lambda *args: [1.0] * len(args[6]))
+    runner = Runner("tt", str(netlists), str(lefs), str(tmp_path / "work"), 1)
+    try:
+        data = runner.measure("ifr_pcbuf")
+    finally:
+        runner.pool.shutdown()
+    grid = FUNCTIONS["ifr_pcbuf"].loads
+    assert grid[-1] > simulate.LOADS[-1]
+    assert data["loads"] == list(grid)
+    assert set(loads) == set(grid)
+    assert all(len(rows) == len(simulate.SLEWS) and len(rows[0]) == len(grid)
+               for arc in data["arcs"] for rows in (arc["rise"]["delay"], arc["fall"]["slew"]))

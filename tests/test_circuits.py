@@ -30,6 +30,8 @@ PORTS = {
     "ifr_tie": ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"],
     "ifr_logic": ["AT", "BT", "XT", "FAND", "FOR", "FXOR", "PC", "VGND", "VNB", "VPB", "VPWR", "L"],
     "ifr_outmux": ["S", "L", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "ifr_pcbuf": ["REQ", "ADD", "VGND", "VNB", "VPB", "VPWR", "PC", "PCA"],
+    "ifr_donesel": ["TREE", "MD", "VGND", "VNB", "VPB", "VPWR", "DONE"],
 }
 
 
@@ -114,6 +116,21 @@ def test_mdslice_stages_follow_the_parameter():
 
     assert devices(1) == 42
     assert devices(3) == devices(1) + 8
+
+
+def test_donesel_chains_follow_the_parameters():
+    from ifripple.circuits.cells import DONESEL_STAGES, donesel
+
+    def devices(**stages):
+        return sum(1 for line in spice(donesel(**stages)).splitlines() if line.startswith("X"))
+
+    assert devices() == 32
+    assert devices(tree_rise=2, md_fall=3) == 32 + 4 * 3
+
+    # the stick diagram's params are the generator's defaults
+    stick = (ROOT / "cells" / "ifr_donesel.stick").read_text()
+    params = dict(line.split()[1:3] for line in stick.splitlines() if line.startswith("param "))
+    assert {name: int(value) for name, value in params.items()} == DONESEL_STAGES
 
 
 def test_logic_rail_shares_one_foot():

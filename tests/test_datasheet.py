@@ -73,3 +73,41 @@ def test_transistor_count(tmp_path):
                     "Xp Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n.ends\n"
                     ".subckt other A Y\nXn Y A 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
     assert datasheet.devices_of(str(path), "two") == 2
+
+
+# a cell with its own load grid
+
+GRID = (0.005, 0.015, 0.04, 0.08, 0.16)
+
+
+def driver_libraries(tmp_path, monkeypatch, grids):
+    from ifripple.cells import FUNCTIONS, CellFunction
+    from ifripple.char import liberty
+    from ifripple.char.liberty import SLEWS
+
+    monkeypatch.setitem(FUNCTIONS, "test_driver", CellFunction(
+        inputs=["A"], outputs={"Y": "A"}, about="test driver", loads=GRID))
+    libraries = {}
+    for corner, grid in zip(("tt", "ss"), grids):
+        rows = [[0.1 + 0.01 * i + j for j in range(len(grid))] for i in range(len(SLEWS))]
+        edge = {"delay": rows, "slew": [[0.05] * len(grid)] * len(SLEWS), "energy": rows}
+        entry = {"area": 7.0, "inputs": {"A": (0.002, 0.002)}, "leakage": [("!A", 0.1), ("A", 0.2)],
+                 "arcs": [{"pin": "A", "output": "Y", "sense": "positive_unate", "rise": edge, "fall": edge}],
+                 "constraints": {}, "loads": list(grid)}
+        path = tmp_path / f"{corner}.lib"
+        path.write_text(liberty.library("test", {"vdd": 1.8, "temp": 25, "name": corner}, {"test_driver": entry}))
+        libraries[corner] = (str(path), corner, read_library(str(path)))
+    return libraries
+
+
+def test_datasheet_quotes_the_cell_grid(tmp_path, monkeypatch):
+    libraries = driver_libraries(tmp_path, monkeypatch, (GRID, GRID))
+    text = datasheet.page("test_driver", 1.38, 5.1, 0.46, 2, libraries)
+    assert f"a load of {GRID[datasheet.POINT] * 1e3:.0f} fF" in text
+
+
+def test_datasheet_of_corners_on_other_grids_fails(tmp_path, monkeypatch):
+    other = GRID[:-1] + (0.2,)
+    libraries = driver_libraries(tmp_path, monkeypatch, (GRID, other))
+    with pytest.raises(datasheet.DatasheetError, match="other load grids"):
+        datasheet.page("test_driver", 1.38, 5.1, 0.46, 2, libraries)

@@ -82,6 +82,13 @@ def test_output_too_slow_at_the_least_load_fails():
         liberty.max_capacitance([arc("PC", "Y", slews_reaching(LOADS[0] * 0.9))], "Y", LOADS[-1])
 
 
+def test_max_capacitance_over_a_cell_grid():
+    grid = (0.005, 0.015, 0.04, 0.08, 0.16)
+    slews = [[round(MAX_TRANSITION * load / 0.12, 6) for load in grid] for _ in SLEWS]
+    assert liberty.max_capacitance([arc("PC", "Y", slews)], "Y", grid[-1], grid) == pytest.approx(0.12, abs=2e-4)
+    assert liberty.max_capacitance([arc("PC", "Y", slews)], "Y", 0.09, grid) == 0.09
+
+
 # the written library, read back
 
 def test_library_round_trip(tmp_path, cell):
@@ -96,6 +103,34 @@ def test_library_round_trip(tmp_path, cell):
     text = path.read_text()
     assert "max_capacitance : 0.0250;" in text
     assert text.startswith(liberty.HEADER)
+
+
+def test_cell_grid_written_and_read_back(tmp_path, monkeypatch):
+    grid = (0.005, 0.015, 0.04, 0.08, 0.16)
+    monkeypatch.setitem(FUNCTIONS, "test_driver", CellFunction(
+        inputs=["A"], outputs={"Y": "A"}, about="test driver", max_load={"Y": 0.145}, loads=grid))
+    assert liberty.loads_of("test_driver") == grid
+    slews = [[round(0.2 * load / grid[-1], 6) for load in grid] for _ in SLEWS]
+    entry = data([arc("A", "Y", slews)])
+    entry["inputs"] = {"A": (0.002, 0.002)}
+    entry["loads"] = list(grid)
+    path, read = write_and_read(tmp_path, "test_driver", entry)
+    assert read["loads"] == list(grid)
+    assert "max_capacitance : 0.1450;" in path.read_text()
+
+
+def test_library_grid_when_the_data_names_none(tmp_path, cell):
+    _, read = write_and_read(tmp_path, cell, data([arc("PC", "Y", slews_reaching(0.025))]))
+    assert read["loads"] == list(LOADS)
+
+
+def test_cell_of_two_grids_fails(tmp_path, cell):
+    path, _ = write_and_read(tmp_path, cell, data([arc("PC", "Y", slews_reaching(0.025))]))
+    text = path.read_text()
+    first = text.index("index_2", text.index("cell ("))
+    path.write_text(text[:first] + text[first:].replace("0.060000", "0.070000", 1))
+    with pytest.raises(LibertyError, match="2 load grids"):
+        liberty.read_library(str(path))
 
 
 def test_constraints_written_and_read_back(tmp_path, cell):

@@ -125,6 +125,7 @@ def test_cdone_devices_and_pins():
     ("ifr_buf_4", 8, ["A", "Y"]), ("ifr_tie", 4, ["HI", "LO"]),
     ("ifr_logic", 14, ["AT", "BT", "FAND", "FOR", "FXOR", "L", "PC", "XT"]),
     ("ifr_outmux", 8, ["L", "S", "Y"]),
+    ("ifr_pcbuf", 22, ["ADD", "PC", "PCA", "REQ"]), ("ifr_donesel", 32, ["DONE", "MD", "TREE"]),
 ])
 def test_cell_devices_and_pins(name, transistors, ports):
     layout = compile_stick(read(os.path.join(CELLS, name + ".stick")))
@@ -216,6 +217,26 @@ def test_repeat_of_zero_stops():
 def test_repeat_of_unknown_param_stops():
     error = stops("repeat_unknown", "no param n")
     assert error.line == 11
+
+
+def test_two_params_of_whole_words_repeat_apart():
+    stick = read(case("two_chains"))
+    assert stick.params == {"first_chain": 2, "second_chain": 1}
+    assert compile_stick(stick).transistors == 4 * 3
+    assert compile_stick(read(case("two_chains"), values={"second_chain": 3})).transistors == 4 * 5
+
+
+def test_param_of_capitals_stops():
+    error = stops("param_capital", "unknown line 'param Stages 1'")
+    assert error.line == 3
+
+
+def test_donesel_chains_follow_their_params():
+    path = os.path.join(CELLS, "ifr_donesel.stick")
+    assert compile_stick(read(path)).transistors == 32
+    longer = read(path, values={"tree_rise": 2, "md_fall": 3})
+    assert longer.params == {"tree_rise": 2, "tree_fall": 1, "md_rise": 1, "md_fall": 3}
+    assert compile_stick(longer).transistors == 32 + 4 * 3
 
 
 # slices of other widths

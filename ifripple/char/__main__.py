@@ -14,7 +14,8 @@ from ifripple.char.arcs import arcs, constraints as constraints_of, states
 from ifripple.char.kit import KIT_LEF, KitError, function_of, is_kit, kit_area, kit_file
 from ifripple.views.lef import LefError, read_size
 
-PROBE = (simulate.SLEWS[2], simulate.LOADS[2])
+# side states are probed at this grid point, the middle of each axis
+PROBE = 2
 SAMPLES = 6
 LIBRARY = {"tt": "ifripple__tt_025C_1v80", "ss": "ifripple__ss_100C_1v60"}
 CORNER = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
@@ -120,12 +121,13 @@ class Runner:
         outputs = list(function.outputs)
         work = os.path.join(self.folder, self.corner, name)
         title = f"{name} at {self.corner}"
+        loads = liberty.loads_of(name)
 
         # probe every side state at one grid point
         found = arcs(name)
         probes = {}
         for number, arc in enumerate(found):
-            points = [(PROBE[0], PROBE[1], state) for state in arc.states]
+            points = [(simulate.SLEWS[PROBE], loads[PROBE], state) for state in arc.states]
             probes[arc] = self.pool.submit(self.timed, name, simulate.run_points, name, netlist, ports, self.corner,
                                            arc, points, outputs, os.path.join(work, f"probe{number}"),
                                            f"{title}: {arc.pin} to {arc.output}, side states")
@@ -151,7 +153,7 @@ class Runner:
                                             f"{title}: {item.kind} of {item.pin} on {item.clock}")
 
         # whole tables from the slowest side state of each edge
-        grid = [(slew, load) for slew in simulate.SLEWS for load in simulate.LOADS]
+        grid = [(slew, load) for slew in simulate.SLEWS for load in loads]
         tables = {}
         for number, arc in enumerate(found):
             results = probes[arc].result()
@@ -169,7 +171,7 @@ class Runner:
             tables[(arc, "fall")] = tables[(arc, fall_state)]
 
         arc_data = []
-        columns = len(simulate.LOADS)
+        columns = len(loads)
         for arc in found:
             entry = {"pin": arc.pin, "output": arc.output, "sense": arc.sense}
             for edge in ("rise",) if arc.rise_only else ("rise", "fall"):
@@ -189,7 +191,7 @@ class Runner:
         for item, future in limits.items():
             limit_data.setdefault(item.pin, {})[item.kind] = dict(future.result(), clock=item.clock)
         return {"area": area_of(name, self.lefs), "inputs": inputs,
-                "leakage": leakage, "arcs": arc_data, "constraints": limit_data}
+                "leakage": leakage, "arcs": arc_data, "constraints": limit_data, "loads": list(loads)}
 
 
 def main(argv=None):

@@ -16,10 +16,15 @@ def _numbers(values):
     return ", ".join(f"{v:.6f}" for v in values)
 
 
-def _table(kind, template, rows):
+def loads_of(cell):
+    """The cell's load grid, pF: the library's, or its own where it drives past it."""
+    return tuple(function_of(cell).loads or LOADS)
+
+
+def _table(kind, template, rows, loads=LOADS):
     lines = [f"{kind} (\"{template}\") {{",
              f"    index_1(\"{_numbers(SLEWS)}\");",
-             f"    index_2(\"{_numbers(LOADS)}\");",
+             f"    index_2(\"{_numbers(loads)}\");",
              "    values(" + ", \\\n           ".join(f"\"{_numbers(row)}\"" for row in rows) + ");",
              "}"]
     return lines
@@ -36,7 +41,7 @@ def _power(value):
     return f"{round(value, 6) + 0.0:.6f}"
 
 
-def max_capacitance(arcs, output, limit):
+def max_capacitance(arcs, output, limit, loads=LOADS):
     """The largest load, in pF, at which every edge of every arc into the output keeps its slew
     within the library's max_transition, at every input slew of the grid; never more than limit."""
     largest = limit
@@ -47,20 +52,20 @@ def max_capacitance(arcs, output, limit):
             if edge not in arc:
                 continue
             for row in arc[edge]["slew"]:
-                largest = min(largest, _load_at(row, MAX_TRANSITION))
+                largest = min(largest, _load_at(row, MAX_TRANSITION, loads))
     return largest
 
 
-def _load_at(slews, limit):
-    """The load at which a row of slews over LOADS reaches limit, linear between grid points."""
+def _load_at(slews, limit, loads=LOADS):
+    """The load at which a row of slews over the loads reaches limit, linear between grid points."""
     if slews[0] > limit:
         raise ValueError(f"slew {slews[0]:g} ns at the least load is over max_transition {limit:g} ns")
-    for k in range(1, len(LOADS)):
+    for k in range(1, len(loads)):
         if slews[k] > limit:
             low, high = slews[k - 1], slews[k]
-            load = LOADS[k - 1] + (LOADS[k] - LOADS[k - 1]) * (limit - low) / (high - low)
+            load = loads[k - 1] + (loads[k] - loads[k - 1]) * (limit - low) / (high - low)
             return math.floor(load * 1e4) / 1e4
-    return LOADS[-1]
+    return loads[-1]
 
 
 def library(name, corner, cells):
@@ -118,6 +123,7 @@ def library(name, corner, cells):
 
 def _cell(name, data):
     function = function_of(name)
+    loads = tuple(data.get("loads", LOADS))
     lines = [f"cell (\"{name}\") {{",
              f"    area : {data['area']:.4f};",
              f"    cell_leakage_power : {_power(sum(v for _, v in data['leakage']) / len(data['leakage']))};"]
@@ -145,10 +151,11 @@ def _cell(name, data):
             lines += ["        timing () {"] + ["            " + t for t in timing] + ["        }"]
         lines.append("    }")
     for output, expression in function.outputs.items():
+        largest = max_capacitance(data["arcs"], output, function.max_load.get(output, loads[-1]), loads)
         lines += [f"    pin (\"{output}\") {{",
                   "        direction : \"output\";",
                   f"        function : \"{function_text(expression)}\";",
-                  f"        max_capacitance : {max_capacitance(data['arcs'], output, function.max_load.get(output, LOADS[-1])):.4f};",
+                  f"        max_capacitance : {largest:.4f};",
                   f"        max_transition : {MAX_TRANSITION:.3f};",
                   "        related_power_pin : \"VPWR\";",
                   "        related_ground_pin : \"VGND\";"]
@@ -157,16 +164,16 @@ def _cell(name, data):
                 continue
             timing = [f"related_pin : \"{arc['pin']}\";", f"timing_sense : {arc['sense']};",
                       "timing_type : combinational;"]
-            timing += _table("cell_rise", "delay_template", arc["rise"]["delay"])
-            timing += _table("rise_transition", "delay_template", arc["rise"]["slew"])
+            timing += _table("cell_rise", "delay_template", arc["rise"]["delay"], loads)
+            timing += _table("rise_transition", "delay_template", arc["rise"]["slew"], loads)
             if "fall" in arc:
-                timing += _table("cell_fall", "delay_template", arc["fall"]["delay"])
-                timing += _table("fall_transition", "delay_template", arc["fall"]["slew"])
+                timing += _table("cell_fall", "delay_template", arc["fall"]["delay"], loads)
+                timing += _table("fall_transition", "delay_template", arc["fall"]["slew"], loads)
             lines += ["        timing () {"] + ["            " + t for t in timing] + ["        }"]
             power = [f"related_pin : \"{arc['pin']}\";"]
-            power += _table("rise_power", "energy_template", arc["rise"]["energy"])
+            power += _table("rise_power", "energy_template", arc["rise"]["energy"], loads)
             if "fall" in arc:
-                power += _table("fall_power", "energy_template", arc["fall"]["energy"])
+                power += _table("fall_power", "energy_template", arc["fall"]["energy"], loads)
             lines += ["        internal_power () {"] + ["            " + t for t in power] + ["        }"]
         lines.append("    }")
     lines.append("}")
@@ -243,7 +250,8 @@ def read_library(path):
             raise LibertyError(f"{path}: {cell}: no area")
         leakage = re.search(r"cell_leakage_power : ([0-9.eE+-]+);", body)
         entry = {"area": float(area.group(1)), "leakage": float(leakage.group(1)) if leakage else None,
-                 "pins": {}, "arcs": {}, "constraints": {}}
+                 "pins": {}, "arcs": {}, "constraints": {}, "loads": None}
+        grids = set()
         for pin, pin_body in blocks(body, r'\bpin \("([^"]+)"\) \{'):
             direction = re.search(r'direction : "(\w+)";', pin_body)
             if not direction:
@@ -268,6 +276,11 @@ def read_library(path):
                     found = tables(group, f"{path}: {cell}/{pin} from {related.group(1)}")
                     entry["arcs"].setdefault((related.group(1), pin), {}).update(
                         {kind: rows for kind, (_, _, rows) in found.items()})
+                    grids.update(tuple(index_2) for _, index_2, _ in found.values())
+        if len(grids) > 1:
+            raise LibertyError(f"{path}: {cell}: tables over {len(grids)} load grids; this writer gives a cell one")
+        if grids:
+            entry["loads"] = list(grids.pop())
         for (related, pin), arc in entry["arcs"].items():
             if "cell_rise" not in arc:
                 raise LibertyError(f"{path}: {cell}/{pin}: timing from {related} without cell_rise")

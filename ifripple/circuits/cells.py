@@ -263,6 +263,46 @@ class ifr_outmux:
     driver_pfet = pfet(3.0)(d=Y, g=nor, s=VPWR, b=VPB)
 
 
+# Precharge drivers, sized for the clock loads of nine slices of ifr_alu8 (Cells, The precharge
+# buffer): PC through an inverter and a driver of six fingers, PCA through a NAND2 and a driver of
+# two. PCA is to rise after PC and fall before it: the NAND's narrow series nfets delay its rise, and
+# its driver's nfet, nearly as wide as its pfet, brings its fall early.
+PCBUF_PC_DRIVER = (6, 0.75, 1.5)
+PCBUF_PCA_DRIVER = (2, 0.9, 1.0)
+PCBUF_NAND = (0.55, 0.75)
+
+
+def pcbuf() -> h.Module:
+    """PC = REQ and PCA = REQ & ADD, each through a driver."""
+    m = h.Module(name="ifr_pcbuf")
+    m.REQ = h.Input()
+    m.ADD = h.Input()
+    for name in ("VGND", "VNB", "VPB", "VPWR"):
+        setattr(m, name, h.Inout())
+    m.PC = h.Output()
+    m.PCA = h.Output()
+    m.req_n = h.Signal()
+    m.pca_n = h.Signal()
+    m.nand = h.Signal()
+
+    # PC
+    fingers, nfet_width, pfet_width = PCBUF_PC_DRIVER
+    inverter(m, m.REQ, m.req_n, 1, nfet_width, pfet_width, "req")
+    inverter(m, m.req_n, m.PC, fingers, nfet_width, pfet_width, "pc")
+
+    # PCA: REQ arrives last, so it sits next to the output
+    nfet_width, pfet_width = PCBUF_NAND
+    m.nand_req_nfet = nfet(nfet_width)(d=m.pca_n, g=m.REQ, s=m.nand, b=m.VNB)
+    m.nand_add_nfet = nfet(nfet_width)(d=m.nand, g=m.ADD, s=m.VGND, b=m.VNB)
+    m.nand_req_pfet = pfet(pfet_width)(d=m.pca_n, g=m.REQ, s=m.VPWR, b=m.VPB)
+    m.nand_add_pfet = pfet(pfet_width)(d=m.pca_n, g=m.ADD, s=m.VPWR, b=m.VPB)
+    inverter(m, m.pca_n, m.PCA, *PCBUF_PCA_DRIVER, "pca")
+    return m
+
+
+ifr_pcbuf = pcbuf()
+
+
 # Delay stages of the matched-delay slice; the stick diagram's param k is the same.
 MDSLICE_STAGES = 4
 
@@ -321,6 +361,66 @@ def mdslice(stages=MDSLICE_STAGES) -> h.Module:
 ifr_mdslice = mdslice()
 
 
+# Delay stages of ifr_donesel's four chains, two inverters each; the stick diagram's params are the
+# same. Small until the macro's benches set them (Cells, The done select).
+DONESEL_STAGES = {"tree_rise": 1, "tree_fall": 1, "md_rise": 1, "md_fall": 1}
+DONESEL_NAND4 = (0.84, 0.84)
+
+
+def chain(module, source, name, stages):
+    """Buffers of two minimum inverters from source; nets NAME1_n, NAME1 ... The last net is returned."""
+    m = module
+    previous = source
+    for index in range(1, stages + 1):
+        middle = m.add(h.Signal(name=f"{name}{index}_n"))
+        output = m.add(h.Signal(name=f"{name}{index}"))
+        inverter(m, previous, middle, 1, 0.42, 0.42, f"{name}{index}_first")
+        inverter(m, middle, output, 1, 0.42, 0.42, f"{name}{index}_second")
+        previous = output
+    return previous
+
+
+def donesel(tree_rise=DONESEL_STAGES["tree_rise"], tree_fall=DONESEL_STAGES["tree_fall"],
+            md_rise=DONESEL_STAGES["md_rise"], md_fall=DONESEL_STAGES["md_fall"]) -> h.Module:
+    """DONE = TREE | MD, each edge of each input through its own chain, with no select."""
+    m = h.Module(name="ifr_donesel")
+    m.TREE = h.Input()
+    m.MD = h.Input()
+    for name in ("VGND", "VNB", "VPB", "VPWR"):
+        setattr(m, name, h.Inout())
+    m.DONE = h.Output()
+
+    # each input: a NAND with its rise chain delays the rising edge, and the NAND4 below waits for
+    # the fall chain of that NAND's output before DONE falls
+    ends = []
+    for source, name, rise, fall in (("TREE", "tree", tree_rise, tree_fall), ("MD", "md", md_rise, md_fall)):
+        up = m.add(h.Signal(name=f"{name}_up_n"))
+        stack = m.add(h.Signal(name=f"{name}_stack"))
+        late = chain(m, getattr(m, source), f"{name}_rise", rise)
+        m.add(nfet(0.42)(d=up, g=late, s=stack, b=m.VNB), name=f"{name}_up_late_nfet")
+        m.add(nfet(0.42)(d=stack, g=getattr(m, source), s=m.VGND, b=m.VNB), name=f"{name}_up_nfet")
+        m.add(pfet(0.42)(d=up, g=late, s=m.VPWR, b=m.VPB), name=f"{name}_up_late_pfet")
+        m.add(pfet(0.42)(d=up, g=getattr(m, source), s=m.VPWR, b=m.VPB), name=f"{name}_up_pfet")
+        ends += [up, chain(m, up, f"{name}_fall", fall)]
+
+    # DONE = !(tree_up_n & tree late & md_up_n & md late); the fall chains' ends arrive last on
+    # DONE's falling edge, so one of them sits next to DONE
+    nfet_width, pfet_width = DONESEL_NAND4
+    tree_up, tree_late, md_up, md_late = ends
+    order = (tree_late, md_late, md_up, tree_up)
+    lower = m.DONE
+    for number, gate in enumerate(order, start=1):
+        upper = lower
+        lower = m.VGND if number == len(order) else m.add(h.Signal(name=f"done_stack{number}"))
+        m.add(nfet(nfet_width)(d=upper, g=gate, s=lower, b=m.VNB), name=f"done_nfet{number}")
+    for number, gate in enumerate(order, start=1):
+        m.add(pfet(pfet_width)(d=m.DONE, g=gate, s=m.VPWR, b=m.VPB), name=f"done_pfet{number}")
+    return m
+
+
+ifr_donesel = donesel()
+
+
 CELLS = {
     module.name: module
     for module in (
@@ -342,5 +442,7 @@ CELLS = {
         ifr_tie,
         ifr_logic,
         ifr_outmux,
+        ifr_pcbuf,
+        ifr_donesel,
     )
 }

@@ -213,8 +213,8 @@ def _check_lone_nets(stick):
                              "correct its spelling, or list it in 'ports'")
 
 
-PARAM = re.compile(r"^param\s+([a-z]+)\s+([0-9]+)$")
-REPEAT = re.compile(r"^repeat\s+([a-z]+)$")
+PARAM = re.compile(r"^param\s+([a-z][a-z_]*)\s+([0-9]+)$")
+REPEAT = re.compile(r"^repeat\s+([a-z][a-z_]*)$")
 RENAME = re.compile(r"^rename\s+(\S+)\s+(\S+)$")
 
 
@@ -243,7 +243,7 @@ def _expand(path, lines, values):
             if name not in params:
                 raise StickError(path, number, f"no param {name}")
             return str(params[name] - (1 if minus else 0))
-        return re.sub(r"\{([a-z]+)(-1)?\}", value, text)
+        return re.sub(r"\{([a-z][a-z_]*)(-1)?\}", value, text)
 
     out = []
     k = 0

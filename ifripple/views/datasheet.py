@@ -98,8 +98,11 @@ def page(name, width, height, site_width, devices, libraries):
               f"{width:.2f} × {height:.2f} µm, {round(width / site_width)} sites, {width * height:.2f} µm², "
               f"{devices} transistors.", ""]
 
-    # timing and energy
-    slew, load = SLEWS[POINT], LOADS[POINT]
+    # timing and energy, at the cell's own load grid where it has one
+    grids = {tuple(entries[corner]["loads"] or LOADS) for corner in corners}
+    if len(grids) > 1:
+        raise DatasheetError(f"{name}: the corners' Liberty tables have other load grids")
+    slew, load = SLEWS[POINT], grids.pop()[POINT]
     lines += ["## Timing and energy", "",
               f"At an input slew of {slew * 1e3:.0f} ps (20 to 80 %) and a load of {load * 1e3:.0f} fF, the "
               "middle entry of each Liberty table; delays at 50 %, energy per edge, less the CV² that charges the load. "

@@ -15,9 +15,9 @@ evaluates. Ports follow sky130_fd_sc_hd: inputs, then VGND VNB VPB VPWR, then ou
 | `ifr_logic` | AT BT XT FAND FOR FXOR PC -> L | L = FAND & AT & BT \| FOR & (AT \| BT) \| FXOR & XT, one footed rail; FAND, FOR, FXOR one-hot or all low | yes |
 | `ifr_outmux` | S L -> Y | Y = S \| L, static (NOR2 and driver), sized for Y's 50 fF | yes |
 | `ifr_ctree` | D0 D1 D2 D3 -> Z | C-element node of the completion tree | no |
-| `ifr_pcbuf` | REQ ADD -> PC PCA | precharge buffer: PC = REQ, PCA = REQ & ADD | no |
+| `ifr_pcbuf` | REQ ADD -> PC PCA | precharge buffer: PC = REQ, PCA = REQ & ADD, sized for nine slices | yes |
 | `ifr_opdec` | OP[3:0] CIN -> APOS ANEG AZERO BPOS BNEG ADD LOG FAND FOR FXOR CSEL | opcode decoder, Table 1 of the Garside paper (`ifripple.alu`) | no |
-| `ifr_donesel` | TREE MD -> DONE | DONE = TREE delayed \| MD delayed, each edge through its own chain, no select | no |
+| `ifr_donesel` | TREE MD -> DONE | DONE = TREE delayed \| MD delayed, each edge through its own chain, no select | yes, one stage a chain |
 | `ifr_inv_1/2/4` | A -> Y | Y = !A, static inverter, drive 1, 2, 4 | yes |
 | `ifr_buf_1/2/4` | A -> Y | Y = A, two static inverters, drive 1, 2, 4 | yes |
 | `ifr_tie` | -> HI LO | HI = 1, LO = 0, each through a transistor whose gate a diode-connected transistor holds | yes |
@@ -45,6 +45,88 @@ k is the stick diagram's `param k` and the circuit's `MDSLICE_STAGES`; it is to 
 that meet the done margins at every corner, which only the macro's benches can tell. As drawn, k = 4,
 the fewest that the slice bench finds Y settled before MD rises at tt and ss (reports/cells.md).
 
+## The precharge buffer
+
+ifr_pcbuf drives PC through an inverter and a driver of six fingers (nfet 0.75 um, pfet 1.5 um each), and
+PCA through a NAND2 of REQ and ADD (nfets 0.55 um in series, REQ next to the output, pfets 0.75 um) and a
+driver of two fingers (nfet 0.9 um, pfet 1.0 um). It has 10 devices, 22 gates as drawn, in 7.82 x 5.10
+um.
+
+Each output drives the clocks of nine slices, one more than the eight bits of ifr_alu8 (architecture,
+sections 2 and 4), and met1 across nine columns of the slice's widest row (ifr_carry, ifr_cdone and
+ifr_tap, 25.76 um in their LEF). Pin capacitances are those of the committed tt Liberty, and the wire is
+the kit's met1 at 0.0847 fF a um, as the slice bench takes it:
+
+| output | pins in each slice | pins once | wire | load |
+|---|---|---|---|---|
+| PC | two ifr_instage PC, ifr_carry PC, ifr_logic PC: 13.33 fF | ifr_mdslice PC: 6.97 fF | 19.65 fF | 146.6 fF |
+| PCA | ifr_carry PCA: 3.15 fF | the carry-in ifr_instage's PC: 3.20 fF | 19.65 fF | 51.2 fF |
+
+The Liberty states these loads as max_capacitance, 146.6 and 51.2 fF. The cell's tables run to 160 fF,
+past the library's 60 fF grid, from the `loads` of its entry in ifripple/cells.py.
+
+PCA rises after PC and falls before it, so that it is high only while PC is. The carry pair's inputs
+come from PC-clocked cells, the operand rails and its own X pair. When PCA rises after PC, those inputs
+are already in evaluate, null or rising, and the pair's delay is ifr_carry's PCA arc, which its Liberty
+takes with PC high. When PCA falls first, the pair precharges before its inputs reset, which its foot
+makes safe. A PCA still high after PC falls would leave the pair evaluating while its X pair precharges,
+the state that ifr_carry's legal condition (`PC | !PCA`) rules out of its logic check and Liberty. The
+order is set by sizing: the NAND's narrow series nfets delay PCA's rise, and its driver's wide nfet
+brings its fall early. Gating the NAND with PC as well would make the rising order certain by
+construction, but in a schematic sketch (a hand-written ngspice deck, not kept) it put PCA's rise about
+225 ps after PC's at tt.
+
+`python -m ifripple.bench.pcbuf` on the extracted cell puts the loads above on PC and PCA as single
+capacitors and drives REQ with 150 ps slews (20 to 80 %) through an add and then a logical operation.
+The skews are positive when PCA's high time lies inside PC's; the bench exits 1 if either is negative,
+or if PCA passes 10 % of VDD in the logical operation (output in reports/ifr_pcbuf_bench.txt).
+
+| corner | REQ rise to PC (ps) | REQ rise to PCA (ps) | rise skew (ps) | REQ fall to PC (ps) | REQ fall to PCA (ps) | fall skew (ps) |
+|---|---|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 255.1 | 309.8 | 54.7 | 276.3 | 232.9 | 43.4 |
+| ss, 1.60 V, 100 C | 344.9 | 432.5 | 87.6 | 368.9 | 313.2 | 55.7 |
+
+PC's 20 to 80 % slews are 145 ps rising and 111 ps falling at tt, 189 and 164 ps at ss; PCA's are 226 and
+94 ps at tt, 294 and 139 ps at ss. In the logical operation PCA peaks at 0.02 % of VDD. At the loads of
+five slices (`--slices 5`, ifr_alu4: PC 83.1 fF, PCA 29.9 fF) the skews are 33.6 and 38.1 ps at tt, 60.7
+and 48.0 ps at ss. The loads sit at the cell's pins: the routed wires' resistance, which delays the far
+end of PC more than that of PCA, is not in these figures.
+
+## The done select
+
+ifr_donesel gives DONE = TREE | MD, TREE from the completion tree's root and MD from the matched-delay
+slice, with each edge of each input delayed by a chain of its own and no select, so that a change of
+operation class during precharge cannot move DONE (design review, row 13). For each input, a NAND2 of
+the input and its rise chain, `tree_up_n` or `md_up_n`, goes low once the input has been high for the
+chain's delay. DONE is a NAND4 of both such nodes and their fall chains: it rises as soon as either
+node falls, and falls once both nodes and their fall chains are high, so only after both inputs have
+been low for their fall chains' delays. Each chain is buffers of two inverters of 0.42 um devices; the
+NAND4's are 0.84 um.
+
+The four chains' lengths are the stick diagram's params `tree_rise`, `tree_fall`, `md_rise` and
+`md_fall`, and the same arguments of `donesel()` in ifripple/circuits/cells.py (`DONESEL_STAGES`). They
+are one stage each, the fewest the cell allows, until the macro's done and reset margin benches set
+them. At one stage a chain the cell has 32 transistors in 12.42 x 5.10 um. Each stage adds 4 transistors
+and 1.61 um, and on the extracted cell about 130 ps to a rising edge and 145 to 170 ps to a falling one
+at tt (205 and 230 to 270 ps at ss), from the bench below on a layout with two stages a chain, compiled
+and extracted for this and not kept. The far column (ifr_mdslice at k = 2, 29 transistors; ifr_donesel,
+32; the tree's root ifr_ctree, not built) is held to 150, which leaves 89 for the root and longer chains.
+
+`python -m ifripple.bench.donesel` on the extracted cell drives TREE and MD as the macro does: a logical
+operation (MD rises and falls, TREE stays low), an add (TREE rises and falls), and a logical operation
+again, each source high for 5 ns with 150 ps slews, 1 fF on DONE. It exits 1 if DONE falls before the
+later of the two inputs' falls in either change of class, or if DONE moves more than once up and once
+down a cycle (output in reports/ifr_donesel_bench.txt). Delays are from the input to DONE at 50 %:
+
+| corner | TREE rise (ps) | TREE fall (ps) | MD rise (ps) | MD fall (ps) | DONE fall after both inputs, logical to add (ps) | add to logical (ps) |
+|---|---|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 352.3 | 409.6 | 334.3 | 395.0 | 395.0 | 409.6 |
+| ss, 1.60 V, 100 C | 556.4 | 611.0 | 528.8 | 591.6 | 591.6 | 611.0 |
+
+DONE made no extra edge at either corner. On the schematic the same delays are about half these (176 to
+222 ps at tt): the extracted cell's wiring (1.3 to 3.8 fF a node) and drain junctions, which the
+schematic leaves out, double them.
+
 ## Output loads
 
 The done and reset margins hold only at a stated load on the outputs that DONE vouches for. The macro's
@@ -58,4 +140,4 @@ outputs carry these limits, stated in its Liberty as max_capacitance:
 Every bench that measures done_margin_ps or reset_margin_ps loads Y, COT and COF with these values and
 leaves DONE with no load but the probe, and the delay chains of `ifr_donesel` and `ifr_mdslice` are sized
 there. `ifr_outmux` is sized to drive 50 fF. ifr_carry's Liberty already states its limit; its tables
-run on to 60 fF, like every other output's.
+run on to 60 fF, like every other output's but ifr_pcbuf's.

@@ -33,7 +33,7 @@ poly lines through it.
 
 | line | meaning |
 |---|---|
-| `param NAME N` | a whole-number parameter, written `{NAME}` in the grid; a caller may give another value |
+| `param NAME N` | a whole-number parameter, written `{NAME}` in the grid; a caller may give another value. NAME is lower case, words joined by `_` |
 | `rename FROM TO` | a net renamed after the grid is written out, `rename D{k} MD` |
 | `cell NAME` | the cell; the file's name must match |
 | `sites N` | optional: the width in sites; fewer than the columns need is an error |
@@ -117,7 +117,8 @@ carry stack 0.75 um wide beside 0.42 um stacks.
 ## Repeats
 
 `repeat NAME` before a slice writes that slice out NAME times, side by side, with `{i}` the count from 1
-and `{i-1}` the one before. `cells/ifr_mdslice.stick` writes its k delay stages this way.
+and `{i-1}` the one before. `cells/ifr_mdslice.stick` writes its k delay stages this way, and
+`cells/ifr_donesel.stick` its four chains, each repeat with a param of its own.
 
 ## Keepers
 

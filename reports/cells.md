@@ -19,7 +19,13 @@ so a one-site cell is 1.875 times the kit's.
 | ifr_carry | 23.00 x 5.10 | 117.300 | 44 (40 devices) | fa_1 (7.36 x 2.72), a static full adder | 20.019 |
 | ifr_logic | 5.98 x 5.10 | 30.498 | 14 (13 devices) | none: one domino rail of three branches | |
 | ifr_outmux | 2.76 x 5.10 | 14.076 | 8 (6 devices) | or2_4 (3.22 x 2.72) | 8.758 |
+| ifr_pcbuf | 7.82 x 5.10 | 39.882 | 22 (10 devices) | buf_6 (4.14 x 2.72) and and2_4 (3.22 x 2.72) together | 20.019 |
+| ifr_donesel (one stage a chain) | 12.42 x 5.10 | 63.342 | 32 | none: four delay chains and an OR | |
 | ifr_inv_1/2/4, ifr_buf_1/2/4, ifr_tie | see Static cells | | | | |
+
+ifr_pcbuf's and ifr_donesel's areas are from `signoff run signoff/ifripple.toml --only
+drc,abutment,lvs,pex,lef,original` on the same day, with the layouts now drawn; doc/cells.md describes
+both cells and gives their bench figures.
 
 The bit slice (two ifr_instage, ifr_carry, ifr_logic, ifr_outmux and ifr_cdone) has 101 devices, 108
 gates as drawn, against the plan's 110 (section 8).
