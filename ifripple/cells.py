@@ -3,6 +3,15 @@
 from dataclasses import dataclass, field
 
 
+@dataclass(frozen=True)
+class State:
+    """A node that holds its level: it rises where rises is true, falls where falls is true, and holds
+    where neither is. Output expressions read it by its name."""
+    node: str
+    rises: str
+    falls: str
+
+
 @dataclass
 class CellFunction:
     inputs: list
@@ -13,6 +22,7 @@ class CellFunction:
     max_load: dict = field(default_factory=dict)   # output -> pF, where less than the table's last load
     loads: tuple = None            # the cell's own load grid, pF, where it drives past the library's
     supplies: list = field(default_factory=lambda: ["VGND", "VNB", "VPB", "VPWR"])
+    state: State = None            # a state-holding cell's node
 
     # a precharged cell's inputs but its clock, each in one list: those that may rise in evaluate get
     # delay arcs from their rising edge; those that settle in precharge get setup and hold on the clock
@@ -84,6 +94,13 @@ FUNCTIONS = {
         inputs=["TREE", "MD"],
         outputs={"DONE": "TREE | MD"},
         about="done select: the completion tree or the matched delay, each edge delayed by a chain of its own",
+    ),
+    "ifr_ctree": CellFunction(
+        inputs=["D0", "D1", "D2", "D3"],
+        outputs={"Z": "IQ"},
+        state=State("IQ", rises="D0 & D1 & D2 & D3", falls="~D0 & ~D1 & ~D2 & ~D3"),
+        about="C-element node of the completion tree: Z rises when every input is high, falls when every "
+              "input is low, and holds otherwise",
     ),
     "ifr_inv_1": CellFunction(inputs=["A"], outputs={"Y": "~A"}, about="inverter, drive strength 1"),
     "ifr_inv_2": CellFunction(inputs=["A"], outputs={"Y": "~A"}, about="inverter, drive strength 2"),

@@ -1,7 +1,8 @@
 import pytest
 
-from ifripple.cells import FUNCTIONS, CellFunction
-from ifripple.char.arcs import HOLD, SETUP, arcs, check_declaration, constraints, evaluate, states
+from ifripple.cells import FUNCTIONS, CellFunction, State
+from ifripple.char.arcs import (HOLD, SETUP, arcs, check_declaration, condition, constraints, evaluate, held_states,
+                                node_pin, output_edges, states)
 
 
 def domino(**changes):
@@ -136,3 +137,85 @@ def test_second_clock_gets_both_edges(cell):
     with pytest.raises(ValueError, match="clock PCA"):
         check_declaration(cell(precharge="!PC & !PCA", inputs=["AT", "AF", "BT", "BF", "S", "PC", "PCA"],
                                evaluate_inputs=["AT", "AF", "BT", "BF", "PCA"]))
+
+
+# state-holding cells
+
+def celement(**changes):
+    """A two-input C-element: Y rises when A and B are high, falls when both are low."""
+    entry = dict(inputs=["A", "B"], outputs={"Y": "IQ"}, state=State("IQ", rises="A & B", falls="~A & ~B"))
+    entry.update(changes)
+    return CellFunction(**entry)
+
+
+@pytest.fixture
+def state_cell(monkeypatch):
+    def add(**changes):
+        monkeypatch.setitem(FUNCTIONS, "test_celement", celement(**changes))
+        return "test_celement"
+    return add
+
+
+def test_held_states_keep_both_levels_where_the_inputs_differ(state_cell):
+    found = sorted(tuple(sorted(s.items())) for s in held_states(state_cell()))
+    assert found == [(("A", 0), ("B", 0), ("IQ", 0)),
+                     (("A", 0), ("B", 1), ("IQ", 0)), (("A", 0), ("B", 1), ("IQ", 1)),
+                     (("A", 1), ("B", 0), ("IQ", 0)), (("A", 1), ("B", 0), ("IQ", 1)),
+                     (("A", 1), ("B", 1), ("IQ", 1))]
+
+
+def test_state_arcs_come_from_the_states_each_edge_moves(state_cell):
+    found = {(a.pin, a.edge, output_edges(a), a.sense, a.states) for a in arcs(state_cell())}
+    assert found == {
+        ("A", "rise", ("rise",), "positive_unate", ((("B", 1), ("IQ", 0)),)),
+        ("A", "fall", ("fall",), "positive_unate", ((("B", 0), ("IQ", 1)),)),
+        ("B", "rise", ("rise",), "positive_unate", ((("A", 1), ("IQ", 0)),)),
+        ("B", "fall", ("fall",), "positive_unate", ((("A", 0), ("IQ", 1)),))}
+    assert [condition(a) for a in arcs(state_cell())] == ["B", "!B", "A", "!A"]
+
+
+def test_inverted_state_output_is_negative_unate(state_cell):
+    name = state_cell(outputs={"Y": "IQ", "YN": "~IQ"})
+    found = {(a.output, a.pin, a.edge): output_edges(a) + (a.sense,) for a in arcs(name)}
+    assert found[("YN", "A", "rise")] == ("fall", "negative_unate")
+    assert found[("YN", "A", "fall")] == ("rise", "negative_unate")
+    assert node_pin(name) == "Y"
+
+
+def test_condition_of_several_side_states_is_their_sum(state_cell):
+    name = state_cell(inputs=["A", "B", "C"], state=State("IQ", rises="A & (B | C)", falls="~A"))
+    arc = next(a for a in arcs(name) if a.pin == "A" and a.edge == "rise")
+    assert condition(arc) == "(!B & C) | (B & !C) | (B & C)"
+
+
+def test_ctree_arcs_are_each_input_with_the_others_at_its_new_level():
+    found = {(a.pin, a.edge): condition(a) for a in arcs("ifr_ctree")}
+    assert found == {("D0", "rise"): "D1 & D2 & D3", ("D0", "fall"): "!D1 & !D2 & !D3",
+                     ("D1", "rise"): "D0 & D2 & D3", ("D1", "fall"): "!D0 & !D2 & !D3",
+                     ("D2", "rise"): "D0 & D1 & D3", ("D2", "fall"): "!D0 & !D1 & !D3",
+                     ("D3", "rise"): "D0 & D1 & D2", ("D3", "fall"): "!D0 & !D1 & !D2"}
+
+
+def test_node_that_rises_and_falls_at_once_fails(state_cell):
+    with pytest.raises(ValueError, match="rises and falls at once, at A & !B"):
+        arcs(state_cell(state=State("IQ", rises="A", falls="~B")))
+
+
+def test_node_named_as_a_port_fails(state_cell):
+    with pytest.raises(ValueError, match="state node A is named as a port"):
+        check_declaration(state_cell(state=State("A", rises="A & B", falls="~A & ~B")))
+
+
+def test_state_cell_with_a_precharge_fails(state_cell):
+    with pytest.raises(ValueError, match="state-holding cell with a precharge"):
+        check_declaration(state_cell(precharge="!A"))
+
+
+def test_garbled_state_expression_fails(state_cell):
+    with pytest.raises(ValueError, match="cannot evaluate"):
+        arcs(state_cell(state=State("IQ", rises="A &", falls="~A & ~B")))
+
+
+def test_no_output_that_shows_the_node_fails(state_cell):
+    with pytest.raises(ValueError, match="no output is the state node IQ"):
+        node_pin(state_cell(outputs={"Y": "~IQ"}))

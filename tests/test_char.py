@@ -10,7 +10,7 @@ from ifripple.cells import FUNCTIONS
 from ifripple.char import simulate
 from ifripple.char.__main__ import Runner, slowest
 from ifripple.char.__main__ import main as characterise
-from ifripple.char.arcs import Arc, arcs, evaluate
+from ifripple.char.arcs import Arc, arcs, evaluate, output_edges
 from ifripple.char.liberty import LibertyError, read_delays
 
 HERE = os.path.dirname(__file__)
@@ -593,3 +593,153 @@ def test_cell_grid_drives_the_tables(tmp_path, monkeypatch):
     assert set(loads) == set(grid)
     assert all(len(rows) == len(simulate.SLEWS) and len(rows[0]) == len(grid)
                for arc in data["arcs"] for rows in (arc["rise"]["delay"], arc["fall"]["slew"]))
+
+
+# state-holding cells: the pin's first edge is the arc's, and the output starts at the other rail
+
+def falling_first(delay, fall_time, slew, load=0.001, vdd=1.8, final=0.0):
+    """Time (s), pin, output and supply columns: the pin falls at START and rises again at the second
+    edge; the output falls after the first and stays low, as a C-element's does."""
+    first, second = simulate.edges(slew, load)
+    full = simulate.ramp(slew)
+    end = second + full + simulate.settle(slew, load)
+    times, pin, out, supply = [], [], [], []
+    t = 0.0
+    while t <= end:
+        times.append(t * 1e-9)
+        pin.append(vdd * max(0, 1 - (t - first) / full) if t < second else vdd * min(1, (t - second) / full))
+        start_out = first + full / 2 + delay - fall_time / 2
+        out.append(vdd * max(final, 1 - (t - start_out) / fall_time))
+        supply.append(0.0)
+        t += 0.001
+    return [times, pin, out, supply]
+
+
+def test_falling_edge_of_a_state_arc_measures_the_first_window_alone():
+    columns = falling_first(delay=0.2, fall_time=0.1, slew=0.05)
+    result = simulate.measure_point(columns, ["Y"], "Y", "positive_unate", 1.8, 0.05, 0.001, edge="fall")
+    assert list(result) == ["fall"]
+    assert result["fall"]["delay"] == pytest.approx(0.2, abs=0.002)
+    assert result["fall"]["slew"] == pytest.approx(0.1 * 0.6, abs=0.002)
+
+
+def test_state_output_short_of_its_rail_fails():
+    columns = falling_first(delay=0.2, fall_time=0.1, slew=0.05, final=2 * simulate.SETTLED)
+    with pytest.raises(WaveError, match="not settled"):
+        simulate.measure_point(columns, ["Y"], "Y", "positive_unate", 1.8, 0.05, 0.001, edge="fall")
+
+
+def test_state_arc_read_as_a_rising_edge_finds_no_crossing():
+    columns = falling_first(delay=0.2, fall_time=0.1, slew=0.05)
+    with pytest.raises(WaveError):
+        simulate.measure_point(columns, ["Y"], "Y", "positive_unate", 1.8, 0.05, 0.001, edge="rise")
+
+
+def test_state_deck_moves_the_pin_down_first_and_starts_the_output_high():
+    text, _ = simulate.deck("ifr_ctree", "cell.spice", "D0 D1 D2 D3 VGND VNB VPB VPWR Z", "tt", "D0",
+                            [(0.05, 0.001, (("D1", 0), ("D2", 0), ("D3", 0)))], ["Z"], "test", measured="Z",
+                            falling=True, start={"Z": 1})
+    lines = text.splitlines()
+    assert ".ic v(z)=1.8" in lines
+    source = next(line for line in lines if line.startswith("VD0 "))
+    assert source.startswith("VD0 D0 0 pwl(0n 1.8 ")
+    assert not any(line.startswith("VIQ") for line in lines)
+
+
+def state_ports():
+    netlist = os.path.join(HERE, "..", "netlists", "ifr_ctree.spice")
+    return netlist, " ".join(open(netlist).read().split(".subckt")[1].split("\n")[0].split()[1:])
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_state_arc_on_the_schematic_starts_at_the_other_rail(tmp_path, edge):
+    assert shutil.which("ngspice"), "ngspice is needed"
+    netlist, ports = state_ports()
+    arc = next(a for a in arcs("ifr_ctree") if a.pin == "D3" and a.edge == edge)
+    results = simulate.run_points("ifr_ctree", netlist, ports, "tt", arc, [(0.05, 0.004, arc.states[0])], ["Z"],
+                                  str(tmp_path), "state arc")
+    assert list(results[0]) == [edge]
+    assert 0.05 < results[0][edge]["delay"] < 1.0
+    columns = simulate.read_point(str(tmp_path / "point0.txt"), 3)
+    vdd = ngspice.CORNERS["tt"]["vdd"]
+    assert columns[2][0] == pytest.approx(0.0 if edge == "rise" else vdd, abs=0.01 * vdd)
+
+
+# leakage of a state-holding cell, its held output checked
+
+LEVELS = "leak 0 1.0e-10\nlevel 0 1.79\nleak 1 2.0e-10\nlevel 1 {second}\n"
+
+
+def test_held_output_at_its_level_reads():
+    found = simulate.parse_leakage(LEVELS.format(second="1.70"), 2, {"Z": 1}, 1.8)
+    assert found == [pytest.approx(0.1), pytest.approx(0.2)]
+
+
+@pytest.mark.parametrize("second, good", [(1.8 * (1 - simulate.HELD_MARGIN) + 0.001, True),
+                                          (1.8 * (1 - simulate.HELD_MARGIN) - 0.001, False)])
+def test_held_output_just_either_side_of_its_margin(second, good):
+    if good:
+        simulate.parse_leakage(LEVELS.format(second=f"{second:.4f}"), 2, {"Z": 1}, 1.8)
+    else:
+        with pytest.raises(WaveError, match="state 1: the held output is at"):
+            simulate.parse_leakage(LEVELS.format(second=f"{second:.4f}"), 2, {"Z": 1}, 1.8)
+
+
+def test_held_output_missing_fails():
+    with pytest.raises(WaveError, match="no held output level for state 1"):
+        simulate.parse_leakage("leak 0 1e-10\nlevel 0 1.79\nleak 1 2e-10\n", 2, {"Z": 1}, 1.8)
+
+
+def test_garbled_held_output_fails():
+    with pytest.raises(WaveError, match="garbled"):
+        simulate.parse_leakage(LEVELS.format(second="high"), 2, {"Z": 1}, 1.8)
+
+
+def test_leakage_deck_leads_a_state_cell_to_its_level(tmp_path):
+    """On the schematic, the operating points of one mixed input state land on both held levels."""
+    assert shutil.which("ngspice"), "ngspice is needed"
+    netlist, ports = state_ports()
+    mixed = [(("D0", 1), ("D1", 0), ("D2", 1), ("D3", 0))]
+    found = {}
+    for level in (0, 1):
+        found[level] = simulate.leakage("ifr_ctree", netlist, ports, "tt", ["D0", "D1", "D2", "D3"], mixed,
+                                        str(tmp_path / str(level)), "leakage", {"Z": level})[0]
+    assert found[0] > 0 and found[1] > 0 and found[0] != pytest.approx(found[1], rel=0.05)
+
+
+# the runner on a state-holding cell, with ngspice replaced
+
+def test_runner_times_each_state_arc_on_its_one_edge(tmp_path, monkeypatch):
+    netlists = tmp_path / "net"
+    netlists.mkdir()
+    (netlists / "ifr_ctree.spice").write_text(".subckt ifr_ctree D0 D1 D2 D3 VGND VNB VPB VPWR Z\n.ends\n")
+    grid = len(simulate.SLEWS) * len(simulate.LOADS)
+    leak_calls = []
+
+    def run_points(cell, netlist, ports, corner, arc, points, outputs, folder, title):
+        value = {"delay": 0.3 if arc.edge == "rise" else 0.4, "slew": 0.1, "energy": 0.01}
+        return [{edge: dict(value) for edge in output_edges(arc)} for _ in points]
+
+    def leakage(cell, netlist, ports, corner, inputs, states, folder, title, start=None):
+        leak_calls.append((start, states))
+        return [0.4 if start == {"Z": 0} else 0.04 for _ in states]
+
+    monkeypatch.setattr(simulate, "run_points", run_points)
+    monkeypatch.setattr(simulate, "capacitances", lambda *args: [(0.003, 0.003)])
+    monkeypatch.setattr(simulate, "leakage", leakage)
+    runner = Runner("tt", str(netlists), os.path.join(HERE, "..", "lef"), str(tmp_path / "work"), 1)
+    data = runner.measure("ifr_ctree")
+    runner.pool.shutdown()
+    assert len(data["arcs"]) == 8
+    first = data["arcs"][0]
+    assert (first["pin"], first["when"], list(first)) == ("D0", "D1 & D2 & D3", ["pin", "output", "sense", "when",
+                                                                                 "rise"])
+    assert len(first["rise"]["delay"]) * len(first["rise"]["delay"][0]) == grid
+    assert "fall" in data["arcs"][1] and "rise" not in data["arcs"][1]
+
+    # leakage: one deck for each held level, and each state named by Z
+    assert sorted(str(start) for start, _ in leak_calls) == ["{'Z': 0}", "{'Z': 1}"]
+    assert all(all(pin != "IQ" for state in states for pin, _ in state) for _, states in leak_calls)
+    for name, value in data["leakage"]:
+        assert name.endswith("& Z") or name.endswith("& !Z")
+        assert value == (0.04 if name.endswith("& Z") else 0.4)

@@ -30,6 +30,7 @@ PORTS = {
     "ifr_tie": ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"],
     "ifr_logic": ["AT", "BT", "XT", "FAND", "FOR", "FXOR", "PC", "VGND", "VNB", "VPB", "VPWR", "L"],
     "ifr_outmux": ["S", "L", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "ifr_ctree": ["D0", "D1", "D2", "D3", "VGND", "VNB", "VPB", "VPWR", "Z"],
     "ifr_pcbuf": ["REQ", "ADD", "VGND", "VNB", "VPB", "VPWR", "PC", "PCA"],
     "ifr_donesel": ["TREE", "MD", "VGND", "VNB", "VPB", "VPWR", "DONE"],
 }
@@ -191,3 +192,54 @@ def test_every_rail_keeps_its_foot(cell, node, clock):
 def test_a_footless_rail_is_seen():
     text = "Xa X_N A m VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nXb m B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
     assert reaches_ground(text, "X_N", "PC")
+
+
+# the C-element's state node: driven from one rail in every state it holds
+
+def conducting(text, levels):
+    """(drain, source) of every device whose gate level turns it on; a pfet of a gate at 0."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Xx" or not any("fet" in word for word in words):
+            continue
+        drain, gate, source = words[1:4]
+        on = levels[gate] == 1 if any("nfet" in word for word in words) else levels[gate] == 0
+        if on:
+            found.append((drain, source))
+    return found
+
+
+def reaches(edges, node, rail):
+    seen, stack = {node}, [node]
+    while stack:
+        here = stack.pop()
+        for a, b in edges:
+            for near, far in ((a, b), (b, a)):
+                if near == here and far not in seen:
+                    if far == rail:
+                        return True
+                    if far not in ("VGND", "VPWR"):
+                        seen.add(far)
+                        stack.append(far)
+    return False
+
+
+def test_ctree_node_is_driven_from_one_rail_in_every_held_state():
+    text = spice(CELLS["ifr_ctree"])
+    checked = 0
+    for values in range(16):
+        inputs = {f"D{k}": (values >> k) & 1 for k in range(4)}
+        held = [1] if all(inputs.values()) else [0] if not any(inputs.values()) else [0, 1]
+        for z in held:
+            edges = conducting(text, dict(inputs, Z=z, X_Z=1 - z, VGND=0, VPWR=1))
+            assert reaches(edges, "X_Z", "VGND") == bool(z), (inputs, z)
+            assert reaches(edges, "X_Z", "VPWR") == (not z), (inputs, z)
+            checked += 1
+    assert checked == 30
+
+
+def test_ctree_node_without_a_hold_branch_is_seen():
+    text = "\n".join(line for line in spice(CELLS["ifr_ctree"]).splitlines() if not line.startswith("Xhold_nfet_z"))
+    edges = conducting(text, {"D0": 1, "D1": 0, "D2": 0, "D3": 0, "Z": 1, "X_Z": 0, "VGND": 0, "VPWR": 1})
+    assert not reaches(edges, "X_Z", "VGND")

@@ -2,7 +2,8 @@ import os
 
 import pytest
 
-from ifripple.char.liberty import LibertyError, read_library
+from ifripple.char import liberty
+from ifripple.char.liberty import LOADS, SLEWS, LibertyError, read_library
 from ifripple.views import datasheet
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -111,3 +112,34 @@ def test_datasheet_of_corners_on_other_grids_fails(tmp_path, monkeypatch):
     libraries = driver_libraries(tmp_path, monkeypatch, (GRID, other))
     with pytest.raises(datasheet.DatasheetError, match="other load grids"):
         datasheet.page("test_driver", 1.38, 5.1, 0.46, 2, libraries)
+
+
+# a state-holding cell: its state and the condition of each arc
+
+def ctree_library(folder):
+    """Both corners' Liberty of ifr_ctree alone, with made-up tables: each rise 0.3 ns, each fall 0.4 ns."""
+    grid = [[0.0] * len(LOADS) for _ in SLEWS]
+    arcs = []
+    for pin in ("D0", "D1", "D2", "D3"):
+        others = [other for other in ("D0", "D1", "D2", "D3") if other != pin]
+        for edge, when, delay in (("rise", " & ".join(others), 0.3), ("fall", " & ".join("!" + o for o in others), 0.4)):
+            values = {"delay": [[delay] * len(LOADS) for _ in SLEWS], "slew": [[0.1] * len(LOADS) for _ in SLEWS],
+                      "energy": grid}
+            arcs.append({"pin": pin, "output": "Z", "sense": "positive_unate", "when": when, edge: values})
+    data = {"area": 32.844, "inputs": {pin: (0.0045, 0.0045) for pin in ("D0", "D1", "D2", "D3")},
+            "leakage": [("!D0 & !D1 & !D2 & !D3 & !Z", 0.4)], "arcs": arcs, "constraints": {}}
+    folder.mkdir()
+    for _, file, _ in datasheet.CORNERS:
+        corner = {"vdd": 1.8, "temp": 25, "name": file}
+        (folder / file).write_text(liberty.library(file[:-4], corner, {"ifr_ctree": data}))
+
+
+def test_datasheet_of_a_state_cell_gives_each_arc_its_condition(tmp_path):
+    ctree_library(tmp_path / "lib")
+    assert datasheet.main(["--lib", str(tmp_path / "lib"), "--lef", os.path.join(ROOT, "lef"),
+                           "--netlists", os.path.join(ROOT, "netlists"), str(tmp_path / "out"), "ifr_ctree"]) == 0
+    text = (tmp_path / "out" / "ifr_ctree.md").read_text()
+    assert "`IQ` holds its level: it rises where `D0 & D1 & D2 & D3`, falls where `~D0 & ~D1 & ~D2 & ~D3`" in text
+    assert "| D0 | Z | rise | `D1 & D2 & D3` | 300.0 |" in text
+    assert "| D3 | Z | fall | `!D0 & !D1 & !D2` | 400.0 |" in text
+    assert "20 transistors" in text

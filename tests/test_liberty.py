@@ -1,9 +1,10 @@
+import re
 import shutil
 import subprocess
 
 import pytest
 
-from ifripple.cells import FUNCTIONS, CellFunction
+from ifripple.cells import FUNCTIONS, CellFunction, State
 from ifripple.char import liberty
 from ifripple.char.liberty import LOADS, MAX_TRANSITION, SLEWS, LibertyError
 
@@ -211,3 +212,104 @@ def test_constants_and_a_cell_with_no_inputs(tmp_path, monkeypatch):
     text = path.read_text()
     assert "cell_leakage_power : 0.000000;" in text
     assert "when" not in text
+
+
+# a state-holding cell: statetable, state_function and arcs with their conditions
+
+@pytest.fixture
+def celement(monkeypatch):
+    monkeypatch.setitem(FUNCTIONS, "test_celement", CellFunction(
+        inputs=["A", "B"], outputs={"Y": "IQ"}, state=State("IQ", rises="A & B", falls="~A & ~B"),
+        about="test C-element"))
+    return "test_celement"
+
+
+def state_arc(pin, edge, when):
+    entry = {"pin": pin, "output": "Y", "sense": "positive_unate", "when": when}
+    entry[edge] = {"delay": table(lambda i, j: 0.2 + 0.01 * i + 2 * LOADS[j]), "slew": slews_reaching(0.03),
+                   "energy": table(lambda i, j: 0.003)}
+    return entry
+
+
+def state_data():
+    return {"area": 9.0, "inputs": {"A": (0.002, 0.002), "B": (0.002, 0.002)},
+            "leakage": [("!A & !B & !Y", 0.4), ("A & !B & Y", 0.05), ("A & !B & !Y", 0.3)],
+            "arcs": [state_arc("A", "rise", "B"), state_arc("A", "fall", "!B"), state_arc("B", "rise", "A"),
+                     state_arc("B", "fall", "!A")], "constraints": {}}
+
+
+def test_statetable_rows_set_clear_and_hold(celement):
+    lines = liberty.statetable(celement)
+    assert lines[0] == 'statetable ("A B", "IQ") {'
+    rows = re.findall(r"([HL] [HL] : - : [HLN])", "\n".join(lines))
+    assert rows == ["L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"]
+
+
+def test_ctree_statetable_holds_in_every_mixed_state():
+    rows = re.findall(r"((?:[HL] ){4}: - : [HLN])", "\n".join(liberty.statetable("ifr_ctree")))
+    assert len(rows) == 16
+    assert rows[0] == "L L L L : - : L" and rows[-1] == "H H H H : - : H"
+    assert all(row.endswith("N") for row in rows[1:-1])
+
+
+def test_state_cell_written_and_read_back(tmp_path, celement):
+    path, read = write_and_read(tmp_path, celement, state_data())
+    text = path.read_text()
+    assert 'state_function : "(IQ)";' in text and 'internal_node : "IQ";' in text
+    assert 'function : "' not in text.replace("state_function", "")
+    output = text[text.index('pin ("Y")'):]
+    groups = output.split("timing () {")[1:]
+    assert 'when : "B";' in groups[0] and 'sdf_cond : "B";' in groups[0]
+    assert "cell_rise" in groups[0] and "cell_fall" not in groups[0]
+    assert 'when : "!B";' in groups[1] and "cell_fall" in groups[1] and "cell_rise" not in groups[1]
+    assert 'when : "A & !B & Y";' in text
+
+    # the reader joins the two edges of one pin
+    assert set(read["arcs"][("A", "Y")]) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                                             "rise_power", "fall_power"}
+
+
+def test_state_arc_with_no_edge_fails(celement):
+    entry = state_data()
+    del entry["arcs"][0]["rise"]
+    with pytest.raises(ValueError, match="from A to Y has no edge"):
+        liberty.library("test", CORNER, {celement: entry})
+
+
+def test_timing_with_neither_delay_fails(tmp_path, celement):
+    path, _ = write_and_read(tmp_path, celement, state_data())
+    text = path.read_text()
+    start = text.index("cell_rise")
+    path.write_text(text[:start] + "cell_risen" + text[start + len("cell_rise"):])
+    with pytest.raises(LibertyError, match="without cell_rise or cell_fall"):
+        liberty.read_library(str(path))
+
+
+STATE_SCRIPT = """read_liberty {lib}
+read_verilog {netlist}
+link_design top
+report_checks -from [get_ports a] -rise_to [get_ports y] -unconstrained -format full
+report_checks -from [get_ports a] -fall_to [get_ports y] -unconstrained -format full
+"""
+
+
+def test_sta_and_yosys_read_a_state_cell(tmp_path, celement):
+    sta = shutil.which("sta")
+    yosys = shutil.which("yosys")
+    assert sta and yosys, "OpenSTA (sta) and Yosys are needed"
+    lib = tmp_path / "celement.lib"
+    lib.write_text(liberty.library("test", CORNER, {celement: state_data()}))
+    netlist = tmp_path / "top.v"
+    netlist.write_text("module top (a, b, y);\n  input a, b;\n  output y;\n"
+                       "  test_celement u1 (.A(a), .B(b), .Y(y));\nendmodule\n")
+    script = tmp_path / "run.tcl"
+    script.write_text(STATE_SCRIPT.format(lib=lib, netlist=netlist) + "exit\n")
+    result = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True, cwd=tmp_path)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert output.count("^ u1/Y (test_celement)") == 1 and output.count("v u1/Y (test_celement)") == 1, output
+
+    result = subprocess.run([yosys, "-q", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True,
+                            cwd=tmp_path)
+    assert result.returncode == 0 and "Warning" not in result.stdout + result.stderr, result.stderr

@@ -1,4 +1,6 @@
 import os
+import shutil
+import subprocess
 
 from ifripple.char.liberty import read_delays
 from ifripple.views import verilog
@@ -74,3 +76,63 @@ def test_constant_outputs_and_no_inputs():
     assert "module ifr_tie (HI, LO);" in lines
     assert not any(line.strip().startswith("input") for line in lines)
     assert "    assign HI = 1'b1;" in lines and "    assign LO = 1'b0;" in lines
+
+
+# a state-holding cell's model
+
+STATE_BENCH = """`timescale 1ns / 1ps
+module bench;
+    reg D0, D1, D2, D3;
+    wire Z;
+    ifr_ctree dut (.D0(D0), .D1(D1), .D2(D2), .D3(D3), .Z(Z));
+    task show; begin #1 $display("%b%b%b%b %b", D0, D1, D2, D3, Z); end endtask
+    initial begin
+        {D0, D1, D2, D3} = 4'b0011; show;
+        {D0, D1, D2, D3} = 4'b0000; show;
+        {D0, D1, D2, D3} = 4'b1110; show;
+        {D0, D1, D2, D3} = 4'b1111; show;
+        {D0, D1, D2, D3} = 4'b0101; show;
+        {D0, D1, D2, D3} = 4'b0001; show;
+        {D0, D1, D2, D3} = 4'b0000; show;
+        {D0, D1, D2, D3} = 4'b1000; show;
+        $finish;
+    end
+endmodule
+"""
+
+# unknown until the inputs first agree, then set, held, cleared and held
+STATE_SEQUENCE = ["0011 x", "0000 0", "1110 0", "1111 1", "0101 1", "0001 1", "0000 0", "1000 0"]
+
+
+def test_state_model_holds_between_set_and_clear(tmp_path):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "Icarus Verilog is needed"
+    model = tmp_path / "ifr_ctree.v"
+    model.write_text(verilog.module("ifr_ctree"))
+    bench = tmp_path / "bench.v"
+    bench.write_text(STATE_BENCH)
+    compiled = subprocess.run([iverilog, "-o", str(tmp_path / "bench.vvp"), str(bench), str(model)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    result = subprocess.run([vvp, "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert [line for line in result.stdout.splitlines() if line[:1] in "01"] == STATE_SEQUENCE
+
+
+def test_state_model_reads_in_yosys(tmp_path):
+    yosys = shutil.which("yosys")
+    assert yosys, "Yosys is needed"
+    model = tmp_path / "ifr_ctree.v"
+    model.write_text(verilog.module("ifr_ctree"))
+    result = subprocess.run([yosys, "-q", "-p", f"read_verilog {model}; proc; check -assert"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_state_model_with_specify_of_both_groups(tmp_path):
+    rise = [[0.1 * (i + j) for j in range(5)] for i in range(5)]
+    fall = [[0.01 * (i + j) for j in range(5)] for i in range(5)]
+    delays = {("ifr_ctree", pin, "Z"): {"rise": rise, "fall": fall} for pin in ("D0", "D1", "D2", "D3")}
+    lines = verilog.module("ifr_ctree", delays).splitlines()
+    assert "    reg IQ;" in lines and "    assign Z = IQ;" in lines
+    assert "        (D3 => Z) = (0.400, 0.040);" in lines

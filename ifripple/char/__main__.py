@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from ifripple.bench import ngspice
 from ifripple.bench.waves import WaveError
 from ifripple.char import constraints, liberty, simulate
-from ifripple.char.arcs import arcs, constraints as constraints_of, states
+from ifripple.char.arcs import arcs, condition, constraints as constraints_of, held_states, node_pin, output_edges
+from ifripple.char.arcs import states, when_of as when
 from ifripple.char.kit import KIT_LEF, KitError, function_of, is_kit, kit_area, kit_file
 from ifripple.views.lef import LefError, read_size
 
@@ -63,8 +64,10 @@ def slowest(candidates, results, edge):
     return candidates[max(range(len(results)), key=lambda k: results[k][edge]["delay"])]
 
 
-def when(values):
-    return " & ".join(pin if level else f"!{pin}" for pin, level in values)
+def named(name, state):
+    """A state with a state-holding cell's node named as the output that shows it."""
+    node = function_of(name).state.node
+    return tuple((node_pin(name) if pin == node else pin, level) for pin, level in state)
 
 
 class Runner:
@@ -140,10 +143,25 @@ class Runner:
             caps[pin] = self.pool.submit(self.timed, name, simulate.capacitances, name, netlist, ports, self.corner,
                                          pin, sample(others, SAMPLES), outputs, os.path.join(work, f"cap_{pin}"),
                                          f"{title}: capacitance of {pin}")
-        leak_states = [tuple(s.items()) for s in sample(all_states, SAMPLES)]
-        leak = self.pool.submit(self.timed, name, simulate.leakage, name, netlist, ports, self.corner,
-                                function.inputs, leak_states, os.path.join(work, "leakage"),
-                                f"{title}: leakage")
+        if function.state:
+            # one deck for each level the node holds, since ngspice can set it only for a whole deck
+            node = function.state.node
+            leak_states = [tuple(s.items()) for s in sample(held_states(name), SAMPLES)]
+            leaks = []
+            for level in (0, 1):
+                group = [s for s in leak_states if dict(s)[node] == level]
+                if not group:
+                    continue
+                inputs_only = [tuple((p, v) for p, v in s if p != node) for s in group]
+                leaks.append((group, self.pool.submit(
+                    self.timed, name, simulate.leakage, name, netlist, ports, self.corner, function.inputs,
+                    inputs_only, os.path.join(work, f"leakage_{node}{level}"), f"{title}: leakage, {node} {level}",
+                    {node_pin(name): level})))
+        else:
+            leak_states = [tuple(s.items()) for s in sample(all_states, SAMPLES)]
+            leaks = [(leak_states, self.pool.submit(
+                self.timed, name, simulate.leakage, name, netlist, ports, self.corner, function.inputs,
+                leak_states, os.path.join(work, "leakage"), f"{title}: leakage"))]
 
         # setup and hold of the precharge inputs
         limits = {}
@@ -157,9 +175,8 @@ class Runner:
         tables = {}
         for number, arc in enumerate(found):
             results = probes[arc].result()
-            rise_state = slowest(arc.states, results, "rise")
-            fall_state = rise_state if arc.rise_only else slowest(arc.states, results, "fall")
-            for edge, state in (("rise", rise_state), ("fall", fall_state)):
+            for edge in output_edges(arc):
+                state = slowest(arc.states, results, edge)
                 key = (arc, state)
                 if key not in tables:
                     points = [(slew, load, state) for slew, load in grid]
@@ -167,14 +184,15 @@ class Runner:
                                                    self.corner, arc, points, outputs,
                                                    os.path.join(work, f"table{number}_{edge}"),
                                                    f"{title}: {arc.pin} to {arc.output} from {when(state)}")
-            tables[(arc, "rise")] = tables[(arc, rise_state)]
-            tables[(arc, "fall")] = tables[(arc, fall_state)]
+                tables[(arc, edge)] = tables[key]
 
         arc_data = []
         columns = len(loads)
         for arc in found:
             entry = {"pin": arc.pin, "output": arc.output, "sense": arc.sense}
-            for edge in ("rise",) if arc.rise_only else ("rise", "fall"):
+            if arc.edge:
+                entry["when"] = condition(arc)
+            for edge in output_edges(arc):
                 results = tables[(arc, edge)].result()
                 entry[edge] = {}
                 for quantity in ("delay", "slew", "energy"):
@@ -186,7 +204,13 @@ class Runner:
         for pin, future in caps.items():
             pairs = future.result()
             inputs[pin] = (sum(r for r, _ in pairs) / len(pairs), sum(f for _, f in pairs) / len(pairs))
-        leakage = [(when(state), value) for state, value in zip(leak_states, leak.result())]
+        measured = {}
+        for group, future in leaks:
+            measured.update(zip(group, future.result()))
+        if function.state:
+            leakage = [(when(named(name, state)), measured[state]) for state in leak_states]
+        else:
+            leakage = [(when(state), measured[state]) for state in leak_states]
         limit_data = {}
         for item, future in limits.items():
             limit_data.setdefault(item.pin, {})[item.kind] = dict(future.result(), clock=item.clock)

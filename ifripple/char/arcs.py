@@ -15,6 +15,8 @@ class Arc:
     sense: str                # positive_unate or negative_unate
     states: tuple             # side states, each a tuple of (input, level) for the other inputs
     rise_only: bool = False   # a data input of a precharged cell: the output only rises by it
+    edge: str = None          # a state-holding cell's arc: the pin's edge, rise or fall, that moves the
+                              # output; its states hold the node's level too
 
 
 @dataclass(frozen=True)
@@ -62,8 +64,11 @@ def clock_of(name):
 
 def check_declaration(name):
     """A precharged cell puts each input but its clocks in exactly one of evaluate_inputs and
-    precharge_inputs; a static cell in neither."""
+    precharge_inputs; a static cell in neither. A state-holding cell's node is no input, and never
+    rises and falls at once."""
     cell = function_of(name)
+    if cell.state:
+        check_state(name)
     clocks = clocks_of(name)
     late, early = cell.evaluate_inputs, cell.precharge_inputs
     unknown = [pin for pin in late + early + clocks if pin not in cell.inputs]
@@ -84,6 +89,52 @@ def check_declaration(name):
         raise ValueError(f"{name}: {', '.join(missing)} in neither evaluate_inputs nor precharge_inputs")
 
 
+def check_state(name):
+    cell = function_of(name)
+    node = cell.state.node
+    if node in cell.inputs or node in cell.outputs:
+        raise ValueError(f"{name}: the state node {node} is named as a port")
+    if cell.precharge:
+        raise ValueError(f"{name}: a state-holding cell with a precharge condition")
+    for values in states(name):
+        if evaluate(cell.state.rises, values) and evaluate(cell.state.falls, values):
+            raise ValueError(f"{name}: {node} rises and falls at once, at {when_of(values.items())}")
+
+
+def when_of(values):
+    """A Liberty condition of (pin, level) pairs."""
+    return " & ".join(pin if level else f"!{pin}" for pin, level in values)
+
+
+def next_level(name, values, level):
+    """The node's level once it settles, from the inputs in values and its present level."""
+    state = function_of(name).state
+    if evaluate(state.rises, values):
+        return 1
+    if evaluate(state.falls, values):
+        return 0
+    return level
+
+
+def held_states(name):
+    """Every legal input assignment with each level its node can hold there: one where the inputs
+    set or clear it, both elsewhere."""
+    node = function_of(name).state.node
+    for values in states(name):
+        for level in (0, 1):
+            if next_level(name, values, level) == level:
+                yield dict(values, **{node: level})
+
+
+def node_pin(name):
+    """The output that shows a state-holding cell's node as it is, for conditions that name the node."""
+    cell = function_of(name)
+    for output, expression in cell.outputs.items():
+        if expression.strip() == cell.state.node:
+            return output
+    raise ValueError(f"{name}: no output is the state node {cell.state.node} as it is")
+
+
 def states(name):
     """Every input assignment the cell's legal expression allows."""
     cell = function_of(name)
@@ -100,6 +151,8 @@ def arcs(name):
     raise an output it is positive in, and nothing else."""
     check_declaration(name)
     cell = function_of(name)
+    if cell.state:
+        return _state_arcs(name)
     clock = clock_of(name)
     found = []
     for output, expression in cell.outputs.items():
@@ -135,6 +188,51 @@ def constraints(name):
             raise ValueError(f"{name}: precharge input {pin} decides no output in evaluate")
         for kind in (SETUP, HOLD):
             found.append(Constraint(name, pin, clock, kind, tuple(side)))
+    return found
+
+
+def output_edges(arc):
+    """The output's edges that an arc times."""
+    if arc.edge:
+        return ("rise",) if (arc.edge == "rise") == (arc.sense == "positive_unate") else ("fall",)
+    return ("rise",) if arc.rise_only else ("rise", "fall")
+
+
+def condition(arc):
+    """Liberty's when of a state-holding cell's arc: the inputs of its side states, any one of them."""
+    node = function_of(arc.cell).state.node
+    terms = sorted({when_of((pin, level) for pin, level in state if pin != node) for state in arc.states})
+    return terms[0] if len(terms) == 1 else " | ".join(f"({term})" for term in terms)
+
+
+def _state_arcs(name):
+    """Arcs of a state-holding cell: for each edge of each input, the held states from which it moves
+    an output, one arc for each edge that moves it."""
+    cell = function_of(name)
+    node = cell.state.node
+    found = []
+    for output, expression in cell.outputs.items():
+        for pin in cell.inputs:
+            for edge, old, new in (("rise", 0, 1), ("fall", 1, 0)):
+                side = []
+                senses = set()
+                for values in held_states(name):
+                    if values[pin] != old:
+                        continue
+                    moved = dict(values, **{pin: new})
+                    if cell.legal and not evaluate(cell.legal, moved):
+                        continue
+                    moved[node] = next_level(name, moved, values[node])
+                    before, after = evaluate(expression, values), evaluate(expression, moved)
+                    if before == after:
+                        continue
+                    senses.add("positive_unate" if (after > before) == (new > old) else "negative_unate")
+                    side.append(tuple((k, v) for k, v in values.items() if k != pin))
+                if not side:
+                    continue
+                if len(senses) != 1:
+                    raise ValueError(f"{name}: {pin} {edge} to {output} is not unate")
+                found.append(Arc(name, pin, output, senses.pop(), tuple(side), edge=edge))
     return found
 
 

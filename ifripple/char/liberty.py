@@ -3,6 +3,7 @@
 import math
 import re
 
+from ifripple.char.arcs import evaluate, states
 from ifripple.char.kit import function_of
 from ifripple.char.simulate import LOADS, SLEWS
 
@@ -34,6 +35,25 @@ def function_text(expression):
     """Liberty's form of a Verilog expression: ! for ~, and 1 and 0 for the constants 1'b1 and 1'b0."""
     text = re.sub(r"\b1'[bB]([01])\b", r"\1", expression.replace("~", "!"))
     return "(" + text + ")"
+
+
+def statetable(name):
+    """Liberty's statetable of a state-holding cell: one row for each legal input state, the node set
+    (H), cleared (L) or held (N)."""
+    cell = function_of(name)
+    rows = []
+    for values in states(name):
+        if evaluate(cell.state.rises, values):
+            following = "H"
+        elif evaluate(cell.state.falls, values):
+            following = "L"
+        else:
+            following = "N"
+        rows.append(" ".join("H" if values[pin] else "L" for pin in cell.inputs) + f" : - : {following}")
+    lines = [f"statetable (\"{' '.join(cell.inputs)}\", \"{cell.state.node}\") {{"]
+    lines.append("    table : \"" + ", \\\n             ".join(rows) + "\";")
+    lines.append("}")
+    return lines
 
 
 def _power(value):
@@ -150,30 +170,37 @@ def _cell(name, data):
                 timing += [f"{edge}_constraint (\"scalar\") {{", f"    values(\"{value:.6f}\");", "}"]
             lines += ["        timing () {"] + ["            " + t for t in timing] + ["        }"]
         lines.append("    }")
+    if function.state:
+        lines += ["    " + line for line in statetable(name)]
     for output, expression in function.outputs.items():
         largest = max_capacitance(data["arcs"], output, function.max_load.get(output, loads[-1]), loads)
         lines += [f"    pin (\"{output}\") {{",
-                  "        direction : \"output\";",
-                  f"        function : \"{function_text(expression)}\";",
-                  f"        max_capacitance : {largest:.4f};",
+                  "        direction : \"output\";"]
+        if function.state:
+            lines += [f"        state_function : \"{function_text(expression)}\";",
+                      f"        internal_node : \"{function.state.node}\";"]
+        else:
+            lines.append(f"        function : \"{function_text(expression)}\";")
+        lines += [f"        max_capacitance : {largest:.4f};",
                   f"        max_transition : {MAX_TRANSITION:.3f};",
                   "        related_power_pin : \"VPWR\";",
                   "        related_ground_pin : \"VGND\";"]
         for arc in data["arcs"]:
             if arc["output"] != output:
                 continue
+            edges = [edge for edge in ("rise", "fall") if edge in arc]
+            if not edges:
+                raise ValueError(f"{name}: the arc from {arc['pin']} to {output} has no edge")
+            condition = [f"when : \"{arc['when']}\";", f"sdf_cond : \"{arc['when']}\";"] if "when" in arc else []
             timing = [f"related_pin : \"{arc['pin']}\";", f"timing_sense : {arc['sense']};",
-                      "timing_type : combinational;"]
-            timing += _table("cell_rise", "delay_template", arc["rise"]["delay"], loads)
-            timing += _table("rise_transition", "delay_template", arc["rise"]["slew"], loads)
-            if "fall" in arc:
-                timing += _table("cell_fall", "delay_template", arc["fall"]["delay"], loads)
-                timing += _table("fall_transition", "delay_template", arc["fall"]["slew"], loads)
+                      "timing_type : combinational;"] + condition
+            for edge in edges:
+                timing += _table(f"cell_{edge}", "delay_template", arc[edge]["delay"], loads)
+                timing += _table(f"{edge}_transition", "delay_template", arc[edge]["slew"], loads)
             lines += ["        timing () {"] + ["            " + t for t in timing] + ["        }"]
-            power = [f"related_pin : \"{arc['pin']}\";"]
-            power += _table("rise_power", "energy_template", arc["rise"]["energy"], loads)
-            if "fall" in arc:
-                power += _table("fall_power", "energy_template", arc["fall"]["energy"], loads)
+            power = [f"related_pin : \"{arc['pin']}\";"] + condition[:1]
+            for edge in edges:
+                power += _table(f"{edge}_power", "energy_template", arc[edge]["energy"], loads)
             lines += ["        internal_power () {"] + ["            " + t for t in power] + ["        }"]
         lines.append("    }")
     lines.append("}")
@@ -274,6 +301,11 @@ def read_library(path):
                         entry["constraints"][(pin, related.group(1), kind.group(1))] = scalars(group, where)
                         continue
                     found = tables(group, f"{path}: {cell}/{pin} from {related.group(1)}")
+                    if block == "timing" and "cell_rise" not in found and "cell_fall" not in found:
+                        raise LibertyError(f"{path}: {cell}/{pin}: timing from {related.group(1)} without "
+                                           "cell_rise or cell_fall")
+
+                    # a state-holding cell times each edge of a pin in a group of its own
                     entry["arcs"].setdefault((related.group(1), pin), {}).update(
                         {kind: rows for kind, (_, _, rows) in found.items()})
                     grids.update(tuple(index_2) for _, index_2, _ in found.values())
@@ -281,9 +313,6 @@ def read_library(path):
             raise LibertyError(f"{path}: {cell}: tables over {len(grids)} load grids; this writer gives a cell one")
         if grids:
             entry["loads"] = list(grids.pop())
-        for (related, pin), arc in entry["arcs"].items():
-            if "cell_rise" not in arc:
-                raise LibertyError(f"{path}: {cell}/{pin}: timing from {related} without cell_rise")
         cells[cell] = entry
     if not cells:
         raise LibertyError(f"{path}: no cells")

@@ -5,6 +5,8 @@ import re
 
 from ifripple.bench import ngspice
 from ifripple.bench.waves import WaveError, crossing, read_rows
+from ifripple.cells import FUNCTIONS
+from ifripple.char.arcs import output_edges
 
 # sky130_fd_sc_hd's thresholds: delays at 50 %, slews from 20 % to 80 %
 DELAY_AT = 0.5
@@ -61,19 +63,25 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
 
 
-def deck(cell, netlist, ports, corner, pin, points, outputs, title, measured=None):
-    """One deck: at each point (slew, load, state) the pin pulses up and back, the others held."""
+def deck(cell, netlist, ports, corner, pin, points, outputs, title, measured=None, falling=False, start=None):
+    """One deck: at each point (slew, load, state) the pin pulses up and back, the others held; with
+    falling, down and back. start gives outputs their level as each run begins, where no input sets it."""
     vdd = ngspice.CORNERS[corner]["vdd"]
     lines = ngspice.opening(title, corner, netlist)
     held = dict(points[0][2])
     for port in held:
         lines.append(f"V{port} {port} 0 dc {held[port] * vdd:.6g}")
     first_slew, first_load, _ = points[0]
-    lines.append(f"V{pin} {pin} 0 {pwl(pulse(0, 1, vdd, first_slew, first_load))}")
+    levels = (1, 0) if falling else (0, 1)
+    lines.append(f"V{pin} {pin} 0 {pwl(pulse(*levels, vdd, first_slew, first_load))}")
     for output in outputs:
         load = first_load if output == measured else OTHER_LOAD
         lines.append(f"Cload_{output} {output} 0 {load * 1e3:.6g}f")
     lines.append(f"Xdut {ports} {cell}")
+
+    # held only through the operating point; each run starts from it
+    for output, level in (start or {}).items():
+        lines.append(f".ic v({output.lower()})={level * vdd:.6g}")
 
     # Gear integration and a tight truncation-error limit; slews are read between saved points. The
     # default chgtol (1e-14 C) is more than a few-fF node holds, so the step is bounded by largest_step,
@@ -82,11 +90,11 @@ def deck(cell, netlist, ports, corner, pin, points, outputs, title, measured=Non
     names = [f"v({pin.lower()})"] + [f"v({o.lower()})" for o in outputs] + ["i(vpwr)"]
     lines += [".control", "set num_threads=1", "set wr_singlescale"]
     for index, (slew, load, state) in enumerate(points):
-        stop = pulse(0, 1, vdd, slew, load)[-1][0]
+        stop = pulse(*levels, vdd, slew, load)[-1][0]
         for port, level in state:
             lines.append(f"alter @V{port}[dc] = {level * vdd:.6g}")
         lines.append(f"alter @V{pin}[pwl] = [ " + " ".join(
-            f"{t * 1e-9:.6g} {v:.6g}" for t, v in pulse(0, 1, vdd, slew, load)) + " ]")
+            f"{t * 1e-9:.6g} {v:.6g}" for t, v in pulse(*levels, vdd, slew, load)) + " ]")
         lines.append(f"alter Cload_{measured} = {load * 1e-12:.6g}")
         largest = largest_step(load)
 
@@ -103,9 +111,10 @@ def read_point(path, count):
     return [list(column) for column in zip(*read_rows(path, count + 1))]
 
 
-def measure_point(columns, outputs, output, sense, vdd, slew, load, rise_only=False):
+def measure_point(columns, outputs, output, sense, vdd, slew, load, rise_only=False, edge=None):
     """Delay, slew and energy of the output's two edges at one grid point, in ns and pJ; a rise-only
-    arc's output answers the first edge alone."""
+    arc's output answers the first edge alone, and so does a state-holding cell's, whose pin's first
+    edge is the arc's edge."""
     if len(columns) != len(outputs) + 3 or any(len(column) != len(columns[0]) for column in columns):
         raise WaveError(f"{len(columns)} columns of {'/'.join(str(len(c)) for c in columns)} samples; expected "
                         f"time, pin, {len(outputs)} outputs and supply, of one length")
@@ -117,8 +126,13 @@ def measure_point(columns, outputs, output, sense, vdd, slew, load, rise_only=Fa
     full = ramp(slew)
     wait = settle(slew, load)
     rising_out = sense == "positive_unate"
+    windows = (("first", first, True), ("second", second, False))
+    if edge:
+        windows = (("first", first, edge == "rise"),)
+    elif rise_only:
+        windows = windows[:1]
     result = {}
-    for edge, start, pin_rising in (("first", first, True), ("second", second, False))[:1 if rise_only else 2]:
+    for _, start, pin_rising in windows:
         stop = start + full + wait
         if times[-1] < stop - END_SLACK:
             raise WaveError(f"samples end at {times[-1]:g} ns, before the window's end at {stop:g} ns")
@@ -173,7 +187,15 @@ def _baseline(times, current, vdd, start, stop):
 
 def run_points(cell, netlist, ports, corner, arc, points, outputs, folder, title):
     """Measure the arc at each point (slew, load, state)."""
-    text, names = deck(cell, netlist, ports, corner, arc.pin, points, outputs, title, measured=arc.output)
+    start = None
+    sources = points
+    if arc.edge:
+        # a state-holding cell: the node has no source, and the output starts at the other rail
+        node = FUNCTIONS[cell].state.node
+        sources = [(slew, load, tuple((p, v) for p, v in state if p != node)) for slew, load, state in points]
+        start = {arc.output: 0 if output_edges(arc) == ("rise",) else 1}
+    text, names = deck(cell, netlist, ports, corner, arc.pin, sources, outputs, title, measured=arc.output,
+                       falling=arc.edge == "fall", start=start)
     ngspice.run(text, folder)
     vdd = ngspice.CORNERS[corner]["vdd"]
     results = []
@@ -181,7 +203,7 @@ def run_points(cell, netlist, ports, corner, arc, points, outputs, folder, title
         columns = read_point(os.path.join(folder, f"point{index}.txt"), len(names))
         try:
             results.append(measure_point(columns, outputs, arc.output, arc.sense, vdd, slew, load,
-                                         arc.rise_only))
+                                         arc.rise_only, arc.edge))
         except WaveError as error:
             raise WaveError(f"{title}, slew {slew} ns, load {load} pF, {dict(state)}: {error}") from None
     return results
@@ -250,38 +272,60 @@ def _charge(times, current, start, stop):
 
 # leakage
 
-LEAK_LINE = re.compile(r"^leak\s+(\d+)\s+(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+LEAK_LINE = re.compile(r"^(leak|level)\s+(\d+)\s+(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+# an output held by the cell must end the operating point this close to its rail, as a share of VDD
+HELD_MARGIN = 0.1
 
 
-def leakage(cell, netlist, ports, corner, inputs, states, folder, title):
+def leakage(cell, netlist, ports, corner, inputs, states, folder, title, start=None):
     """Leakage power in nW of each state at DC: the power that every source delivers, the supplies,
-    the nwell's and the inputs' held high."""
+    the nwell's and the inputs' held high. start gives outputs the level that a state-holding cell
+    holds in every state; each operating point is led there and must end there."""
     vdd = ngspice.CORNERS[corner]["vdd"]
     lines = ngspice.opening(title, corner, netlist)
     for port in inputs:
         lines.append(f"V{port} {port} 0 dc 0")
-    lines += [f"Xdut {ports} {cell}", ".control", "set num_threads=1"]
+    lines.append(f"Xdut {ports} {cell}")
+    for output, level in (start or {}).items():
+        lines.append(f".nodeset v({output.lower()})={level * vdd:.6g}")
+    lines += [".control", "set num_threads=1"]
     for index, state in enumerate(states):
         for port, level in state:
             lines.append(f"alter @V{port}[dc] = {level * vdd:.6g}")
         power = [f"i(vpwr) * {vdd}", f"i(vpb) * {vdd}"]
         power += [f"i(v{port.lower()}) * {level * vdd:.6g}" for port, level in state if level]
         lines += ["op", "let leak = -(" + " + ".join(power) + ")", f"echo leak {index} $&leak"]
+        for output in start or {}:
+            lines += [f"let held = v({output.lower()})", f"echo level {index} $&held"]
     lines += [".endc", ".end"]
     output = ngspice.run("\n".join(lines) + "\n", folder)
-    return parse_leakage(output, len(states))
+    return parse_leakage(output, len(states), start, vdd)
 
 
-def parse_leakage(output, count):
-    values = {}
+def parse_leakage(output, count, start=None, vdd=None):
+    """Leakage of each state in nW; with start, the held output's level of each state must be its own."""
+    values, levels = {}, {}
     for line in output.splitlines():
-        if not line.startswith("leak"):
+        if not line.startswith(("leak", "level")):
             continue
         match = LEAK_LINE.match(line.strip())
         if not match:
             raise WaveError(f"garbled leakage line {line.strip()!r}")
-        values[int(match.group(1))] = float(match.group(2)) * 1e9
+        if match.group(1) == "leak":
+            values[int(match.group(2))] = float(match.group(3)) * 1e9
+        else:
+            levels.setdefault(int(match.group(2)), []).append(float(match.group(3)))
     missing = [k for k in range(count) if k not in values]
     if missing:
         raise WaveError(f"no leakage for states {missing}")
+    if start:
+        wanted = list(start.values())
+        for k in range(count):
+            found = levels.get(k, [])
+            if len(found) != len(wanted):
+                raise WaveError(f"no held output level for state {k}")
+            for level, value in zip(wanted, found):
+                if abs(value - level * vdd) > HELD_MARGIN * vdd:
+                    raise WaveError(f"state {k}: the held output is at {value:.3f} V, not {level * vdd:g} V")
     return [values[k] for k in range(count)]

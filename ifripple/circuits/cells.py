@@ -421,6 +421,51 @@ def donesel(tree_rise=DONESEL_STAGES["tree_rise"], tree_fall=DONESEL_STAGES["tre
 ifr_donesel = donesel()
 
 
+# C-element: hold branches rather than keepers, so that no stack fights to flip X_Z; keepers weak
+# enough for the four-high pfet stack made it two to three times slower (Cells built, ifr_ctree).
+CTREE_STACK = (0.42, 0.84)
+CTREE_HOLD = (0.42, 0.42)
+CTREE_INVERTER = (0.42, 0.84)
+
+
+def ctree() -> h.Module:
+    """C-element of four inputs: Z rises when all are high, falls when all are low, holds otherwise."""
+    m = h.Module(name="ifr_ctree")
+    inputs = ["D0", "D1", "D2", "D3"]
+    for name in inputs:
+        setattr(m, name, h.Input())
+    for name in ("VGND", "VNB", "VPB", "VPWR"):
+        setattr(m, name, h.Inout())
+    m.Z = h.Output()
+    for name in ("X_Z", "HN", "HP", "n1", "n2", "n3", "p1", "p2", "p3"):
+        setattr(m, name, h.Signal())
+
+    # stacks, D0 next to the rail and D3 next to X_Z
+    nodes = {"nfet": [m.VGND, m.n1, m.n2, m.n3, m.X_Z], "pfet": [m.VPWR, m.p1, m.p2, m.p3, m.X_Z]}
+    for index, name in enumerate(inputs):
+        gate = getattr(m, name)
+        lower, upper = nodes["nfet"][index:index + 2]
+        m.add(nfet(CTREE_STACK[0])(d=upper, g=gate, s=lower, b=m.VNB), name=f"stack_nfet_{name.lower()}")
+        lower, upper = nodes["pfet"][index:index + 2]
+        m.add(pfet(CTREE_STACK[1])(d=upper, g=gate, s=lower, b=m.VPB), name=f"stack_pfet_{name.lower()}")
+
+    # hold branches: Z over the inputs in parallel
+    m.hold_nfet_z = nfet(CTREE_HOLD[0])(d=m.X_Z, g=m.Z, s=m.HN, b=m.VNB)
+    m.hold_pfet_z = pfet(CTREE_HOLD[1])(d=m.X_Z, g=m.Z, s=m.HP, b=m.VPB)
+    for name in inputs:
+        gate = getattr(m, name)
+        m.add(nfet(CTREE_HOLD[0])(d=m.HN, g=gate, s=m.VGND, b=m.VNB), name=f"hold_nfet_{name.lower()}")
+        m.add(pfet(CTREE_HOLD[1])(d=m.HP, g=gate, s=m.VPWR, b=m.VPB), name=f"hold_pfet_{name.lower()}")
+
+    # output inverter
+    m.out_nfet = nfet(CTREE_INVERTER[0])(d=m.Z, g=m.X_Z, s=m.VGND, b=m.VNB)
+    m.out_pfet = pfet(CTREE_INVERTER[1])(d=m.Z, g=m.X_Z, s=m.VPWR, b=m.VPB)
+    return m
+
+
+ifr_ctree = ctree()
+
+
 CELLS = {
     module.name: module
     for module in (
@@ -442,6 +487,7 @@ CELLS = {
         ifr_tie,
         ifr_logic,
         ifr_outmux,
+        ifr_ctree,
         ifr_pcbuf,
         ifr_donesel,
     )

@@ -5,6 +5,7 @@ import os
 import sys
 
 from ifripple.cells import FUNCTIONS
+from ifripple.char.arcs import arcs as arcs_of, condition, output_edges
 from ifripple.char.constraints import SLEW as CONSTRAINT_SLEW
 from ifripple.char.liberty import MAX_TRANSITION, LibertyError, read_library
 from ifripple.char.simulate import LOADS, SLEWS
@@ -65,6 +66,10 @@ def page(name, width, height, site_width, devices, libraries):
     for output, expression in function.outputs.items():
         lines.append(f"| {output} | `{expression.replace('|', chr(92) + '|')}` |")
     lines.append("")
+    if function.state:
+        state = function.state
+        lines += [f"`{state.node}` holds its level: it rises where `{state.rises}`, falls where `{state.falls}`, "
+                  "and holds where neither is.", ""]
     if function.precharge:
         lines.append(f"Precharged while `{function.precharge}`: the outputs are low, and the data inputs may "
                      "move only then; in evaluate they may only rise.")
@@ -110,9 +115,15 @@ def page(name, width, height, site_width, devices, libraries):
     for corner in corners:
         path, description, _ = libraries[corner]
         lines.append(f"{corner} is lib/{os.path.basename(path)} ({description}).")
-    lines += ["", "| from | to | edge | " + " | ".join(
+    # a state-holding cell's arcs hold only in the states that let the edge move the output
+    conditions = {}
+    if function.state:
+        conditions = {(arc.pin, arc.output, edge): condition(arc) for arc in arcs_of(name)
+                      for edge in output_edges(arc)}
+    extra = " when |" if conditions else ""
+    lines += ["", "| from | to | edge |" + extra + " " + " | ".join(
         f"delay {c} (ps) | slew {c} (ps) | energy {c} (fJ)" for c in corners) + " |",
-        "|---|---|---|" + "---|" * (3 * len(corners))]
+        "|---|---|---|" + "---|" * (3 * len(corners) + bool(conditions))]
     arcs = sorted(entries[corners[0]]["arcs"], key=lambda k: (list(function.outputs).index(k[1]),
                                                               function.inputs.index(k[0])))
     for pin, output in arcs:
@@ -126,6 +137,8 @@ def page(name, width, height, site_width, devices, libraries):
                     raise DatasheetError(f"{libraries[corner][0]}: {name} has no arc {pin} to {output}")
                 cells += [_figure(tables, f"cell_{edge}", 1e3), _figure(tables, f"{edge}_transition", 1e3),
                           _figure(tables, f"{edge}_power", 1e3)]
+            if conditions:
+                cells.insert(0, f"`{conditions[(pin, output, edge)]}`")
             lines.append(f"| {pin} | {output} | {edge} | " + " | ".join(cells) + " |")
     lines.append("")
 

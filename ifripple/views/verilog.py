@@ -39,6 +39,18 @@ def specify(name, delays, limits=None):
         "    endspecify"]
 
 
+def state_block(cell):
+    """A state-holding node as a latch of its inputs: set where rises is true, cleared where falls
+    is, held elsewhere. It starts unknown, as the kit's latches do."""
+    state = cell.state
+    return [f"    reg {state.node};", "",
+            f"    always @({' or '.join(cell.inputs)})",
+            f"        if ({state.rises})",
+            f"            {state.node} <= 1'b1;",
+            f"        else if ({state.falls})",
+            f"            {state.node} <= 1'b0;", ""]
+
+
 def module(name, delays=None, limits=None):
     cell = FUNCTIONS[name]
     outputs = list(cell.outputs)
@@ -48,6 +60,8 @@ def module(name, delays=None, limits=None):
     lines += [f"    input {port};" for port in cell.inputs]
     lines += [f"    output {port};" for port in outputs]
     lines.append("")
+    if cell.state:
+        lines += state_block(cell)
     lines += [f"    assign {port} = {expression};" for port, expression in cell.outputs.items()]
     if delays:
         lines += specify(name, delays, limits)

@@ -67,7 +67,7 @@ or a budget). CI prints the list after the sign-off. No release is cut while it 
 | `ifripple/circuits/` | Hdl21 circuits of the cells |
 | `ifripple/views/` | LEF, Verilog and datasheet writers, layout pictures |
 | `ifripple/alu.py` | the ALU's function: Table 1, the decoder's control words, the reference result |
-| `ifripple/bench/` | ngspice benches on extracted netlists and their measurements (domino cells, the slice, the precharge buffer, the done select) |
+| `ifripple/bench/` | ngspice benches on extracted netlists and their measurements (domino cells, the slice, the precharge buffer, the done select, the C-element's hold) |
 | `ifripple/char/` | the characteriser, the kit's cells it also measures, and the comparison with the kit's |
 | `cells/` | stick diagrams, one a cell |
 | `netlists/`, `lef/`, `lib/`, `verilog/` | committed views, generated |

@@ -14,7 +14,7 @@ evaluates. Ports follow sky130_fd_sc_hd: inputs, then VGND VNB VPB VPWR, then ou
 | `ifr_mdslice` | PC LOG -> MD | matched delay of the logical path, k equal stages | yes, k = 2 |
 | `ifr_logic` | AT BT XT FAND FOR FXOR PC -> L | L = FAND & AT & BT \| FOR & (AT \| BT) \| FXOR & XT, one footed rail; FAND, FOR, FXOR one-hot or all low | yes |
 | `ifr_outmux` | S L -> Y | Y = S \| L, static (NOR2 and driver), sized for Y's 50 fF | yes |
-| `ifr_ctree` | D0 D1 D2 D3 -> Z | C-element node of the completion tree | no |
+| `ifr_ctree` | D0 D1 D2 D3 -> Z | C-element node of the completion tree: Z rises when all inputs are high, falls when all are low, and holds otherwise; an unused input is tied to a used one | yes |
 | `ifr_pcbuf` | REQ ADD -> PC PCA | precharge buffer: PC = REQ, PCA = REQ & ADD, sized for nine slices | yes |
 | `ifr_opdec` | OP[3:0] CIN -> APOS ANEG AZERO BPOS BNEG ADD LOG FAND FOR FXOR CSEL | opcode decoder, Table 1 of the Garside paper (`ifripple.alu`) | no |
 | `ifr_donesel` | TREE MD -> DONE | DONE = TREE delayed \| MD delayed, each edge through its own chain, no select | yes, one stage a chain |
@@ -126,6 +126,21 @@ down a cycle (output in reports/ifr_donesel_bench.txt). Delays are from the inpu
 DONE made no extra edge at either corner. On the schematic the same delays are about half these (176 to
 222 ps at tt): the extracted cell's wiring (1.3 to 3.8 fF a node) and drain junctions, which the
 schematic leaves out, double them.
+
+## The completion node
+
+ifr_ctree drives its state node X_Z at all times and never against itself. The four inputs in series
+pull X_Z from either rail, D0 next to the rail and D3 next to X_Z; otherwise a hold branch keeps it,
+an nfet or pfet on Z over the four inputs in parallel, which conducts only while the stack of its row
+is off. An inverter makes Z. That is 20 transistors, 8 more than the stacks with a weak keeper, whose
+long gates load Z and whose fight with the four-high pfet stack made the cell two to three times
+slower (Cells built, ifr_ctree).
+
+Its Liberty holds the state as a `statetable` on the internal node IQ, one row an input state (set,
+cleared or held), with Z's `state_function` and `internal_node` naming IQ. Each input has two arcs
+into Z: its rise with the other three high, its fall with the other three low, each with its `when`.
+The Verilog model is a latch of IQ, set where all inputs are high and cleared where all are low; it
+starts unknown until they first agree, as the kit's latches do.
 
 ## Output loads
 

@@ -4,7 +4,8 @@ Areas are the `CELL.area_um2` figures of `signoff run signoff/ifripple.toml` (si
 2026-12-20 with the Liberty now committed); sizes and transistor counts are what `python -m
 ifripple.sticks` printed in the same build, gates as drawn (LVS merges the fingers of one device). The
 kit's cells are sky130_fd_sc_hd, 2.72 um tall, areas from their LEF SIZE. Our template is 5.10 um tall,
-so a one-site cell is 1.875 times the kit's.
+so a one-site cell is 1.875 times the kit's. ifr_ctree's row is from a later run of the drawn checks alone,
+`signoff run signoff/ifripple.toml -j 2 --only drc,abutment,lvs,pex,lef,original`, with the same signoff.
 
 | cell | size (um) | area (um2) | transistors | nearest kit cell | kit area (um2) |
 |---|---|---|---|---|---|
@@ -21,6 +22,7 @@ so a one-site cell is 1.875 times the kit's.
 | ifr_outmux | 2.76 x 5.10 | 14.076 | 8 (6 devices) | or2_4 (3.22 x 2.72) | 8.758 |
 | ifr_pcbuf | 7.82 x 5.10 | 39.882 | 22 (10 devices) | buf_6 (4.14 x 2.72) and and2_4 (3.22 x 2.72) together | 20.019 |
 | ifr_donesel (one stage a chain) | 12.42 x 5.10 | 63.342 | 32 | none: four delay chains and an OR | |
+| ifr_ctree | 6.44 x 5.10 | 32.844 | 20 | none: the kit has no C-element | |
 | ifr_inv_1/2/4, ifr_buf_1/2/4, ifr_tie | see Static cells | | | | |
 
 ifr_pcbuf's and ifr_donesel's areas are from `signoff run signoff/ifripple.toml --only
@@ -285,6 +287,54 @@ ifr_instage, ifr_carry, ifr_logic, ifr_outmux, ifr_cdone). The first form's tran
 are those the sticks compiler and signoff gave for its two ifr_instage and its ifr_carry (this report as
 committed with them); its ripple and energy are the figures the plan's revision states (Design review
 of the plan, Lean slice revision), which were not rerun here. fa_1's area is its LEF SIZE.
+
+## ifr_ctree
+
+The completion tree's node, a C-element of four inputs (Cells, The completion node): the inputs in
+series from each rail to X_Z, a hold branch of Z over the four inputs in parallel in each row, and an
+inverter to Z. Stacks: nfets 0.42 um, pfets 0.84 um; hold branches 0.42 um; inverter 0.42 / 0.84 um.
+14 sites: one slice of 0.84 um p row holds the inverter and the stacks, a second of 0.42 um the hold
+branches, and the channel between the rows joins them.
+
+The plan's form was the stacks with a weak keeper of each kind from Z. One ngspice 45 deck a variant,
+written for this comparison and not kept in the repository, drove schematic netlists at tt, ss and ss,
+125 C: D0 to D2 together and D3 last, each edge 50 ps from 0 to 100 %, 5 fF on Z, `.options
+method=gear reltol=1e-3`, `tran 1p 12n 0 5p`; delays are D3 to Z at 50 %, in ps.
+
+| variant | tt rise | tt fall | ss rise | ss fall | ss, 125 C rise | ss, 125 C fall |
+|---|---|---|---|---|---|---|
+| keepers: nfet 0.42 / 2.0 um, pfet_01v8_hvt 0.84 / 2.0 um (12 devices), schematic | 327 | 690 | 536 | 775 | 550 | 716 |
+| hold branches (20 devices), schematic | 156 | 205 | 261 | 307 | 265 | 301 |
+| hold branches, extracted | 285 | 394 | 499 | 594 | 505 | 578 |
+
+The keeper form is two to three times slower: each keeper must be weak enough for its opposite stack
+to flip it, and the pfet stack of four is the weaker, so the nfet keeper needs a long gate, whose
+area then loads Z. With the nfet keeper at L 1.0 um, the pfet stack raised X_Z only to 0.52 V of 1.60 V
+at ss, 100 C with Z held high (an operating point), short of the inverter's threshold; at L 2.0 um it
+reached 1.24 V. The hold branches have no fight, cost 8 devices more, and keep the node driven in every
+state it holds, which `tests/test_circuits.py` checks switch by switch.
+
+Timing from the Liberty (`python -m ifripple.char --corner tt --jobs 2 -o build/ctree_tt.lib ifr_ctree`
+and the same at ss, on `signoff extract`'s netlist), at 150 ps and 12 fF, the slowest of the four
+inputs; each rise is timed with the other three inputs high, each fall with them low:
+
+| corner | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | input capacitance (fF) |
+|---|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 374.6 (D0) | 556.8 (D0) | 175.9 | 166.5 | 4.26 to 4.61 |
+| ss, 1.60 V, 100 C | 634.1 (D0) | 825.4 (D0) | 249.4 | 263.0 | 4.22 to 4.56 |
+
+The fall is slowest from D0, the input next to the rail: the nodes between the pfets must charge
+through the whole stack once it turns on. Z's max_capacitance is the grid's 60 fF at both corners.
+
+Hold, `python -m ifripple.bench.ctree --netlist build/extracted/ifr_ctree.spice --jobs 2` (ss, 1.60 V,
+125 C, 5 fF on Z): all four inputs move together at 1 ns and flip Z, two of them return at 5 ns, and Z
+is read 1 us after that, in all six ways of choosing the two, for Z high and Z low. Z stood at
+100.000 % of VDD before the return and at the end in every high case, and at 0.001 % in every low
+case, against the limit of 10 % from its rail; so both stacks flip the node at 125 C as well. The
+bench's case high_1100 on a schematic without the nfet hold branch, and low_0011 without the pfet one,
+passed too (Z within 0.03 % of its rail at the end): leakage moves the undriven X_Z too little in
+1 us to show a missing branch, so the bench proves the hold branches only against a fault that drives
+X_Z, such as branches gated by X_Z itself, which `tests/test_ctree_bench.py` catches.
 
 ## Keeper length
 

@@ -60,8 +60,7 @@ while PC is low. They were compared once with a second simulation instead:
 Energy is drawn from VPWR over the edge's window, less leakage (from the window's last tenth) and, on a
 rising output, less the load's CV²; rise plus fall is then the cell's own energy of a cycle. Pin
 capacitance is charge over swing, averaged over up to six side states; leakage is given in up to six
-states and as their mean. No built cell holds state, so the characteriser has no state-holding arcs yet
-(ifr_ctree will need them; signoff/pending lists it). The grid is the same for every table; no points
+states and as their mean. The grid is the same for every table; no points
 were added at bends. The signoff arcs check, which compares each table with its own ngspice run at one
 grid point and at sharp bends within 5 % or 2 ps, passes for every arc of the four cells at both
 corners (`make check`, signoff 1.6c).
@@ -92,6 +91,30 @@ against a 0.5 ps, reltol 1e-5, chgtol 1e-19 run of its deck, the extracted ifr_c
 gave 693.07 / 693.07 ps evaluate and 173.27 / 173.28 ps precharge, the kill case 692.68 / 692.67 and
 171.96 / 171.97 ps; `tests/test_domino_bench.py::test_options_agree_with_a_finer_run` holds the same
 within 2 ps on the schematic of ifr_instage.
+
+## State-holding cells
+
+ifr_ctree holds a node: its function table gives the node IQ, where it is set (all inputs high) and
+cleared (all low), and Z = IQ. The characteriser takes every input state with each level the node
+can hold there, and times an input's edge from each such state in which it moves an output: for
+ifr_ctree, each input's rise with the other three high and Z low, and its fall with the other three
+low and Z high, one arc each. The deck moves the pin that way first and back afterwards, and only the
+first edge is measured, since the output does not return; the node has no source, so the measured
+output is set to its starting rail by `.ic` for the operating point and released as the run starts.
+Leakage is taken in six held states, in one deck for each level of the node, which `.nodeset` on the
+output leads the operating point to; the output's level is read back after each point, and a state
+that lands on the other level fails the run.
+
+Liberty holds the node as a `statetable` with one row an input state, set (H), cleared (L) or held
+(N), and the output as its `state_function` and `internal_node`. Each arc is a timing group with a
+`when` and `sdf_cond` of the other inputs and only the edge it times, and internal_power with the same
+`when`; each leakage state names the node by the output that shows it (`... & Z`). OpenSTA reads this
+with no warning and Yosys with `read_liberty -lib`. The Verilog model sets and clears a register on
+the same conditions and holds it otherwise. signoff's liberty, logic and arcs checks pass ifr_ctree at
+tt and ss (`signoff run signoff/ifripple.toml -j 2 --only liberty,logic,arcs` with its group added to
+copies of the committed libraries): its logic check walks 169 steps of the inputs through both levels
+of the node against the Liberty and the Verilog, and its arcs check simulates each arc from the state
+its `when` gives, with Z at the other rail.
 
 ## Output limits
 
@@ -128,7 +151,8 @@ this 8-core machine while other simulations shared the cores:
 | ifr_tie | 5 | 8 |
 | all | 2448 | 2458 |
 
-Each corner took 10 to 11 minutes of wall time. ifr_carry has 29 arcs (its operand and carry-in rails
+Each corner took 10 to 11 minutes of wall time. ifr_ctree, characterised later alone with `--jobs 2`,
+one corner after the other, took 296 s at tt and 251 s at ss. ifr_carry has 29 arcs (its operand and carry-in rails
 have theirs, and PCA both edges into COT and COF) and up to 12 side states an arc; ifr_instage's setup
 and hold sweeps of D take most of its time. `make check` runs all of it again, into build/lib.
 
