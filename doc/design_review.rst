@@ -79,8 +79,12 @@ First review
        high never fall.
      - serious
      - ifr_ctree is a C-element with unused inputs tied to used ones; ifr_donesel delays each edge.
-     - reset_margin_ps and done_margin_ps in exh4 and rand8
-     - open: no macro yet
+     - reset_margin_ps and done_margin_ps in exh4 and rand8; for the cells, signoff's logic check of
+       ifr_ctree at tt and ss (Z falls only when every input is low, and holds otherwise), ``python -m
+       ifripple.bench.ctree`` (Z held 1 us at ss, 125 C with two inputs high and two low) and ``python
+       -m ifripple.bench.donesel`` (DONE falls only after both TREE and MD have fallen)
+     - open: the cells pass (reports/cells.md, Control and far columns); the macro and its margin
+       benches are not built (``brief:review:completion_fall``)
    * - 9
      - About 0.77 MB a transistor a run: 8 parallel ifr_alu8 runs need about 9.6 GB.
      - serious
@@ -155,6 +159,19 @@ built so far.
      - fix
      - test or run
      - status
+   * - 13
+     - An ADD followed by an AND, OP changed at the hold time after REQ falls: ADD falls, ifr_donesel
+       switches to MD (low through the add), and DONE falls before the carry rails and Y have reset.
+       The reverse order is the same.
+     - serious
+     - ifr_donesel has no select: DONE = TREE delayed or MD delayed, each edge through its own chain;
+       TREE never rises in a logical operation and MD never rises in an add.
+     - rand8 and exh4 reset_margin_ps with OP changed at the stated hold, in both orders of operation
+       class; for the cell, ``python -m ifripple.bench.donesel`` on the extracted ifr_donesel, a logical
+       operation, an add and a logical operation again, failing if DONE falls before the later input's
+       fall or moves more than once each way a cycle
+     - open: the bench passes at tt and ss (reports/ifr_donesel_bench.txt); the macro and its margin
+       benches are not built (``brief:review:done_select``)
    * - 14
      - The footless-gate rule let the PCA-clocked carry pair drop its foot. In an AND with A = B = 1,
        PCA stays low, the generate branch fights the precharge pfet all evaluate, COT drifts up, and

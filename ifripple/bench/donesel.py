@@ -3,7 +3,6 @@
 import argparse
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from ifripple.bench import ngspice
@@ -159,22 +158,9 @@ def main(argv=None):
     print(f"# python -m ifripple.bench.donesel --netlist {args.netlist}: {', '.join(OPERATIONS)}; MD high "
           f"in a logical operation and TREE in an add, {EVALUATE:g} ns each, {SLEW * 1e3:g} ps slews (20 to "
           f"80 %); {LOAD_FF:g} fF on DONE; delays 50 % to 50 %; {OPTIONS[1:]}, largest step {STEP_PS} ps")
-    failed = False
-    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, len(corners)))) as pool:
-        futures = {corner: pool.submit(run_corner, corner, args.netlist, args.out) for corner in corners}
-    for corner, future in futures.items():
-        try:
-            figures = future.result()
-        except (BenchError, WaveError, ngspice.SimulationError) as error:
-            print(f"error: {corner}: {error}", file=sys.stderr)
-            failed = True
-            continue
-        for key, value in figures.items():
-            print(f"{corner}.{key} = {value:.4g}")
-        for line in misses(figures):
-            print(f"error: {corner}: {line}", file=sys.stderr)
-            failed = True
-    return 1 if failed else 0
+    passed = ngspice.run_corners(corners, args.jobs, lambda corner: run_corner(corner, args.netlist, args.out), misses,
+                                 (BenchError, WaveError, ngspice.SimulationError))
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

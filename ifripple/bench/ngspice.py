@@ -3,6 +3,8 @@
 import os
 import shutil
 import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
 
 KIT_COMBINED = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 KIT_LIBRARY = os.path.join(KIT_COMBINED, "sky130.lib.spice")
@@ -58,3 +60,24 @@ def run(deck, folder, name="deck", limit_steps=None):
         lines = [line for line in text.splitlines() if "rror" in line][:3]
         raise SimulationError(f"{path}: ngspice failed: {' | '.join(lines) or result.returncode}")
     return text
+
+
+def run_corners(corners, jobs, run, misses, errors):
+    """run(corner) for each corner in parallel; prints each corner's figures as `corner.name = value`
+    and each error or missed limit as an error line. True when every corner ran and met its limits."""
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(corners)))) as pool:
+        futures = {corner: pool.submit(run, corner) for corner in corners}
+    passed = True
+    for corner, future in futures.items():
+        try:
+            figures = future.result()
+        except errors as error:
+            print(f"error: {corner}: {error}", file=sys.stderr)
+            passed = False
+            continue
+        for key, value in figures.items():
+            print(f"{corner}.{key} = {value:.4g}")
+        for line in misses(figures):
+            print(f"error: {corner}: {line}", file=sys.stderr)
+            passed = False
+    return passed

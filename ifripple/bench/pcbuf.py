@@ -4,7 +4,6 @@ of their edges."""
 import argparse
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from ifripple.bench import ngspice
 from ifripple.bench.slice import CARRY, DONE, MET1_FF_PER_UM, TAP, BenchError, ports_of
@@ -151,22 +150,9 @@ def main(argv=None):
           f"{STEP_PS} ps")
     for key in ("pc_load_ff", "pca_load_ff", "wire_ff"):
         print(f"{key} = {loads[key]:.4g}")
-    failed = False
-    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, len(corners)))) as pool:
-        futures = {corner: pool.submit(run_corner, corner, args.netlist, loads, args.out) for corner in corners}
-    for corner, future in futures.items():
-        try:
-            figures = future.result()
-        except (BenchError, WaveError, ngspice.SimulationError) as error:
-            print(f"error: {corner}: {error}", file=sys.stderr)
-            failed = True
-            continue
-        for key, value in figures.items():
-            print(f"{corner}.{key} = {value:.4g}")
-        for line in misses(figures):
-            print(f"error: {corner}: {line}", file=sys.stderr)
-            failed = True
-    return 1 if failed else 0
+    passed = ngspice.run_corners(corners, args.jobs, lambda corner: run_corner(corner, args.netlist, loads, args.out), misses,
+                                 (BenchError, WaveError, ngspice.SimulationError))
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

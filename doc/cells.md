@@ -109,8 +109,8 @@ are one stage each, the fewest the cell allows, until the macro's done and reset
 them. At one stage a chain the cell has 32 transistors in 12.42 x 5.10 um. Each stage adds 4 transistors
 and 1.61 um, and on the extracted cell about 130 ps to a rising edge and 145 to 170 ps to a falling one
 at tt (205 and 230 to 270 ps at ss), from the bench below on a layout with two stages a chain, compiled
-and extracted for this and not kept. The far column (ifr_mdslice at k = 2, 29 transistors; ifr_donesel,
-32; the tree's root ifr_ctree, not built) is held to 150, which leaves 89 for the root and longer chains.
+and extracted for this and not kept. The far column (ifr_mdslice at k = 4, 54 transistors; ifr_donesel,
+32; the tree's root ifr_ctree, 20) is held to 150, which leaves 44 for longer chains, eleven stages.
 
 `python -m ifripple.bench.donesel` on the extracted cell drives TREE and MD as the macro does: a logical
 operation (MD rises and falls, TREE stays low), an add (TREE rises and falls), and a logical operation

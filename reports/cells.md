@@ -336,6 +336,26 @@ passed too (Z within 0.03 % of its rail at the end): leakage moves the undriven 
 1 us to show a missing branch, so the bench proves the hold branches only against a fault that drives
 X_Z, such as branches gated by X_Z itself, which `tests/test_ctree_bench.py` catches.
 
+## Control and far columns
+
+The benches that show the control cells' behaviour, each on the netlist that `signoff extract` wrote
+and each exiting non-zero on a miss:
+
+| bench | what it shows | output |
+|---|---|---|
+| `python -m ifripple.bench.ctree` | ifr_ctree holds Z within 10 % of its rail for 1 us at ss, 1.60 V, 125 C with two inputs high and two low, in all six ways and at both levels (ifr_ctree, above) | printed; figures above |
+| `python -m ifripple.bench.donesel` | DONE falls only after both TREE and MD have fallen, when an add follows a logical operation and the reverse, at tt and ss, and moves once each way a cycle | reports/ifr_donesel_bench.txt |
+| `python -m ifripple.bench.pcbuf` | PCA rises after PC and falls before it at nine slices' loads, tt and ss | reports/ifr_pcbuf_bench.txt |
+
+Transistors of the two end columns (architecture, sections 4 and 8: at most 150 each), from the
+schematics; the floorplan's buffer and inverter in row 3 of the control column are counted as
+ifr_buf_1 and ifr_inv_1, the smallest, since the macro does not yet say which drive they take:
+
+| column | cells | transistors |
+|---|---|---|
+| control | ifr_opdec OPDEC_COUNT, ifr_pcbuf 10, the carry-in ifr_instage 18, ifr_buf_1 4, ifr_inv_1 2, ifr_tie 4 | CONTROL_COUNT |
+| far | ifr_mdslice 54 (k = 4), ifr_donesel 32 (one stage a chain), the tree's root ifr_ctree 20 | 106 |
+
 ## Keeper length
 
 The keepers are pfet_01v8_hvt, W 0.42 um, L 0.7 um. The deepest stack in the cell is three nfets (ZN, X
