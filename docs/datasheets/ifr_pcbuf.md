@@ -18,7 +18,7 @@ Precharge buffer: PC for every slice, and PCA, high only in adds, for the carry 
 |---|---|---|---|
 | REQ | input | 7.45 | 7.40 |
 | ADD | input | 2.46 | 2.43 |
-| PC | output | 145.20 | 145.20 |
+| PC | output | 146.60 | 146.60 |
 | PCA | output | 51.20 | 51.20 |
 
 An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
