@@ -8,9 +8,9 @@ PY_HDL      := $(VENV_HDL)/bin/python
 TOOLS       := magic netgen ngspice signoff
 
 CELLS       := ifr_tap ifr_fill_1 ifr_fill_2 ifr_fill_4 ifr_fill_8 ifr_cdone ifr_instage ifr_mdslice ifr_carry \
-               ifr_logic ifr_outmux ifr_ctree ifr_inv_1 ifr_inv_2 ifr_inv_4 ifr_buf_1 ifr_buf_2 ifr_buf_4 ifr_tie \
-               ifr_pcbuf ifr_donesel
-LOGIC_CELLS := ifr_cdone ifr_instage ifr_mdslice ifr_carry ifr_logic ifr_outmux ifr_ctree \
+               ifr_logic ifr_outmux ifr_ctree ifr_opdec ifr_inv_1 ifr_inv_2 ifr_inv_4 ifr_buf_1 ifr_buf_2 ifr_buf_4 \
+               ifr_tie ifr_pcbuf ifr_donesel
+LOGIC_CELLS := ifr_cdone ifr_instage ifr_mdslice ifr_carry ifr_logic ifr_outmux ifr_ctree ifr_opdec \
                ifr_inv_1 ifr_inv_2 ifr_inv_4 ifr_buf_1 ifr_buf_2 ifr_buf_4 ifr_tie ifr_pcbuf ifr_donesel
 GDS_DIR     ?= build/gds
 NETLIST_DIR ?= netlists

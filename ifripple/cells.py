@@ -30,6 +30,11 @@ class CellFunction:
     precharge_inputs: list = field(default_factory=list)
 
 
+# The decoder's control lines, in pF: the receivers' pin capacitance in the tt Liberty and wire across
+# the macro's 9 columns (doc/cells.md, Decoder loads), rounded up to whole 5 fF.
+DECODER_LOADS = {"APOS": 0.03, "ANEG": 0.03, "AZERO": 0.03, "BPOS": 0.03, "BNEG": 0.03, "ADD": 0.025,
+                 "LOG": 0.025, "FAND": 0.03, "FOR": 0.03, "FXOR": 0.03, "CSEL": 0.025}
+
 _X_TRUE = "((AT & BF) | (AF & BT))"
 _X_FALSE = "((AT & BT) | (AF & BF))"
 
@@ -77,6 +82,24 @@ FUNCTIONS = {
         outputs={"Y": "S | L"},
         about="result select and output driver: the sum in add, the logical result otherwise",
         max_load={"Y": 0.05},                   # Cells, Output loads
+    ),
+    "ifr_opdec": CellFunction(
+        inputs=["OP0", "OP1", "OP2", "OP3", "CIN"],
+        outputs={
+            "APOS": "~((~OP3 & OP1 & OP0) | (OP3 & OP2 & OP0))",
+            "ANEG": "~OP3 & OP1 & OP0",
+            "AZERO": "OP3 & OP2 & OP0",
+            "BPOS": "~(OP1 & (~OP0 | (OP3 & OP2)))",
+            "BNEG": "OP1 & (~OP0 | (OP3 & OP2))",
+            "ADD": "(~OP3 & OP2) | (~OP2 & OP1)",
+            "LOG": "~((~OP3 & OP2) | (~OP2 & OP1))",
+            "FAND": "~OP0 & ((~OP2 & ~OP1) | (OP3 & OP2 & OP1))",
+            "FOR": "OP3 & OP2 & (~OP1 | OP0)",
+            "FXOR": "~OP2 & ~OP1 & OP0",
+            "CSEL": "(~OP2 & OP1 & ~(OP3 & OP0)) | (CIN & ~OP3 & OP2 & (OP1 | OP0))",
+        },
+        about="opcode decoder: the operand, function and carry-in controls of Table 1 (ifripple.alu.controls)",
+        max_load=DECODER_LOADS,
     ),
     "ifr_cdone": CellFunction(
         inputs=["CT", "CF"],

@@ -219,3 +219,30 @@ def test_garbled_state_expression_fails(state_cell):
 def test_no_output_that_shows_the_node_fails(state_cell):
     with pytest.raises(ValueError, match="no output is the state node IQ"):
         node_pin(state_cell(outputs={"Y": "~IQ"}))
+
+
+# inputs that move an output either way
+
+@pytest.fixture
+def mux(monkeypatch):
+    monkeypatch.setitem(FUNCTIONS, "test_mux", CellFunction(inputs=["A0", "A1", "S"],
+                                                            outputs={"X": "(A0 & ~S) | (A1 & S)"}))
+    return "test_mux"
+
+
+def test_static_binate_input_gives_an_arc_of_each_sense(mux):
+    found = [arc for arc in arcs(mux) if arc.pin == "S"]
+    assert [arc.sense for arc in found] == ["positive_unate", "negative_unate"]
+    rising, falling = ({tuple(sorted(state)) for state in arc.states} for arc in found)
+    assert rising == {(("A0", 0), ("A1", 1))}
+    assert falling == {(("A0", 1), ("A1", 0))}
+
+
+def test_unate_inputs_of_a_mux_keep_one_arc(mux):
+    assert [(arc.pin, arc.sense) for arc in arcs(mux) if arc.pin != "S"] == [
+        ("A0", "positive_unate"), ("A1", "positive_unate")]
+
+
+def test_binate_clock_of_a_precharged_cell_fails(cell):
+    with pytest.raises(ValueError, match="not unate"):
+        arcs(cell(outputs={"YT": "PC & S & AT & BT", "YF": "(PC & S & (AF | BF)) | (~PC & AT)"}))

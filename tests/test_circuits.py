@@ -1,3 +1,4 @@
+import itertools
 import subprocess
 import sys
 from pathlib import Path
@@ -33,6 +34,8 @@ PORTS = {
     "ifr_ctree": ["D0", "D1", "D2", "D3", "VGND", "VNB", "VPB", "VPWR", "Z"],
     "ifr_pcbuf": ["REQ", "ADD", "VGND", "VNB", "VPB", "VPWR", "PC", "PCA"],
     "ifr_donesel": ["TREE", "MD", "VGND", "VNB", "VPB", "VPWR", "DONE"],
+    "ifr_opdec": ["OP0", "OP1", "OP2", "OP3", "CIN", "VGND", "VNB", "VPB", "VPWR",
+                  "APOS", "ANEG", "AZERO", "BPOS", "BNEG", "ADD", "LOG", "FAND", "FOR", "FXOR", "CSEL"],
 }
 
 
@@ -243,3 +246,88 @@ def test_ctree_node_without_a_hold_branch_is_seen():
     text = "\n".join(line for line in spice(CELLS["ifr_ctree"]).splitlines() if not line.startswith("Xhold_nfet_z"))
     edges = conducting(text, {"D0": 1, "D1": 0, "D2": 0, "D3": 0, "Z": 1, "X_Z": 0, "VGND": 0, "VPWR": 1})
     assert not reaches(edges, "X_Z", "VGND")
+
+
+# the decoder at switch level: each fet conducts when its gate is on, a net takes the rail it reaches
+
+def fets(text):
+    """(drain, gate, source, kind) of every fet in a netlist."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and any("fet" in word for word in words):
+            found.append((words[1], words[2], words[3], "n" if any("nfet" in w for w in words) else "p"))
+    return found
+
+
+def settle(devices, inputs):
+    """Levels of every net for the inputs; a net that reaches both rails or neither is None."""
+    levels = dict(inputs, VPWR=1, VGND=0)
+    nets = {net for d, _, s, _ in devices for net in (d, s)} - set(levels)
+    for _ in range(len(nets) + 1):
+        changed = False
+        for net in nets:
+            reached = set()
+            seen, stack = {net}, [net]
+            while stack:
+                here = stack.pop()
+                for d, g, s, kind in devices:
+                    if levels.get(g) != (1 if kind == "n" else 0):
+                        continue
+                    for near, far in ((d, s), (s, d)):
+                        if near == here and far not in seen:
+                            seen.add(far)
+                            if far in ("VPWR", "VGND"):
+                                reached.add(far)
+                            else:
+                                stack.append(far)
+            level = {frozenset({"VPWR"}): 1, frozenset({"VGND"}): 0}.get(frozenset(reached))
+            if levels.get(net, "unset") != level:
+                levels[net] = level
+                changed = True
+        if not changed:
+            return levels
+    raise AssertionError("the netlist does not settle")
+
+
+def decoder_mismatches(text):
+    from ifripple import alu
+    devices = fets(text)
+    found = []
+    for opcode, cin in itertools.product(range(16), (0, 1)):
+        inputs = {f"OP{bit}": (opcode >> bit) & 1 for bit in range(4)}
+        inputs["CIN"] = cin
+        levels = settle(devices, inputs)
+        found += [(opcode, cin, name) for name, wanted in alu.controls(opcode, cin).items()
+                  if levels.get(name) != wanted]
+    return found
+
+
+def test_decoder_netlist_decodes_every_state():
+    assert decoder_mismatches(spice(CELLS["ifr_opdec"])) == []
+
+
+def test_decoder_with_acomp_and_bcomp_swapped_is_seen():
+    lines = []
+    for line in spice(CELLS["ifr_opdec"]).splitlines():
+        words = line.split()
+        if words and words[0] in ("Xaneg_nfet", "Xaneg_pfet", "Xacomp_n_nfet", "Xacomp_n_pfet",
+                                  "Xbpos_nfet", "Xbpos_pfet", "Xbcomp_n_nfet", "Xbcomp_n_pfet"):
+            words[2] = {"ACOMP": "BCOMP", "BCOMP": "ACOMP"}.get(words[2], words[2])
+            line = " ".join(words)
+        lines.append(line)
+    found = decoder_mismatches("\n".join(lines))
+    assert (0x2, 0, "ANEG") in found and (0x2, 0, "BPOS") in found
+
+
+def test_second_chain_on_one_node_name_fails():
+    from ifripple.circuits.cells import series
+    module = hdl21.Module(name="probe")
+    for name in ("A", "B", "C", "D"):
+        setattr(module, name, hdl21.Input())
+    for name in ("VGND", "VNB", "VPB", "VPWR"):
+        setattr(module, name, hdl21.Inout())
+    module.Y = hdl21.Output()
+    series(module, "n", 0.42, module.Y, ["A", "B"], module.VGND, "y")
+    with pytest.raises(ValueError, match="name its nodes"):
+        series(module, "n", 0.42, module.Y, ["C", "D"], module.VGND, "y")

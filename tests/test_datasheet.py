@@ -143,3 +143,34 @@ def test_datasheet_of_a_state_cell_gives_each_arc_its_condition(tmp_path):
     assert "| D0 | Z | rise | `D1 & D2 & D3` | 300.0 |" in text
     assert "| D3 | Z | fall | `!D0 & !D1 & !D2` | 400.0 |" in text
     assert "20 transistors" in text
+
+
+def binate_library(tmp_path, monkeypatch, senses):
+    """A two-input cell whose S moves Y by the given senses, written and read back."""
+    from ifripple.cells import FUNCTIONS, CellFunction
+    from ifripple.char import liberty
+    from ifripple.char.simulate import LOADS, SLEWS
+    monkeypatch.setitem(FUNCTIONS, "test_xor", CellFunction(inputs=["A", "S"], outputs={"Y": "A ^ S"},
+                                                            about="test xor"))
+    grid = [[0.1 + 0.01 * j for j in range(len(LOADS))] for _ in SLEWS]
+
+    def entry(pin, sense):
+        tables = {"delay": grid, "slew": grid, "energy": grid}
+        return {"pin": pin, "output": "Y", "sense": sense, "rise": tables, "fall": tables}
+
+    data = {"area": 1.0, "inputs": {"A": (0.001, 0.001), "S": (0.001, 0.001)}, "leakage": [("!A & !S", 0.1)],
+            "arcs": [entry("A", "positive_unate")] + [entry("S", sense) for sense in senses], "constraints": {}}
+    path = tmp_path / "x.lib"
+    path.write_text(liberty.library("x", {"vdd": 1.8, "temp": 25, "name": "tt"}, {"test_xor": data}))
+    return {"tt": (str(path), "tt", read_library(str(path)))}
+
+
+def test_datasheet_names_the_inputs_of_both_senses(tmp_path, monkeypatch):
+    libraries = binate_library(tmp_path, monkeypatch, ["positive_unate", "negative_unate"])
+    text = datasheet.page("test_xor", 1.0, 5.1, 0.46, 4, libraries)
+    assert "either way (S to Y)" in text
+
+
+def test_datasheet_of_unate_inputs_has_no_such_note(tmp_path, monkeypatch):
+    libraries = binate_library(tmp_path, monkeypatch, ["positive_unate"])
+    assert "either way" not in datasheet.page("test_xor", 1.0, 5.1, 0.46, 4, libraries)

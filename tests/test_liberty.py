@@ -313,3 +313,43 @@ def test_sta_and_yosys_read_a_state_cell(tmp_path, celement):
     result = subprocess.run([yosys, "-q", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True,
                             cwd=tmp_path)
     assert result.returncode == 0 and "Warning" not in result.stdout + result.stderr, result.stderr
+
+
+# an input that moves the output either way
+
+@pytest.fixture
+def mux(monkeypatch):
+    monkeypatch.setitem(FUNCTIONS, "test_mux", CellFunction(
+        inputs=["A", "S"], outputs={"Y": "(A & ~S) | (~A & S)"}, about="test xor"))
+    return "test_mux"
+
+
+def sensed(sense, delay, energy):
+    entry = arc("S", "Y", slews_reaching(0.05))
+    entry["sense"] = sense
+    entry["rise"]["delay"] = entry["fall"]["delay"] = table(lambda i, j: delay + 0.001 * j)
+    entry["rise"]["energy"] = entry["fall"]["energy"] = table(lambda i, j: energy)
+    return entry
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_senses_are_two_timing_groups_and_read_as_the_slower(tmp_path, mux, order):
+    pair = [sensed("positive_unate", 0.2, 0.004), sensed("negative_unate", 0.1, 0.002)][::order]
+    entry = data(pair + [arc("A", "Y", slews_reaching(0.05))])
+    entry["inputs"] = {"A": (0.002, 0.002), "S": (0.003, 0.003)}
+    path, read = write_and_read(tmp_path, mux, entry)
+    text = path.read_text()
+    assert text.count('related_pin : "S";') == 3      # two timing groups, one internal_power
+    assert read["arcs"][("S", "Y")]["cell_rise"][0][0] == pytest.approx(0.2)
+    assert read["arcs"][("S", "Y")]["rise_power"][0][0] == pytest.approx(0.003)
+    assert sorted(read["senses"][("S", "Y")]) == ["negative_unate", "positive_unate"]
+
+
+def test_two_senses_on_different_grids_fail():
+    with pytest.raises(LibertyError, match="different grids"):
+        liberty._slower([[0.1, 0.2]], [[0.1, 0.2, 0.3]])
+
+
+def test_slower_takes_each_larger_entry_in_either_order():
+    first, second = [[0.1, 0.4]], [[0.3, 0.2]]
+    assert liberty._slower(first, second) == liberty._slower(second, first) == [[0.3, 0.4]]

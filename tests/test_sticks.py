@@ -364,3 +364,90 @@ def test_missing_stick_writes_nothing(tmp_path, capsys):
     assert run_sticks(case("no_such_cell"), out=out) == 1
     assert not out.exists()
     assert "cannot read" in capsys.readouterr().err
+
+
+# taps among devices
+
+def test_tap_slice_ties_the_wells_between_devices():
+    layout = compiled("tap_slice")
+    assert layout.transistors == 4
+    taps = {s.kind: s for s in layout.shapes if s.layer == "tap"}
+    assert sorted(taps) == ["ntap", "ptap"]
+    islands = {s.kind: s for s in layout.shapes if s.layer == "island"}
+    for kind, tap in taps.items():
+        island = islands[kind]
+        assert island.x0 <= tap.x0 - rule("nsd.5a") + 1e-9 and island.x1 >= tap.x1 + rule("nsd.5a") - 1e-9
+        assert island.x1 - island.x0 >= rule("nsd.1") - 1e-9
+        assert island.y1 >= tap.y1 + rule("nsd.5a") - 1e-9
+
+    # the ntap's island meets the n rows' band; the ptap's keeps off the cell's edge by a full enclosure
+    assert islands["ntap"].y0 == pytest.approx(template.NWELL_BOTTOM)
+    assert islands["ptap"].y0 >= template.ISLAND_EDGE - 1e-9
+    assert taps["ptap"].y0 - islands["ptap"].y0 >= rule("nsd.5a") - 1e-9
+
+    # the bodies' nets are not routed, and the wells keep their labels
+    stick = read(case("tap_slice"))
+    assert not any(token.net in ("VPB", "VNB") for row in stick.rows if row.kind == "m" for token in row.tokens)
+    assert {s.net for s in layout.shapes if s.layer == "li" and s.net in ("VPB", "VNB")} == {"VPB", "VNB"}
+
+
+def test_tap_slice_with_a_gate_stops():
+    error = stops("tap_slice_gate", "tap slice with a gate in column 5")
+    assert error.line == 9
+
+
+def test_tap_slice_keeps_the_slices_apart_in_either_order():
+    layout = compiled("tap_slice")
+    gates = sorted(s.x0 for s in layout.shapes if s.layer == "gate")
+    tap = next(s for s in layout.shapes if s.layer == "tap" and s.kind == "ntap")
+    left = [x for x in gates if x < tap.x0]
+    right = [x for x in gates if x > tap.x1]
+    assert len(left) == len(right) == 2
+
+
+# pads of one net side by side
+
+def pads(layout, net):
+    return sorted((s for s in layout.shapes if s.layer == "met1" and s.net == net and s.column is not None
+                   and s.row is not None), key=lambda s: s.x0)
+
+
+def test_flat_pads_side_by_side_leave_no_notch():
+    from ifripple.sticks.compile import _open
+    layout = compiled("pad_gap")
+    left, right = [pad for pad in pads(layout, "M") if pad.x1 - pad.x0 > rule("m1.1")][:2]
+    box = (left.x1, max(left.y0, right.y0), right.x0, min(left.y1, right.y1))
+    assert box[2] > box[0]
+    assert not _open(box, [s for s in layout.shapes if s.layer == "met1" and s.net == "M"])
+
+
+def pad(x0, x1, net="M", column=2):
+    from ifripple.sticks.compile import Shape
+    return Shape("met1", x0, 1.0, x1, 1.3, net=net, row=4, column=column)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pad_gap_just_under_the_spacing_is_filled(order):
+    from ifripple.sticks.compile import _pad_gaps
+    space = rule("m1.2")
+    shapes = [pad(0.0, 0.3, column=2), pad(0.3 + space - 0.005, 0.6 + space, column=3)][::order]
+    fill = _pad_gaps(shapes)
+    assert len(fill) == 1 and fill[0].x1 - fill[0].x0 == pytest.approx(space - 0.005)
+
+
+def test_pad_gap_at_the_spacing_is_left():
+    from ifripple.sticks.compile import _pad_gaps
+    space = rule("m1.2")
+    assert _pad_gaps([pad(0.0, 0.3, column=2), pad(0.3 + space, 0.6 + space, column=3)]) == []
+
+
+def test_pad_gap_of_other_nets_or_far_columns_is_left():
+    from ifripple.sticks.compile import _pad_gaps
+    assert _pad_gaps([pad(0.0, 0.3, column=2), pad(0.37, 0.6, net="N", column=3)]) == []
+    assert _pad_gaps([pad(0.0, 0.3, column=2), pad(0.37, 0.6, column=4)]) == []
+
+
+def test_pad_gap_already_bridged_is_left():
+    from ifripple.sticks.compile import Shape, _pad_gaps
+    run = Shape("met1", 0.0, 1.0, 0.6, 1.3, net="M", row=4)
+    assert _pad_gaps([pad(0.0, 0.3, column=2), pad(0.37, 0.6, column=3), run]) == []

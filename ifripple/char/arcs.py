@@ -157,13 +157,9 @@ def arcs(name):
     found = []
     for output, expression in cell.outputs.items():
         for pin in clocks_of(name) or cell.inputs:
-            arc = _arc(name, cell, clock, pin, output, expression, False)
-            if arc:
-                found.append(arc)
+            found += _arcs(name, cell, clock, pin, output, expression, False)
         for pin in cell.evaluate_inputs:
-            arc = _arc(name, cell, clock, pin, output, expression, True)
-            if arc:
-                found.append(arc)
+            found += _arcs(name, cell, clock, pin, output, expression, True)
     return found
 
 
@@ -236,9 +232,11 @@ def _state_arcs(name):
     return found
 
 
-def _arc(name, cell, clock, pin, output, expression, rise_only):
-    side = []
-    senses = set()
+def _arcs(name, cell, clock, pin, output, expression, rise_only):
+    """The pin's arcs into the output: one, or in a static cell an input that moves the output
+    either way by the other inputs, two, one of each sense, each with its own side states, as
+    sky130_fd_sc_hd's xor2 and mux2 have them."""
+    side = {"positive_unate": [], "negative_unate": []}
     for values in states(name):
         if values[pin] != 0 or (rise_only and values[clock] != 1):
             continue
@@ -249,13 +247,11 @@ def _arc(name, cell, clock, pin, output, expression, rise_only):
         high_out = evaluate(expression, high)
         if low_out == high_out:
             continue
-        senses.add("positive_unate" if high_out > low_out else "negative_unate")
-        side.append(tuple((k, v) for k, v in values.items() if k != pin))
-    if not side:
-        return None
-    if len(senses) != 1:
+        sense = "positive_unate" if high_out > low_out else "negative_unate"
+        side[sense].append(tuple((k, v) for k, v in values.items() if k != pin))
+    senses = [sense for sense, found in side.items() if found]
+    if len(senses) > 1 and clock:
         raise ValueError(f"{name}: {pin} to {output} is not unate")
-    sense = senses.pop()
-    if rise_only and sense != "positive_unate":
+    if rise_only and senses and senses != ["positive_unate"]:
         raise ValueError(f"{name}: evaluate input {pin} lowers {output}; a domino output may only rise")
-    return Arc(name, pin, output, sense, tuple(side), rise_only)
+    return [Arc(name, pin, output, sense, tuple(side[sense]), rise_only) for sense in senses]

@@ -56,6 +56,11 @@ def statetable(name):
     return lines
 
 
+def _mean(tables):
+    """Entry by entry, the mean of tables of one grid."""
+    return [[sum(values) / len(values) for values in zip(*rows)] for rows in zip(*tables)]
+
+
 def _power(value):
     """nW, printed with no negative zero."""
     return f"{round(value, 6) + 0.0:.6f}"
@@ -185,22 +190,39 @@ def _cell(name, data):
                   f"        max_transition : {MAX_TRANSITION:.3f};",
                   "        related_power_pin : \"VPWR\";",
                   "        related_ground_pin : \"VGND\";"]
+        related = {}
         for arc in data["arcs"]:
-            if arc["output"] != output:
+            if arc["output"] == output:
+                related.setdefault(arc["pin"], []).append(arc)
+        for pin, group in related.items():
+            for arc in group:
+                edges = [edge for edge in ("rise", "fall") if edge in arc]
+                if not edges:
+                    raise ValueError(f"{name}: the arc from {pin} to {output} has no edge")
+                condition = [f"when : \"{arc['when']}\";", f"sdf_cond : \"{arc['when']}\";"] if "when" in arc else []
+                timing = [f"related_pin : \"{pin}\";", f"timing_sense : {arc['sense']};",
+                          "timing_type : combinational;"] + condition
+                for edge in edges:
+                    timing += _table(f"cell_{edge}", "delay_template", arc[edge]["delay"], loads)
+                    timing += _table(f"{edge}_transition", "delay_template", arc[edge]["slew"], loads)
+                lines += ["        timing () {"] + ["            " + t for t in timing] + ["        }"]
+
+                # a state-holding cell's arc: the energy of its one edge, under its condition
+                if condition:
+                    power = [f"related_pin : \"{pin}\";"] + condition[:1]
+                    for edge in edges:
+                        power += _table(f"{edge}_power", "energy_template", arc[edge]["energy"], loads)
+                    lines += ["        internal_power () {"] + ["            " + t for t in power] + ["        }"]
+            if any("when" in arc for arc in group):
                 continue
-            edges = [edge for edge in ("rise", "fall") if edge in arc]
-            if not edges:
-                raise ValueError(f"{name}: the arc from {arc['pin']} to {output} has no edge")
-            condition = [f"when : \"{arc['when']}\";", f"sdf_cond : \"{arc['when']}\";"] if "when" in arc else []
-            timing = [f"related_pin : \"{arc['pin']}\";", f"timing_sense : {arc['sense']};",
-                      "timing_type : combinational;"] + condition
-            for edge in edges:
-                timing += _table(f"cell_{edge}", "delay_template", arc[edge]["delay"], loads)
-                timing += _table(f"{edge}_transition", "delay_template", arc[edge]["slew"], loads)
-            lines += ["        timing () {"] + ["            " + t for t in timing] + ["        }"]
-            power = [f"related_pin : \"{arc['pin']}\";"] + condition[:1]
-            for edge in edges:
-                power += _table(f"{edge}_power", "energy_template", arc[edge]["energy"], loads)
+
+            # One internal_power a related pin: readers add up every group of a pin, so the two
+            # senses of an input that moves the output either way give the mean of their energies.
+            power = [f"related_pin : \"{pin}\";"]
+            for edge in ("rise", "fall"):
+                if all(edge in arc for arc in group):
+                    power += _table(f"{edge}_power", "energy_template", _mean([arc[edge]["energy"] for arc in group]),
+                                    loads)
             lines += ["        internal_power () {"] + ["            " + t for t in power] + ["        }"]
         lines.append("    }")
     lines.append("}")
@@ -277,7 +299,7 @@ def read_library(path):
             raise LibertyError(f"{path}: {cell}: no area")
         leakage = re.search(r"cell_leakage_power : ([0-9.eE+-]+);", body)
         entry = {"area": float(area.group(1)), "leakage": float(leakage.group(1)) if leakage else None,
-                 "pins": {}, "arcs": {}, "constraints": {}, "loads": None}
+                 "pins": {}, "arcs": {}, "senses": {}, "constraints": {}, "loads": None}
         grids = set()
         for pin, pin_body in blocks(body, r'\bpin \("([^"]+)"\) \{'):
             direction = re.search(r'direction : "(\w+)";', pin_body)
@@ -305,9 +327,15 @@ def read_library(path):
                         raise LibertyError(f"{path}: {cell}/{pin}: timing from {related.group(1)} without "
                                            "cell_rise or cell_fall")
 
-                    # a state-holding cell times each edge of a pin in a group of its own
-                    entry["arcs"].setdefault((related.group(1), pin), {}).update(
-                        {kind: rows for kind, (_, _, rows) in found.items()})
+                    # A state-holding cell times each edge of a pin in a group of its own; an input
+                    # that moves an output either way has a group of each sense, of which the
+                    # reader keeps the slower entry.
+                    arc = entry["arcs"].setdefault((related.group(1), pin), {})
+                    sense = re.search(r"timing_sense : (\w+);", group)
+                    if sense:
+                        entry["senses"].setdefault((related.group(1), pin), []).append(sense.group(1))
+                    for kind, (_, _, rows) in found.items():
+                        arc[kind] = _slower(arc[kind], rows) if kind in arc else rows
                     grids.update(tuple(index_2) for _, index_2, _ in found.values())
         if len(grids) > 1:
             raise LibertyError(f"{path}: {cell}: tables over {len(grids)} load grids; this writer gives a cell one")
@@ -317,6 +345,14 @@ def read_library(path):
     if not cells:
         raise LibertyError(f"{path}: no cells")
     return cells
+
+
+def _slower(first, second):
+    """Entry by entry, the larger of two tables of one grid: an input that moves the output
+    either way has a timing group of each sense, and readers take the slower."""
+    if len(first) != len(second) or any(len(a) != len(b) for a, b in zip(first, second)):
+        raise LibertyError("two timing groups of one related pin on different grids")
+    return [[max(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(first, second)]
 
 
 def read_constraints(path):

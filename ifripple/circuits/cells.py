@@ -23,24 +23,33 @@ ifr_fill_4 = filler("ifr_fill_4")
 ifr_fill_8 = filler("ifr_fill_8")
 
 
-@h.module
-class ifr_cdone:
-    CT, CF = h.Inputs(2)
-    VGND, VNB, VPB, VPWR = h.Inouts(4)
-    D = h.Output()
+def or2(name, inputs, output, nor_widths, driver_widths):
+    """A static OR of two inputs: a NOR2 and an inverter that drives the output."""
+    m = h.Module(name=name)
+    for pin in inputs:
+        setattr(m, pin, h.Input())
+    for port in ("VGND", "VNB", "VPB", "VPWR"):
+        setattr(m, port, h.Inout())
+    setattr(m, output, h.Output())
+    m.nor = h.Signal()
+    m.stack = h.Signal()
+    first, second = (getattr(m, pin) for pin in inputs)
 
-    nor = h.Signal()
-    stack = h.Signal()
+    # NOR of the inputs
+    nfet_width, pfet_width = nor_widths
+    m.add(nfet(nfet_width)(d=m.nor, g=first, s=m.VGND, b=m.VNB), name=f"nor_nfet_{inputs[0].lower()}")
+    m.add(nfet(nfet_width)(d=m.nor, g=second, s=m.VGND, b=m.VNB), name=f"nor_nfet_{inputs[1].lower()}")
+    m.add(pfet(pfet_width)(d=m.stack, g=first, s=m.VPWR, b=m.VPB), name=f"nor_pfet_{inputs[0].lower()}")
+    m.add(pfet(pfet_width)(d=m.nor, g=second, s=m.stack, b=m.VPB), name=f"nor_pfet_{inputs[1].lower()}")
 
-    # NOR of the rails
-    nor_nfet_ct = nfet(0.36)(d=nor, g=CT, s=VGND, b=VNB)
-    nor_nfet_cf = nfet(0.36)(d=nor, g=CF, s=VGND, b=VNB)
-    nor_pfet_ct = pfet(0.84)(d=stack, g=CT, s=VPWR, b=VPB)
-    nor_pfet_cf = pfet(0.84)(d=nor, g=CF, s=stack, b=VPB)
+    # output driver
+    nfet_width, pfet_width = driver_widths
+    m.add(nfet(nfet_width)(d=getattr(m, output), g=m.nor, s=m.VGND, b=m.VNB), name="driver_nfet")
+    m.add(pfet(pfet_width)(d=getattr(m, output), g=m.nor, s=m.VPWR, b=m.VPB), name="driver_pfet")
+    return m
 
-    # Output inverter
-    inverter_nfet = nfet(0.36)(d=D, g=nor, s=VGND, b=VNB)
-    inverter_pfet = pfet(0.84)(d=D, g=nor, s=VPWR, b=VPB)
+
+ifr_cdone = or2("ifr_cdone", ("CT", "CF"), "D", (0.36, 0.84), (0.36, 0.84))
 
 
 def inverter(module, input_net, output_net, fingers, nfet_width, pfet_width, prefix):
@@ -243,24 +252,9 @@ class ifr_logic:
 domino_rail(ifr_logic, "X_L", "L", [["AT", "BT", "FAND"], [("AT", "BT"), "FOR"], ["XT", "FXOR"]], "l")
 
 
-@h.module
-class ifr_outmux:
-    S, L = h.Inputs(2)
-    VGND, VNB, VPB, VPWR = h.Inouts(4)
-    Y = h.Output()
-
-    nor = h.Signal()
-    stack = h.Signal()
-
-    # NOR of the results, at the rows' widths: nfets 0.65, pfets 1.5
-    nor_nfet_s = nfet(0.65)(d=nor, g=S, s=VGND, b=VNB)
-    nor_nfet_l = nfet(0.65)(d=nor, g=L, s=VGND, b=VNB)
-    nor_pfet_s = pfet(1.5)(d=stack, g=S, s=VPWR, b=VPB)
-    nor_pfet_l = pfet(1.5)(d=nor, g=L, s=stack, b=VPB)
-
-    # Driver for Y's 50 fF, two fingers in each row
-    driver_nfet = nfet(1.3)(d=Y, g=nor, s=VGND, b=VNB)
-    driver_pfet = pfet(3.0)(d=Y, g=nor, s=VPWR, b=VPB)
+# Y = S | L: the NOR at the rows' widths, nfets 0.65 and pfets 1.5, and a driver of two fingers in
+# each row for Y's 50 fF
+ifr_outmux = or2("ifr_outmux", ("S", "L"), "Y", (0.65, 1.5), (1.3, 3.0))
 
 
 # Precharge drivers, sized for the clock loads of nine slices of ifr_alu8 (Cells, The precharge
@@ -466,6 +460,142 @@ def ctree() -> h.Module:
 ifr_ctree = ctree()
 
 
+# Opcode decoder, Table 1 of the Garside paper (ifripple.alu.controls). Its channel fits eight met1 rows
+# only beside pfets no wider than 0.5 um, so the gates are drawn at 0.42 and 0.5 um and each driver's
+# pfet is two fingers. A driver's load is a control line across the macro's 9 columns: the receivers'
+# pins in the tt Liberty and 232 um of met1 at 0.085 fF/um from the kit's technology LEF, 20 to 29 fF
+# (doc/cells.md, Decoder loads). SLEWS_TBD
+DECODER_LOGIC = (0.42, 0.5)
+DECODER_DRIVER = (0.42, 1.0)
+
+
+def series(module, kind, width, top, gates, bottom, prefix, inner=()):
+    """Fets of one kind in series from top to bottom, gated in order; inner nodes by the names
+    given, else by the prefix."""
+    m = module
+    fet, body = (nfet, m.VNB) if kind == "n" else (pfet, m.VPB)
+    nodes = [top]
+    for index in range(1, len(gates)):
+        if index - 1 < len(inner):
+            name = inner[index - 1]
+        else:
+            name = f"{prefix}_{kind}{index}"
+            if name in m.signals:
+                raise ValueError(f"{m.name}: a second chain of {prefix} would share {name}; name its nodes")
+        if name not in m.signals:
+            m.add(h.Signal(name=name))
+        nodes.append(m.signals[name])
+    nodes.append(bottom)
+    for index, gate in enumerate(gates):
+        m.add(fet(width)(d=nodes[index], g=getattr(m, gate), s=nodes[index + 1], b=body),
+              name=f"{prefix}_{kind}fet_{gate.lower()}")
+
+
+def opdec() -> h.Module:
+    """The decoder's eleven control lines from OP0 to OP3 and CIN."""
+    m = h.Module(name="ifr_opdec")
+    for name in ("OP0", "OP1", "OP2", "OP3", "CIN"):
+        setattr(m, name, h.Input())
+    for name in ("VGND", "VNB", "VPB", "VPWR"):
+        setattr(m, name, h.Inout())
+    for name in ("APOS", "ANEG", "AZERO", "BPOS", "BNEG", "ADD", "LOG", "FAND", "FOR", "FXOR", "CSEL"):
+        setattr(m, name, h.Output())
+    internal = ("OP0_N", "OP1_N", "OP2_N", "UPPER_N", "UPPER", "AND_EOR", "ACOMP", "ACOMP_N", "AZERO_N",
+                "APOS_N", "BCOMP", "BCOMP_N", "LOG_N", "ADD_N", "FXOR_N", "FOR_N", "FAND_N", "CSEL_N")
+    for name in internal:
+        setattr(m, name, h.Signal())
+    n, p = DECODER_LOGIC
+    ground, power = m.VGND, m.VPWR
+
+    def inverter_of(source, target, size=DECODER_LOGIC):
+        prefix = target.lower()
+        m.add(nfet(size[0])(d=getattr(m, target), g=getattr(m, source), s=ground, b=m.VNB),
+              name=f"{prefix}_nfet")
+        m.add(pfet(size[1])(d=getattr(m, target), g=getattr(m, source), s=power, b=m.VPB),
+              name=f"{prefix}_pfet")
+
+    def nand(inputs, output):
+        prefix = output.lower()
+        series(m, "n", n, getattr(m, output), inputs, ground, prefix)
+        for gate in inputs:
+            series(m, "p", p, power, [gate], getattr(m, output), prefix)
+
+    def nor(inputs, output):
+        prefix = output.lower()
+        series(m, "p", p, getattr(m, output), inputs, power, prefix)
+        for gate in inputs:
+            series(m, "n", n, getattr(m, output), [gate], ground, prefix)
+
+    # one inverter an input, where its complement is read
+    for bit in ("OP0", "OP1", "OP2"):
+        inverter_of(bit, bit + "_N")
+
+    # shared terms: UPPER is OP3 & OP2 (ORR, MOV, BIC, MVN), AND_EOR is !OP2 & !OP1 (AND, EOR, TST, TEQ)
+    nand(["OP3", "OP2"], "UPPER_N")
+    inverter_of("UPPER_N", "UPPER")
+    nor(["OP2", "OP1"], "AND_EOR")
+
+    # A operand: ACOMP for RSB and RSC, AZERO for MOV and MVN, APOS otherwise
+    nor(["OP3", "OP1_N", "OP0_N"], "ACOMP")
+    inverter_of("ACOMP", "ACOMP_N")
+    nand(["UPPER", "OP0"], "AZERO_N")
+    nand(["ACOMP_N", "AZERO_N"], "APOS_N")
+
+    # B operand: BCOMP = OP1 & (!OP0 | UPPER), for SUB, SBC, CMP, BIC and MVN
+    bcomp, pull = m.BCOMP, h.Signal(name="bcomp_pull")
+    m.add(pull)
+    series(m, "n", n, bcomp, ["OP1_N"], ground, "bcomp")
+    series(m, "n", n, bcomp, ["OP0", "UPPER_N"], ground, "bcomp")
+    series(m, "p", p, bcomp, ["OP1_N"], pull, "bcomp")
+    series(m, "p", p, pull, ["UPPER_N"], power, "bcomp")
+    series(m, "p", p, pull, ["OP0"], power, "bcomp")
+    inverter_of("BCOMP", "BCOMP_N")
+
+    # operation class: ADD = !(UPPER | AND_EOR)
+    nor(["UPPER", "AND_EOR"], "LOG_N")
+    inverter_of("LOG_N", "ADD_N")
+
+    # function: FXOR in AND_EOR with OP0; FOR = UPPER & (!OP1 | OP0); FAND in the logical rest
+    nand(["AND_EOR", "OP0"], "FXOR_N")
+    for_n, node = m.FOR_N, h.Signal(name="for_pull")
+    m.add(node)
+    series(m, "n", n, for_n, ["UPPER"], node, "for")
+    series(m, "n", n, node, ["OP1_N"], ground, "for")
+    series(m, "n", n, node, ["OP0"], ground, "for")
+    series(m, "p", p, for_n, ["UPPER"], power, "for")
+    series(m, "p", p, power, ["OP1_N", "OP0"], for_n, "for")
+    nand(["ADD_N", "FOR_N", "FXOR_N"], "FAND_N")
+
+    # Carry-in: CSEL = !UPPER & (CIN | !OP2) & (ACOMP | BCOMP | OP2 & OP0). Within opcodes 0 to B the
+    # last term is 1 for 2, 3, 5, 6, 7 and A and 0 for 0, 1, 4, 8, 9 and B, so CSEL is 1 for SUB, RSB
+    # and CMP, CIN for ADC, SBC and RSC. ACOMP and BCOMP enter alike, so swapping them leaves CSEL.
+    csel_n = m.CSEL_N
+    for name in ("csel_upper", "csel_carry", "csel_operand", "csel_complement"):
+        m.add(h.Signal(name=name))
+    upper, carry = m.signals["csel_upper"], m.signals["csel_carry"]
+    operand, complement = m.signals["csel_operand"], m.signals["csel_complement"]
+    series(m, "n", n, upper, ["UPPER_N"], ground, "csel")
+    series(m, "n", n, carry, ["CIN"], upper, "csel")
+    series(m, "n", n, carry, ["OP2_N"], upper, "csel")
+    series(m, "n", n, csel_n, ["ACOMP"], carry, "csel")
+    series(m, "n", n, csel_n, ["BCOMP"], carry, "csel")
+    series(m, "n", n, csel_n, ["OP0", "OP2"], carry, "csel", inner=["csel_operand"])
+    series(m, "p", p, csel_n, ["UPPER_N"], power, "csel")
+    series(m, "p", p, power, ["CIN", "OP2_N"], csel_n, "csel", inner=["csel_carry_pull"])
+    series(m, "p", p, power, ["ACOMP", "BCOMP"], complement, "csel", inner=["csel_operand_pull"])
+    series(m, "p", p, complement, ["OP0"], csel_n, "csel")
+    series(m, "p", p, complement, ["OP2"], csel_n, "csel")
+
+    # drivers of the control lines
+    for output, source in (("ANEG", "ACOMP_N"), ("AZERO", "AZERO_N"), ("APOS", "APOS_N"), ("BPOS", "BCOMP"),
+                           ("BNEG", "BCOMP_N"), ("ADD", "ADD_N"), ("LOG", "LOG_N"), ("FAND", "FAND_N"),
+                           ("FOR", "FOR_N"), ("FXOR", "FXOR_N"), ("CSEL", "CSEL_N")):
+        inverter_of(source, output, DECODER_DRIVER)
+    return m
+
+
+ifr_opdec = opdec()
+
 CELLS = {
     module.name: module
     for module in (
@@ -490,5 +620,6 @@ CELLS = {
         ifr_ctree,
         ifr_pcbuf,
         ifr_donesel,
+        ifr_opdec,
     )
 }

@@ -7,7 +7,7 @@ column where both rows carry the same net is one line through the whole channel.
 holds an n-row net and a different p-row net, the first must run in a lower row than the second.
 """
 
-from ifripple.sticks.parse import Row, StickError, Token, is_gate_column
+from ifripple.sticks.parse import RAILS, Row, StickError, Token, is_gate_column
 
 LOW, HIGH, FULL = "n", "p", "full"
 
@@ -175,7 +175,7 @@ def expand_all(stick):
         if upper.kind not in ("p", "n") or lower.kind != "n":
             raise StickError(stick.path, row.line, "a channel runs between a p or n row above and an n row below")
         elsewhere = _met_elsewhere(stick, upper, lower)
-        routed = route(stick.path, row.line, upper, lower, set(stick.ports), pinned=pinned,
+        routed = route(stick.path, row.line, upper, lower, set(stick.ports), rails=RAILS, pinned=pinned,
                        elsewhere=elsewhere)
         half = (len(routed) + 1) // 2 if upper.kind == "p" else 0
         for k, new in enumerate(routed):

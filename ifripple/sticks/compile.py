@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass, field
 
+import gdstk
+
 from ifripple import template
 from ifripple.sticks.parse import DIFFUSION_KINDS, StickError, is_gate_column
 from ifripple.tech import GRID, rule, snap
@@ -170,7 +172,7 @@ def resolve(stick):
             gate = is_gate_column(c)
             text = token.text
             if row.kind in DIFFUSION_KINDS:
-                if row.kind in ("ntap", "ptap"):
+                if row.kind in ("ntap", "ptap") or token.tap:
                     if gate and text not in (".", "|"):
                         raise StickError(stick.path, row.line, f"tap row with a gate in column {c}")
                     if not gate and text == "~":
@@ -356,18 +358,25 @@ def token_shapes(stick, r, c, cell, height, lengths, flat=False):
     def add(layer, x0, y0, x1, y1, net=None, group=None, kind=None):
         shapes.append(Shape(layer, x0, y0, x1, y1, net, group, kind, r, c))
 
-    if row.kind in ("ntap", "ptap"):
+    tap = row.tokens[c].tap
+    if row.kind in ("ntap", "ptap") or tap:
         if cell.contact:
-            width = row.width
+            width = row.tokens[c].width or row.width
             least = LICON + 2 * rule("licon.7")
             if width < least - 1e-9:
                 raise StickError(stick.path, row.line, f"tap {width} um is under {least:.3f} um (licon.7)")
             if LICON * width < rule("nsd.10b") - 1e-9:
                 raise StickError(stick.path, row.line, f"tap area under {rule('nsd.10b')} um2 (nsd.10b)")
             middle = width / 2
-            add("tap", -HALF_LICON, 0, HALF_LICON, width, group=("diffusion", cell.segment), kind=row.kind)
+            add("tap", -HALF_LICON, 0, HALF_LICON, width, group=("diffusion", cell.segment), kind=tap or row.kind)
             add("licon", -HALF_LICON, middle - HALF_LICON, HALF_LICON, middle + HALF_LICON)
             add("li", -LI_HALF, middle - LI_PAD_HALF_Y, LI_HALF, middle + LI_PAD_HALF_Y, net=cell.li)
+
+            # a tap among devices carries its implant in an island over it alone
+            if tap:
+                reach = rule("nsd.5a")
+                half = max(HALF_LICON + reach, template.ISLAND_MIN / 2)
+                add("island", -half, -reach, half, width + reach, kind=tap)
         elif cell.li:
             add("li", -LI_HALF, 0, LI_HALF, height, net=cell.li)
         if cell.poly:
@@ -581,6 +590,7 @@ def compile_stick(stick):
         base[r] = round(template.HEIGHT - p_bases[r] - heights[r], 3)
         placed[r] = [shape.moved(dy=base[r]) for shape in flat[r]]
 
+    _join_islands(placed, p_rows)
     _check_parts(stick, placed, n_rows, p_rows)
     _check_bands(stick, placed)
 
@@ -590,9 +600,19 @@ def compile_stick(stick):
     layout.shapes.extend(_npc_fill([shape for r in placed for shape in placed[r] if shape.layer == "npc"]))
     layout.shapes.extend(_same_net_fill(layout.shapes))
     layout.shapes.extend(_joins(stick, grid, xs, placed, lengths, flat_pads))
+    layout.shapes.extend(_pad_gaps(layout.shapes))
     layout.transistors = sum(1 for r in range(len(rows)) for c in range(stick.columns) if grid[r][c].gate)
     _labels(stick, grid, placed, layout)
     return layout
+
+
+def _join_islands(placed, p_rows):
+    """An ntap among devices sits at the well side of its row; its island reaches down to the well
+    line, where the band of the n rows' implant meets it, so that no gap narrower than nsd.2 is left."""
+    for r in p_rows:
+        for shape in placed[r]:
+            if shape.layer == "island" and shape.kind == "ntap" and shape.column is not None:
+                shape.y0 = min(shape.y0, template.NWELL_BOTTOM)
 
 
 def _row_extras(stick, r, grid, xs, height, width):
@@ -671,6 +691,38 @@ def _same_net_fill(shapes):
                     continue
                 fill.append(Shape(layer, left, low, right, high, net=a.net, column=a.column))
     return fill
+
+
+def _pad_gaps(shapes):
+    """Fill the gap between pads of one net in neighbouring columns of a row, as where a flat run
+    meets a contact and the gate beside it, where the run alone would leave a notch."""
+    fill = []
+    for layer in ("li", "met1"):
+        space = rule(_FILL_SPACING[layer])
+        pieces = [s for s in shapes if s.layer == layer and s.net is not None]
+        pads = [s for s in pieces if s.row is not None and s.column is not None]
+        for i, a in enumerate(pads):
+            for b in pads[i + 1:]:
+                if a.net != b.net or a.row != b.row or abs(a.column - b.column) != 1:
+                    continue
+                gap_x = _gap(a.x0, a.x1, b.x0, b.x1)
+                if _gap(a.y0, a.y1, b.y0, b.y1) >= 0 or not 1e-6 < gap_x < space - 1e-6:
+                    continue
+                gap = (min(a.x1, b.x1), max(a.y0, b.y0), max(a.x0, b.x0), min(a.y1, b.y1))
+                if _open(gap, [c for c in pieces + fill if c.net == a.net]):
+                    fill.append(Shape(layer, *gap, net=a.net, row=a.row))
+    return fill
+
+
+def _open(box, shapes):
+    """Whether some of the box lies outside every shape."""
+    rest = [gdstk.rectangle(box[:2], box[2:])]
+    for shape in shapes:
+        rest = gdstk.boolean(rest, [gdstk.rectangle((shape.x0, shape.y0), (shape.x1, shape.y1))], "not",
+                             precision=1e-4)
+        if not rest:
+            return False
+    return any(polygon.area() > 1e-8 for polygon in rest)
 
 
 def _check_parts(stick, placed, n_rows, p_rows):

@@ -92,7 +92,8 @@ def build_cell(layout):
     for net, y in (("VGND", 0.0), ("VPWR", height)):
         cell.add(gdstk.Label(net, (round(width / 2, 3), y), layer=number, texttype=datatype))
         cell.add(_rect(0, y - half_rail, width, y + half_rail, "met1.pin"))
-    if not any(shape.layer == "tap" for shape in layout.shapes):
+    # the tap cell ties its wells to the rails; a cell of devices names its wells, taps or not
+    if layout.transistors or not any(shape.layer == "tap" for shape in layout.shapes):
         mark = rule("li.1") / 2
         middle = round(width / 2, 3)
         number, datatype = LAYERS["nwell.label"]

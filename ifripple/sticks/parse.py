@@ -34,6 +34,7 @@ class Token:
     contact: bool = False  # met1 row: mcon down to li1, '+'
     feed: str = None      # diffusion row: '^' passes through a gap, '~' passes over bare diffusion
     width: float = None   # diffusion row: its slice's width, where slices differ
+    tap: str = None       # diffusion row: ntap or ptap, in a tap slice
 
 
 @dataclass
@@ -196,7 +197,8 @@ def read(path, values=None):
     return stick
 
 
-RAILS = ("VPWR", "VGND")
+# supplies and bodies: never routed, never a misspelling
+RAILS = ("VPWR", "VGND", "VPB", "VNB")
 
 
 def _check_lone_nets(stick):
@@ -276,15 +278,22 @@ def _expand(path, lines, values):
     return out, params, renames
 
 
+# a tap slice stands among slices of devices, an ntap row for the p row and a ptap row for the n row
+TAP_FOR = {"ntap": "p", "ptap": "n"}
+
+
 def _join(path, slices):
     """Slices side by side, a gate column of '.' between neighbours. A p or n row may be of another
-    width in each slice; the row is as tall as its widest."""
-    first = slices[0]
+    width in each slice; the row is as tall as its widest. A slice of tap rows in place of the p and
+    n rows puts well ties among the devices."""
 
     def shape(rows):
-        return [(row.kind, None if row.kind in ("n", "p") else row.width) for row in rows]
+        return [(TAP_FOR.get(row.kind, row.kind), None if row.kind in ("n", "p", "ntap", "ptap") else row.width)
+                for row in rows]
 
-    for other in slices[1:]:
+    devices = [piece for piece in slices if not any(row.kind in TAP_FOR for row in piece)]
+    first = devices[0] if devices else slices[0]
+    for other in slices:
         if shape(other) != shape(first):
             raise StickError(path, other[0].line, "a slice whose rows differ from the first slice's")
     rows = []
@@ -293,10 +302,15 @@ def _join(path, slices):
         for number, piece in enumerate(slices):
             if number:
                 tokens.append(Token(text=".", column=len(tokens)))
+            kind = piece[index].kind
             for token in piece[index].tokens:
                 token.column = len(tokens)
-                if row.kind in ("n", "p"):
+                if kind in ("n", "p", "ntap", "ptap"):
                     token.width = piece[index].width
+                if kind in TAP_FOR and devices:
+                    if is_gate_column(token.column) and token.text not in (".", "|"):
+                        raise StickError(path, piece[index].line, f"tap slice with a gate in column {token.column}")
+                    token.tap = kind
                 tokens.append(token)
         widths = [piece[index].width for piece in slices if piece[index].width is not None]
         width = max(widths) if widths else None

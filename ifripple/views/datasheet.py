@@ -115,6 +115,11 @@ def page(name, width, height, site_width, devices, libraries):
     for corner in corners:
         path, description, _ = libraries[corner]
         lines.append(f"{corner} is lib/{os.path.basename(path)} ({description}).")
+    both = sorted(key for key, senses in entries[corners[0]].get("senses", {}).items() if len(set(senses)) > 1)
+    if both:
+        pairs = ", ".join(f"{pin} to {output}" for pin, output in both)
+        lines.append(f"Inputs that move an output either way ({pairs}) have a timing group of each sense in "
+                     "Liberty; the slower entry of the two is quoted.")
     # a state-holding cell's arcs hold only in the states that let the edge move the output
     conditions = {}
     if function.state:

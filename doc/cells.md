@@ -16,7 +16,7 @@ evaluates. Ports follow sky130_fd_sc_hd: inputs, then VGND VNB VPB VPWR, then ou
 | `ifr_outmux` | S L -> Y | Y = S \| L, static (NOR2 and driver), sized for Y's 50 fF | yes |
 | `ifr_ctree` | D0 D1 D2 D3 -> Z | C-element node of the completion tree: Z rises when all inputs are high, falls when all are low, and holds otherwise; an unused input is tied to a used one | yes |
 | `ifr_pcbuf` | REQ ADD -> PC PCA | precharge buffer: PC = REQ, PCA = REQ & ADD, sized for nine slices | yes |
-| `ifr_opdec` | OP[3:0] CIN -> APOS ANEG AZERO BPOS BNEG ADD LOG FAND FOR FXOR CSEL | opcode decoder, Table 1 of the Garside paper (`ifripple.alu`) | no |
+| `ifr_opdec` | OP0 OP1 OP2 OP3 CIN -> APOS ANEG AZERO BPOS BNEG ADD LOG FAND FOR FXOR CSEL | opcode decoder, Table 1 of the Garside paper (`ifripple.alu.controls`), static | yes |
 | `ifr_donesel` | TREE MD -> DONE | DONE = TREE delayed \| MD delayed, each edge through its own chain, no select | yes, one stage a chain |
 | `ifr_inv_1/2/4` | A -> Y | Y = !A, static inverter, drive 1, 2, 4 | yes |
 | `ifr_buf_1/2/4` | A -> Y | Y = A, two static inverters, drive 1, 2, 4 | yes |
@@ -141,6 +141,66 @@ cleared or held), with Z's `state_function` and `internal_node` naming IQ. Each 
 into Z: its rise with the other three high, its fall with the other three low, each with its `when`.
 The Verilog model is a latch of IQ, set where all inputs are high and cleared where all are low; it
 starts unknown until they first agree, as the kit's latches do.
+
+## The opcode decoder
+
+ifr_opdec is static CMOS. OP0 is the opcode's least significant bit, as sky130_fd_sc_hd's mux4 names
+its selects S0 and S1. The outputs are built from a few shared terms:
+
+| net | function | opcodes | read by |
+|---|---|---|---|
+| OP0_N, OP1_N, OP2_N | one inverter an input | | the gates below |
+| UPPER, UPPER_N | OP3 & OP2 | ORR, MOV, BIC, MVN | AZERO, FOR, ADD, BCOMP, CSEL |
+| AND_EOR | !OP2 & !OP1 | AND, EOR, TST, TEQ | ADD, FXOR |
+| ACOMP | !OP3 & OP1 & OP0 | RSB, RSC | ANEG, APOS, CSEL |
+| BCOMP | OP1 & (!OP0 \| UPPER) | SUB, SBC, CMP, BIC, MVN | BPOS, BNEG, CSEL |
+
+ANEG is ACOMP through two inverters and APOS = !(ACOMP | AZERO); BNEG is BCOMP through two inverters
+and BPOS its inverse. An exchange of ACOMP and BCOMP at those readers (the planted fault op_swap) makes
+SUB an RSB. ADD = !(UPPER | AND_EOR) and LOG its inverse. FXOR = AND_EOR & OP0, FOR = UPPER & (!OP1 |
+OP0), and FAND = LOG & !FOR & !FXOR, the logical operations left. The carry-in is CSEL = !UPPER & (CIN
+| !OP2) & (ACOMP | BCOMP | OP2 & OP0): within opcodes 0 to B the last term holds for SUB, RSB, ADC,
+SBC, RSC and CMP, and !OP2 passes the fixed 1 of SUB, RSB and CMP. It reads ACOMP and BCOMP alike, so
+op_swap leaves it.
+
+The cell has 98 devices, 109 gates as drawn, against an aim of about 90: 22 are the eleven output
+drivers, one inverter each, with its pfet in two fingers. Sharing is the trade for depth: FAND from
+ADD_N, FOR_N and FXOR_N is a NAND3 where its own decode takes a gate of eight devices but waits for the
+other two, and ADD is a NOR2 of UPPER and AND_EOR, which AZERO, FOR, FXOR, BCOMP and CSEL read too. Complex gates as the
+last stage of AZERO and APOS (a NOR2 and an AOI21) would save four devices more, but with series pfets
+they need twice the pfet width for the same drive, and so more gates as drawn. CSEL's gate, 14
+devices, is the largest.
+
+The layout is one strip of p and n rows, 0.5 um and 0.42 um, with a channel of eight met1 rows between
+them: eight is the most that fits, and only with pfets no wider than 0.5 um, so every driver's pfet is
+two fingers. At 46.00 um the cell is wider than two taps 15 um apart can serve, so a tap slice in its
+middle ties the wells to VPB and VNB (doc/sticks.md, Taps among devices).
+
+## Decoder loads
+
+Each decoder output drives a control line across the macro's N + 1 = 9 columns for N = 8. The estimate
+is the receivers' pin capacitance from the committed tt Liberty plus met1 over the macro's width. The
+slice's widest row is row 1, ifr_carry, ifr_cdone and ifr_tap, 23.00 + 2.30 + 0.46 = 25.76 um, so the
+line is 9 x 25.76 = 231.8 um long. The kit's technology LEF (sky130_fd_sc_hd__nom.tlef) gives met1 at its
+minimum width of 0.14 um 25.8 aF/um2 of area and 40.6 aF/um of each edge, 0.085 fF/um (met2, 0.078
+fF/um), so the wire is 19.6 fF. Each output's max_capacitance is its estimate rounded up to 5 fF:
+
+| output | receivers | pins (fF) | estimate (fF) | max_capacitance (fF) |
+|---|---|---|---|---|
+| APOS, BPOS | 8 ifr_instage POS | 6.6 | 26.2 | 30 |
+| ANEG, BNEG | 8 ifr_instage NEG | 6.6 | 26.3 | 30 |
+| AZERO | 8 ifr_instage ZERO (the A operand's) | 6.2 | 25.9 | 30 |
+| ADD | ifr_pcbuf ADD | 2.5 | 22.1 | 25 |
+| LOG | ifr_mdslice LOG, in the far column | 4.4 | 24.0 | 25 |
+| FAND | 8 ifr_logic FAND | 6.6 | 26.2 | 30 |
+| FOR | 8 ifr_logic FOR | 9.3 | 28.9 | 30 |
+| FXOR | 8 ifr_logic FXOR | 9.7 | 29.4 | 30 |
+| CSEL | the carry-in ifr_instage's D | 4.3 | 23.9 | 25 |
+
+ADD and CSEL stay in column 0 by the floorplan, but their wire is taken at the macro's width until the
+tiler places them. The LEF's figures are to the substrate alone; a routed line beside its neighbours
+has more, which the macro's extraction is to show. At N = 32 the lines are 3.7 times as long, past these
+drivers' limits: the control column will need buffers there.
 
 ## Output loads
 

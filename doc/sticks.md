@@ -101,6 +101,9 @@ holds an n-row net and another p-row net, the first runs lower. Runs are packed 
 transmission gate's crossed gates make a cycle; a net on it with a full line (its inverter's input or
 output) is split into a low and a high run on that line. A cycle with no such net, or an inner net that
 meets the channel in one column only, stops the compiler. `cells/ifr_instage.stick` is written this way.
+Where a run has stacks in two neighbouring columns, as a gate's output contact beside the next gate on
+that net, the gap between their pads is filled on li1 and met1, since a flat run alone would leave a
+notch narrower than li.3 and m1.2.
 
 Between two n rows, the upper row takes part with its feedthroughs and with the nets that the lower
 row carries too; its other nets belong to the channel above it. A lower row's contact can climb over
@@ -113,6 +116,17 @@ neighbours takes a slice of its own. A row stands as tall as its widest slice, a
 narrower slice are drawn from the row's lower edge. `cells/ifr_instage.stick` draws its output pfets
 0.84 um wide this way, beside precharge pfets and keepers 0.42 um wide, and `cells/ifr_carry.stick` its
 carry stack 0.75 um wide beside 0.42 um stacks.
+
+## Taps among devices
+
+A cell wider than about 30 um is more than 15 um from the taps beside it in the middle (LU.2, LU.3),
+so it ties its wells itself: a slice whose p row is an `ntap` row and whose n row is a `ptap` row, with
+contacts on `VPB` and `VNB`, as the kit's tap_1 ties its wells to those pins and not to the rails. The
+compiler draws each tap at its row's edge nearer the well line on the p side and the rail on the n
+side, with an island of the opposite implant over it alone; the ntap's island reaches down to the well
+line, where it meets the n rows' band. The ptap's island keeps 0.19 um from the cell's edge with a full
+enclosure of the tap, so the n row stands at least 0.315 um above the rail's edge. VPB and VNB are never
+routed, and the cell keeps its well labels. `cells/ifr_opdec.stick` has one such slice in its middle.
 
 ## Repeats
 
@@ -129,8 +143,8 @@ over each run of keepers with no other gate between, and keeps its gate 0.36 um 
 ## What the compiler checks
 
 A fault stops the compiler with the file and line: a cell named otherwise than its file, a net written
-at one place only that is neither a port nor VPWR or VGND (a misspelling; a dynamic node `X_...` is no
-exception), an unknown glyph or row, a row with the wrong number of columns, a device narrower than
+at one place only that is neither a port nor a supply or body (a misspelling; a dynamic node `X_...` is no
+exception), a gate in a tap slice, an unknown glyph or row, a row with the wrong number of columns, a device narrower than
 difftap.2 (0.36 um under areaid.standardc) or shorter than poly.1a, a diffusion that starts or ends
 without a contact, a `|` that joins nothing, a cell too narrow for its columns, a port with no pin mark,
 and rows that do not fit between the rails or keep ndiff and pdiff out of their bands. Spacing is

@@ -353,7 +353,7 @@ ifr_buf_1 and ifr_inv_1, the smallest, since the macro does not yet say which dr
 
 | column | cells | transistors |
 |---|---|---|
-| control | ifr_opdec OPDEC_COUNT, ifr_pcbuf 10, the carry-in ifr_instage 18, ifr_buf_1 4, ifr_inv_1 2, ifr_tie 4 | CONTROL_COUNT |
+| control | ifr_opdec 98, ifr_pcbuf 10, the carry-in ifr_instage 18, ifr_buf_1 4, ifr_inv_1 2, ifr_tie 4 | 136 |
 | far | ifr_mdslice 54 (k = 4), ifr_donesel 32 (one stage a chain), the tree's root ifr_ctree 20 | 106 |
 
 ## Keeper length
