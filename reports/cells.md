@@ -23,8 +23,10 @@ so a one-site cell is 1.875 times the kit's. ifr_ctree's row is from a later run
 | ifr_pcbuf | 7.82 x 5.10 | 39.882 | 22 (10 devices) | buf_6 (4.14 x 2.72) and and2_4 (3.22 x 2.72) together | 20.019 |
 | ifr_donesel (one stage a chain) | 12.42 x 5.10 | 63.342 | 32 | none: four delay chains and an OR | |
 | ifr_ctree | 6.44 x 5.10 | 32.844 | 20 | none: the kit has no C-element | |
+| ifr_opdec | 46.00 x 5.10 | 234.600 | 109 (98 devices) | none: a decoder of eleven outputs | |
 | ifr_inv_1/2/4, ifr_buf_1/2/4, ifr_tie | see Static cells | | | | |
 
+ifr_opdec's area is its LEF SIZE, which the drawn checks of the whole library's sign-off give too.
 ifr_pcbuf's and ifr_donesel's areas are from `signoff run signoff/ifripple.toml --only
 drc,abutment,lvs,pex,lef,original` on the same day, with the layouts now drawn; doc/cells.md describes
 both cells and gives their bench figures.
