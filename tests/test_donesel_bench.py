@@ -5,26 +5,17 @@ import pytest
 
 from ifripple.bench import donesel, ngspice
 from ifripple.bench.waves import WaveError, read_table
+from ramps import stepped
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 SCHEMATIC = os.path.join(ROOT, "netlists", "ifr_donesel.spice")
+
 VDD = 1.8
 TIMES = [k * 0.002 for k in range(int(donesel.STOP / 0.002) + 1)]
 
 
 def wave(steps):
-    """A wave of 10 ps ramps: steps are (ns, level) in time order, from low."""
-    values = []
-    for t in TIMES:
-        level = 0.0
-        for at, to in steps:
-            if t >= at + 0.01:
-                level = to
-            elif t > at:
-                level = level + (to - level) * (t - at) / 0.01
-                break
-        values.append(level * VDD)
-    return values
+    return stepped(TIMES, steps, VDD)
 
 
 def sources(delay_rise=0.3, delay_fall=0.4):

@@ -6,8 +6,10 @@ from ifripple.bench import pcbuf
 from ifripple.bench.slice import MET1_FF_PER_UM, BenchError
 from ifripple.bench.waves import WaveError
 from ifripple.cells import FUNCTIONS
+from ramps import stepped
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
+
 VDD = 1.8
 TIMES = [k * 0.002 for k in range(int(pcbuf.STOP / 0.002) + 1)]
 
@@ -75,17 +77,7 @@ def test_stated_limits_are_the_nine_slice_loads():
 # measurements on drawn waves
 
 def wave(steps):
-    values = []
-    for t in TIMES:
-        level = 0.0
-        for at, to in steps:
-            if t >= at + 0.01:
-                level = to
-            elif t > at:
-                level = level + (to - level) * (t - at) / 0.01
-                break
-        values.append(level * VDD)
-    return values
+    return stepped(TIMES, steps, VDD)
 
 
 def table(pca_rise, pca_fall, pc_rise=0.25, pc_fall=0.28, quiet=None):
