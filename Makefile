@@ -1,5 +1,6 @@
 # ifripple: the cell library, its views and its sign-off
 
+SHELL       := /bin/bash
 PYTHON      ?= python3.11
 VENV        ?= .venv
 VENV_HDL    ?= .venv-hdl21
@@ -89,11 +90,18 @@ test: tools
 	$(PY) -m pytest -q tests --ignore=tests/test_circuits.py
 	$(PY_HDL) -m pytest -q tests/test_circuits.py
 
-check: test gds
-	$(MAKE) --no-print-directory netlists lef lib verilog datasheets NETLIST_DIR=build/netlists LEF_DIR=build/lef \
-	  LIB_DIR=build/lib VERILOG_DIR=build/verilog SHEET_DIR=build/datasheets
-	$(MAKE) --no-print-directory slice NETLIST_DIR=build/netlists LEF_DIR=build/lef LIB_DIR=build/lib
-	signoff run signoff/ifripple.toml
+# each stage prints its wall and CPU time as it ends, so a run stopped at CI's limit shows where it stood
+STAGE       = TIMEFORMAT="stage $(1): %R s wall, %U s user, %S s system"; time
+BUILT       := NETLIST_DIR=build/netlists LEF_DIR=build/lef LIB_DIR=build/lib VERILOG_DIR=build/verilog \
+               SHEET_DIR=build/datasheets
+
+check:
+	@$(call STAGE,tests) $(MAKE) --no-print-directory test
+	@$(call STAGE,views) $(MAKE) --no-print-directory gds netlists lef $(BUILT)
+	@$(call STAGE,characterisation) $(MAKE) --no-print-directory lib $(BUILT)
+	@$(call STAGE,views from Liberty) $(MAKE) --no-print-directory verilog datasheets $(BUILT)
+	@$(call STAGE,slice bench) $(MAKE) --no-print-directory slice $(BUILT)
+	@$(call STAGE,sign-off) signoff run signoff/ifripple.toml
 
 clean:
 	rm -rf build

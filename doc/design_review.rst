@@ -211,5 +211,58 @@ built so far.
      - Simulated time is cut, never function or vectors: decks drive REQ from DONE, one deck a control
        word in parallel, lean control and far columns, the first extracted ifr_alu4 timed first.
      - timing of the first extracted ifr_alu4; CI time of each landing
-     - open: no macro yet; the slice bench, now in ``make check``, costs about 50 CPU minutes
-       (reports/cells.md), and CI's time on 2 cores is unmeasured (``brief:budget:ci``)
+     - open: no macro yet; the slice bench costs about 11 CPU minutes at both corners and
+       characterisation about 85 (reports/simulation_cost.md, ``brief:budget:ci``)
+
+Verification tiers and budget revision
+--------------------------------------
+
+The findings of the review of the plan's sections 7 and 8 as revised, after simulation costs were
+measured on this library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 18
+     - The landing tier's total is over 2 cores' 100 minutes from measured figures; a run killed at 120
+       minutes leaves no report.
+     - serious
+     - The landing tier is budgeted for 2 cores from measured figures; characterisation to 50 CPU
+       minutes; CI prints each stage's time as it ends.
+     - CI's stage times at every landing; ``brief:budget:ci``
+     - open: stage times printed; characterisation about 85 CPU minutes, ifr_opdec about 70 of them
+       (reports/simulation_cost.md)
+   * - 19
+     - The keeper evaluates give every bit the same X, so half of ifr_alu4's X nodes are never probed.
+     - serious
+     - The logical evaluates are AND(a, ~b) and AND(~a, b).
+     - keeper unprobed and end_pct
+     - open: the keeper bench is not written
+   * - 20
+     - With REQ rising a fixed time after DONE falls, the inputs cannot sit at both the stated hold and
+       the stated setup, and nothing checks the macro's setup and hold.
+     - serious
+     - Every data input moves at the hold after REQ falls and at the setup before REQ rises; the bench
+       prints what it applied.
+     - smoke4 and exh4 mismatches and rail_clashes
+     - open: smoke4 is not written
+   * - 21
+     - A carry rail stuck by precharge_open holds DONE, the environment stalls, and the fault passes.
+     - serious
+     - The environment moves REQ after a bound and scores the operation a mismatch.
+     - precharge_open fault run
+     - open: no macro bench yet
+   * - 22
+     - Under a layout fault signoff reaches only top-cell labels, so the macro keeper bench cannot see
+       ifr_carry's nodes.
+     - serious
+     - A cell-level keeper bench on ifr_carry (keeper_cell_end) catches keeper_removed.
+     - keeper_removed fault run; keeper_cell end_pct
+     - open: the keeper_cell bench is not written (``ifripple:spec:keeper_cell_end``)

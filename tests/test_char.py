@@ -8,10 +8,10 @@ from ifripple.bench import ngspice
 from ifripple.bench.waves import WaveError
 from ifripple.cells import FUNCTIONS
 from ifripple.char import simulate
-from ifripple.char.__main__ import Runner, slowest
+from ifripple.char.__main__ import TIE, Runner, slowest
 from ifripple.char.__main__ import main as characterise
 from ifripple.char.arcs import Arc, arcs, evaluate, output_edges
-from ifripple.char.liberty import LibertyError, read_delays
+from ifripple.char.liberty import LibertyError, loads_of, read_delays
 
 HERE = os.path.dirname(__file__)
 
@@ -102,12 +102,29 @@ def test_leakage_reads_upper_case_exponents():
 # the slowest side state
 
 def test_slowest_in_either_order():
-    a = {"rise": {"delay": 0.10}, "fall": {"delay": 0.30}}
-    b = {"rise": {"delay": 0.20}, "fall": {"delay": 0.05}}
+    a = {"rise": {"delay": 0.10, "energy": 9.0}, "fall": {"delay": 0.30, "energy": 1.0}}
+    b = {"rise": {"delay": 0.20, "energy": 1.0}, "fall": {"delay": 0.05, "energy": 9.0}}
     assert slowest(["a", "b"], [a, b], "rise") == "b"
     assert slowest(["b", "a"], [b, a], "rise") == "b"
     assert slowest(["a", "b"], [a, b], "fall") == "a"
     assert slowest(["b", "a"], [b, a], "fall") == "a"
+
+
+def test_states_tied_in_delay_take_the_greater_energy():
+    """ifr_carry's CIF to S at tt: 333.88 ps with PCA low, 333.64 ps with PCA high, where COF fires too."""
+    low = {"rise": {"delay": 0.33388, "energy": 0.02792}}
+    high = {"rise": {"delay": 0.33364, "energy": 0.07768}}
+    assert slowest(["low", "high"], [low, high], "rise") == "high"
+    assert slowest(["high", "low"], [high, low], "rise") == "high"
+
+
+def test_a_state_just_past_the_tie_is_slower_whatever_its_energy():
+    slow = {"rise": {"delay": 0.3340, "energy": 0.01}}
+    fast = {"rise": {"delay": 0.3340 - TIE - 1e-6, "energy": 0.09}}
+    assert slowest(["slow", "fast"], [slow, fast], "rise") == "slow"
+    assert slowest(["fast", "slow"], [fast, slow], "rise") == "slow"
+    inside = {"rise": {"delay": 0.3340 - TIE + 1e-6, "energy": 0.09}}
+    assert slowest(["slow", "inside"], [slow, inside], "rise") == "inside"
 
 
 def test_slowest_of_nothing_fails():
@@ -495,36 +512,61 @@ def test_liberty_that_cannot_be_written_leaves_no_part(tmp_path, monkeypatch, ca
     assert [path for path in tmp_path.rglob("*") if path.is_file()] == []
 
 
-# the deck's options against a finer run of the same deck
+# the deck's options against a converged run of the same deck
 
-def finer(text):
-    """The same deck with a 1 ps largest step, reltol 1e-4 and a charge tolerance far under a node's."""
-    text = text.replace(".options method=gear reltol=1e-3 trtol=1",
-                        ".options method=gear reltol=1e-4 chgtol=1e-18 trtol=1")
+CONVERGED = ".options method=gear reltol=1e-4 chgtol=1e-18 trtol=0.3"
+
+
+def converged(text):
+    """The same deck at reltol 1e-4, chgtol 1e-18 and a 1 ps largest step."""
+    assert text.count(simulate.OPTIONS) == 1
+    text = text.replace(simulate.OPTIONS, CONVERGED)
     return re.sub(r"tran (\S+)n (\S+)n 0 (\S+)n", lambda m: f"tran 0.0005n {m.group(2)}n 0 0.001n", text)
 
 
-def test_options_agree_with_a_finer_run(tmp_path):
-    """Delays at three grid points of the input stage's PC arc agree within 2 ps with a finer run."""
-    cell = "ifr_instage"
+def within(value, reference):
+    """1 % or 1 ps, in ns."""
+    return abs(value - reference) <= max(0.01 * abs(reference), 0.001)
+
+
+def test_options_are_the_plans():
+    """Section 8 of the plan: chgtol under a few-fF node's charge, reltol 1e-3, a 0.1 ns largest step."""
+    assert "chgtol=1e-17" in simulate.OPTIONS and "reltol=1e-3" in simulate.OPTIONS
+    assert "interp" not in simulate.OPTIONS
+    point = (simulate.SLEWS[0], simulate.LOADS[-1], ())
+    text, _ = simulate.deck("test_inverter", "inverter.spice", "A VGND VNB VPB VPWR Y", "tt", "A", [point], ["Y"],
+                            "options", measured="Y")
+    assert simulate.OPTIONS in text and re.search(r"^tran \S+n \S+n 0 0.1n$", text, re.M)
+
+
+def test_within_is_one_percent_or_one_picosecond():
+    assert within(0.2009, 0.2) and not within(0.2021, 0.2)
+    assert within(0.0509, 0.05) and not within(0.0511, 0.05)
+    assert not within(0.1979, 0.2) and not within(0.2, 0.1979 - 1e-6)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("cell,pin,output", [("ifr_inv_1", "A", "Y"), ("ifr_carry", "PC", "XT"),
+                                             ("ifr_opdec", "OP1", "BPOS")])
+def test_table_corner_agrees_with_a_converged_run(tmp_path, cell, pin, output, corner):
+    """The smallest slew and the largest load of an arc, both edges: delay and slew within 1 % or 1 ps."""
     netlist = os.path.join(HERE, "..", "netlists", cell + ".spice")
     ports = " ".join(open(netlist).read().split(".subckt")[1].split("\n")[0].split()[1:])
-    arc = next(a for a in arcs(cell) if a.pin == "PC")
+    arc = next(a for a in arcs(cell) if a.pin == pin and a.output == output)
     outputs = list(FUNCTIONS[cell].outputs)
-    points = [(0.15, 0.012, arc.states[0]), (0.01, 0.001, arc.states[0]), (1.0, 0.06, arc.states[0])]
-    text, names = simulate.deck(cell, netlist, ports, "tt", arc.pin, points, outputs, "options", measured=arc.output)
-    assert finer(text) != text, "the finer deck differs in nothing"
+    point = (simulate.SLEWS[0], loads_of(cell)[-1], arc.states[0])
+    text, names = simulate.deck(cell, netlist, ports, corner, arc.pin, [point], outputs, "options", measured=arc.output)
+    vdd = ngspice.CORNERS[corner]["vdd"]
     results = {}
-    for variant, deck in (("plain", text), ("finer", finer(text))):
+    for variant, deck in (("plain", text), ("converged", converged(text))):
         folder = tmp_path / variant
         ngspice.run(deck, str(folder))
-        vdd = ngspice.CORNERS["tt"]["vdd"]
-        results[variant] = [simulate.measure_point(simulate.read_point(str(folder / f"point{k}.txt"), len(names)),
-                                                   outputs, arc.output, arc.sense, vdd, slew, load)
-                            for k, (slew, load, _) in enumerate(points)]
-    for plain, fine in zip(results["plain"], results["finer"]):
-        for edge in ("rise", "fall"):
-            assert abs(plain[edge]["delay"] - fine[edge]["delay"]) < 0.002
+        results[variant] = simulate.measure_point(simulate.read_point(str(folder / "point0.txt"), len(names)),
+                                                  outputs, arc.output, arc.sense, vdd, *point[:2])
+    for edge in ("rise", "fall"):
+        for quantity in ("delay", "slew"):
+            plain, fine = results["plain"][edge][quantity], results["converged"][edge][quantity]
+            assert within(plain, fine), (edge, quantity, plain, fine)
 
 
 # reuse of a cell's last measurements
@@ -574,12 +616,18 @@ def test_cell_grid_drives_the_tables(tmp_path, monkeypatch):
     (lefs / "ifr_pcbuf.lef").write_text("SIZE 7.82 BY 5.1 ;\n")
     loads = []
 
-    def points(cell, netlist, ports, corner, arc, grid, outputs, folder, title):
+    edge = {"delay": 0.1, "slew": 0.05, "energy": 0.001}
+
+    def points(cell, netlist, ports, corner, arc, grid, outputs, folder, title, edges=None):
         loads.extend(load for _, load, _ in grid)
-        edge = {"delay": 0.1, "slew": 0.05, "energy": 0.001}
         return [{"rise": edge, "fall": edge} for _ in grid]
 
+    def probe(cell, netlist, ports, corner, found, outputs, slew, load, folder, title):
+        loads.append(load)
+        return {arc: [{"rise": edge, "fall": edge} for _ in arc.states] for arc in found}
+
     monkeypatch.setattr(simulate, "run_points", points)
+    monkeypatch.setattr(simulate, "probe_pin", probe)
     monkeypatch.setattr(simulate, "capacitances", lambda *args: [(0.001, 0.001)] * len(args[6]))
     monkeypatch.setattr(simulate, "leakage", lambda *args: [1.0] * len(args[6]))
     runner = Runner("tt", str(netlists), str(lefs), str(tmp_path / "work"), 1)
@@ -716,7 +764,7 @@ def test_runner_times_each_state_arc_on_its_one_edge(tmp_path, monkeypatch):
     grid = len(simulate.SLEWS) * len(simulate.LOADS)
     leak_calls = []
 
-    def run_points(cell, netlist, ports, corner, arc, points, outputs, folder, title):
+    def run_points(cell, netlist, ports, corner, arc, points, outputs, folder, title, edges=None):
         value = {"delay": 0.3 if arc.edge == "rise" else 0.4, "slew": 0.1, "energy": 0.01}
         return [{edge: dict(value) for edge in output_edges(arc)} for _ in points]
 
@@ -743,3 +791,105 @@ def test_runner_times_each_state_arc_on_its_one_edge(tmp_path, monkeypatch):
     for name, value in data["leakage"]:
         assert name.endswith("& Z") or name.endswith("& !Z")
         assert value == (0.04 if name.endswith("& Z") else 0.4)
+
+
+# one window for a table of one edge
+
+POSITIVE = Arc("test_buffer", "A", "Y", "positive_unate", ((),))
+NEGATIVE = Arc("test_inverter", "A", "Y", "negative_unate", ((),))
+
+
+def test_both_edges_take_two_windows_the_pin_rising_first():
+    assert simulate.pin_moves(POSITIVE, ("rise", "fall")) == (None, 2)
+    assert simulate.pin_moves(NEGATIVE, ("fall", "rise")) == (None, 2)
+
+
+@pytest.mark.parametrize("arc,edge,pin", [(POSITIVE, "rise", "rise"), (POSITIVE, "fall", "fall"),
+                                          (NEGATIVE, "rise", "fall"), (NEGATIVE, "fall", "rise")])
+def test_one_edge_takes_one_window_with_the_pin_moving_its_way(arc, edge, pin):
+    assert simulate.pin_moves(arc, (edge,)) == (pin, 1)
+
+
+def test_a_rise_only_arc_takes_one_window():
+    arc = Arc("test_domino", "A", "Y", "positive_unate", ((),), rise_only=True)
+    assert simulate.pin_moves(arc, ("rise",)) == (None, 1)
+    with pytest.raises(ValueError, match="no edges fall"):
+        simulate.pin_moves(arc, ("fall",))
+
+
+def test_no_edge_or_a_repeated_one_fails():
+    for edges in ((), ("rise", "rise")):
+        with pytest.raises(ValueError):
+            simulate.pin_moves(POSITIVE, edges)
+
+
+def test_one_window_ends_the_run_before_the_pin_returns():
+    point = (0.05, 0.012, ())
+    text, _ = simulate.deck("test_inverter", "inverter.spice", "A VGND VNB VPB VPWR Y", "tt", "A", [point], ["Y"],
+                            "one window", measured="Y", falling=True, windows=1)
+    first, second = simulate.edges(*point[:2])
+    assert f" {second:.9g}n 0 " in text and simulate.stop_of(*point[:2], 1) == pytest.approx(second)
+    assert simulate.stop_of(*point[:2]) > second + simulate.ramp(0.05)
+    assert re.search(r"VA A 0 pwl\(0n 1.8 ", text)
+
+
+# probe decks: one a pin, over the union of its arcs' side states
+
+def test_a_probe_deck_serves_every_arc_of_its_pin(monkeypatch):
+    first = Arc("ifr_carry", "AT", "XT", "positive_unate", ((("X", 0),), (("X", 1),)), rise_only=True)
+    second = Arc("ifr_carry", "AT", "S", "positive_unate", ((("X", 1),), (("X", 2),)), rise_only=True)
+    points = []
+    monkeypatch.setattr(simulate, "deck", lambda *args, **kwargs: (points.extend(args[5]) or "deck", ["n"] * 7))
+    monkeypatch.setattr(simulate.ngspice, "run", lambda text, folder: "")
+    monkeypatch.setattr(simulate, "read_point", lambda path, count: path)
+    monkeypatch.setattr(simulate, "measure_point", lambda columns, outputs, output, *args: (output, columns))
+    results = simulate.probe_pin("ifr_carry", "n.spice", "", "tt", [first, second], ["XT", "S"], 0.15, 0.012,
+                                 "probe", "probe")
+    assert [state for _, _, state in points] == [(("X", 0),), (("X", 1),), (("X", 2),)]
+    assert results[first] == [("XT", os.path.join("probe", "point0.txt")), ("XT", os.path.join("probe", "point1.txt"))]
+    assert results[second] == [("S", os.path.join("probe", "point1.txt")), ("S", os.path.join("probe", "point2.txt"))]
+
+
+def test_a_probe_deck_of_two_pins_fails():
+    arcs_of_two = [POSITIVE, Arc("test_buffer", "B", "Y", "positive_unate", ((),))]
+    with pytest.raises(ValueError, match="one pin"):
+        simulate.probe_pin("test_buffer", "n.spice", "", "tt", arcs_of_two, ["Y"], 0.15, 0.012, "probe", "probe")
+
+
+def test_runner_probes_each_pin_once_and_splits_tables_by_state(tmp_path, monkeypatch):
+    netlists = tmp_path / "net"
+    netlists.mkdir()
+    (netlists / "ifr_carry.spice").write_text(
+        ".subckt ifr_carry AT AF BT BF CIT CIF PC PCA VGND VNB VPB VPWR XT XF COT COF S\n.ends\n")
+    probed, tables = [], []
+
+    def probe(cell, netlist, ports, corner, found, outputs, slew, load, folder, title):
+        probed.append({arc.pin for arc in found})
+        # the first state is slowest on the rise and the last on the fall
+        return {arc: [{"rise": {"delay": 1.0 - 0.1 * k, "energy": 0.0},
+                       "fall": {"delay": 0.1 * k, "energy": 0.0}} for k in range(len(arc.states))] for arc in found}
+
+    def points(cell, netlist, ports, corner, arc, grid, outputs, folder, title, edges=None):
+        tables.append((arc, grid[0][2], tuple(edges)))
+        value = {"delay": 0.1, "slew": 0.05, "energy": 0.001}
+        return [{edge: value for edge in edges} for _ in grid]
+
+    monkeypatch.setattr(simulate, "probe_pin", probe)
+    monkeypatch.setattr(simulate, "run_points", points)
+    monkeypatch.setattr(simulate, "capacitances", lambda *args: [(0.001, 0.001)] * len(args[6]))
+    monkeypatch.setattr(simulate, "leakage", lambda *args: [1.0] * len(args[6]))
+    runner = Runner("tt", str(netlists), os.path.join(HERE, "..", "lef"), str(tmp_path / "work"), 1)
+    try:
+        runner.measure("ifr_carry")
+    finally:
+        runner.pool.shutdown()
+    found = arcs("ifr_carry")
+    assert all(len(pins) == 1 for pins in probed)
+    assert sorted(pin for pins in probed for pin in pins) == sorted({a.pin for a in found if len(a.states) > 1})
+
+    # one state an arc with one side state; PC's arcs split into a rise and a fall deck
+    single = next(a for a in found if len(a.states) == 1)
+    assert [(state, edges) for arc, state, edges in tables if arc == single] == [(single.states[0], ("rise",))]
+    clock = next(a for a in found if a.pin == "PC" and a.output == "XT")
+    assert [(state, edges) for arc, state, edges in tables if arc == clock] == [
+        (clock.states[0], ("rise",)), (clock.states[-1], ("fall",))]

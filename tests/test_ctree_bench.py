@@ -105,3 +105,18 @@ def test_schematic_holds_and_a_self_gated_hold_branch_fails(tmp_path):
     bad = ctree.run_case(str(faulty), "tt", HIGH, str(tmp_path / "bad"))
     assert ctree.misses(HIGH, bad) == [f"z_end_pct = {bad['z_end_pct']:.4g}: Z is not within 10 % of VDD at the end "
                                        "of the hold"]
+
+
+def test_options_agree_with_a_finer_run(tmp_path):
+    """One case on the schematic at ss: the bench's options and 1 ns step against reltol 1e-4, chgtol
+    1e-18 and 0.1 ns; Z's level as the pair returns and at the end within 0.5 % of VDD."""
+    text = ctree.deck(SCHEMATIC, "ss", HIGH)
+    finer = text.replace(ctree.OPTIONS, ".options method=gear reltol=1e-4 chgtol=1e-18")
+    finer = finer.replace(f"0 {ctree.STEP_NS:g}n", "0 0.1n")
+    assert finer.count("0.1n") == 1 and ctree.OPTIONS not in finer
+    figures = {}
+    for variant, deck in (("plain", text), ("finer", finer)):
+        ngspice.run(deck, str(tmp_path / variant))
+        figures[variant] = ctree.measure(read_table(str(tmp_path / variant / "wave.txt"), ["z"]), HIGH, 1.6)
+    for key in ("z_set_pct", "z_end_pct"):
+        assert abs(figures["plain"][key] - figures["finer"][key]) < 0.5, key

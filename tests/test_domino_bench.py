@@ -95,8 +95,8 @@ def test_options_agree_with_a_finer_run(tmp_path):
     case = domino.CELLS["ifr_instage"]["cases"][0]
     text, names = domino.deck("ifr_instage", SCHEMATIC, "tt", case)
     fine = text.replace(f"tran {domino.STEP_PS}p {domino.STOP}n 0 {domino.STEP_PS}p", f"tran 0.2p {domino.STOP}n 0 0.5p")
-    fine = fine.replace(".control", ".options reltol=1e-5 chgtol=1e-19\n.control", 1)
-    assert fine.count("0.5p") == 1 and "chgtol" in fine
+    fine = fine.replace(domino.OPTIONS, ".options reltol=1e-5 chgtol=1e-19")
+    assert fine.count("0.5p") == 1 and "chgtol=1e-19" in fine and domino.OPTIONS not in fine
     figures = {}
     for variant, deck in (("plain", text), ("finer", fine)):
         ngspice.run(deck, str(tmp_path / variant))

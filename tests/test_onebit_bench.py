@@ -138,18 +138,19 @@ def test_reference_of_the_cases_is_the_alu():
 
 
 def test_delays_agree_with_a_finer_run(tmp_path):
-    """Three operations on the schematics at tt: the bench's step against reltol 1e-4 and 0.5 ps."""
+    """The copied path's operation on the schematics at tt, the smallest deck with every delay and the
+    matched delay's margin: the bench's options and step against reltol 1e-4, chgtol 1e-18 and 1 ps."""
     netlists = tmp_path / "netlists"
     netlists.mkdir()
     for cell in onebit.CELLS:
         (netlists / f"{cell}.spice").write_text(open(os.path.join(ROOT, "netlists", cell + ".spice")).read())
     kit_adder(netlists)
-    operations = (onebit.XOR_PATH, onebit.Operation(0x0, 1, 1, 0), onebit.Operation(0x4, 1, 0, 1))
+    operations = (onebit.XOR_PATH,)
     text, names = onebit.deck("tt", str(netlists), operations, 2.0)
     stop = len(operations) * onebit.TIMING["tt"].cycle
     finer = text.replace(onebit.OPTIONS, ".options reltol=1e-4 chgtol=1e-18 trtol=1")
-    finer = finer.replace(f"tran {onebit.STEP_PS}p {stop:.6g}n 0 {onebit.STEP_PS}p", f"tran 0.2p {stop:.6g}n 0 0.5p")
-    assert "0.5p" in finer and "reltol=1e-4" in finer
+    finer = finer.replace(f"tran {onebit.STEP_PS}p {stop:.6g}n 0 {onebit.STEP_PS}p", f"tran 0.5p {stop:.6g}n 0 1p")
+    assert " 0 1p" in finer and "reltol=1e-4" in finer
     figures = {}
     for variant, deck in (("plain", text), ("finer", finer)):
         onebit.ngspice.run(deck, str(tmp_path / variant))
@@ -158,8 +159,7 @@ def test_delays_agree_with_a_finer_run(tmp_path):
     for plain, fine in zip(figures["plain"], figures["finer"]):
         assert plain["seen"] == fine["seen"] == plain["op"].expected
         for key in ("evaluate_ps", "reset_ps", "md_margin_ps", "half_ps"):
-            if key in fine:
-                assert abs(plain[key] - fine[key]) < 2.0, (plain["op"], key, plain[key], fine[key])
+            assert abs(plain[key] - fine[key]) < 2.0, (plain["op"], key, plain[key], fine[key])
         assert plain["energy_fj"] == pytest.approx(fine["energy_fj"], rel=0.02)
 
 

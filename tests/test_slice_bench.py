@@ -95,21 +95,39 @@ def kit_adder(folder):
 
 
 def test_ripple_agrees_with_a_finer_run(tmp_path):
-    """The chain on the schematics at tt: the bench's options against reltol 1e-4 and a 0.5 ps step."""
+    """One hop on the schematics at tt, a two-bit chain: the bench's options and step against reltol
+    1e-4, chgtol 1e-18 and a 1 ps step, both carry and fa_1 edges within 2 ps."""
     netlists = tmp_path / "netlists"
     netlists.mkdir()
     for cell in (bench.CARRY, bench.DONE):
         (netlists / f"{cell}.spice").write_text(open(os.path.join(ROOT, "netlists", cell + ".spice")).read())
     kit_adder(netlists)
     paths = [str(netlists / f"{cell}.spice") for cell in (bench.CARRY, bench.DONE, bench.KIT_ADDER)]
-    text, names = bench.slice_deck("tt", *paths, 2.0, bench.PROPAGATE_ONES)
+    case = bench.Case(bench.PROPAGATE_ONES.name, True, (1, 1), (0, 0), 1)
+    text, names = bench.slice_deck("tt", *paths, 2.0, case)
     finer = text.replace(bench.OPTIONS, ".options reltol=1e-4 chgtol=1e-18 trtol=1")
-    finer = finer.replace(f"tran {bench.STEP_PS}p {bench.STOP}n 0 {bench.STEP_PS}p", f"tran 0.2p {bench.STOP}n 0 0.5p")
-    assert finer.count("0.5p") == 1 and "reltol=1e-4" in finer
+    finer = finer.replace(f"tran {bench.STEP_PS}p {bench.STOP}n 0 {bench.STEP_PS}p", f"tran 0.5p {bench.STOP}n 0 1p")
+    assert finer.count(" 0 1p") == 1 and "reltol=1e-4" in finer
     figures = {}
     for variant, deck in (("plain", text), ("finer", finer)):
         bench.ngspice.run(deck, str(tmp_path / variant))
         table = bench.read_table(str(tmp_path / variant / "wave.txt"), names)
-        figures[variant] = bench.measure(table, bench.PROPAGATE_ONES, 1.8)
+        figures[variant] = bench.measure(table, case, 1.8)
     for key in ("ripple_true_ps", "fa_rise_ps", "fa_fall_ps"):
         assert abs(figures["plain"][key] - figures["finer"][key]) < 2.0, key
+
+
+def test_a_chain_of_one_bit_has_no_ripple():
+    waves = [steps(TIMES, 1.0), steps(TIMES, 1.5)]
+    with pytest.raises(WaveError, match="nodes 1 and 2"):
+        bench.ripple(TIMES, waves, True, 1.0, 4.0)
+
+
+def test_the_deck_is_as_long_as_the_case(tmp_path):
+    kit_adder(tmp_path)
+    case = bench.Case("energy_add", True, (1, 0, 1), (0, 0, 1), 0)
+    text, names = bench.slice_deck("tt", os.path.join(ROOT, "netlists", bench.CARRY + ".spice"),
+                                   os.path.join(ROOT, "netlists", bench.DONE + ".spice"),
+                                   str(tmp_path / f"{bench.KIT_ADDER}.spice"), 2.0, case)
+    assert "chains of 3 bits" in text and "v(c3t)" in names and "v(c4t)" not in names
+    assert text.count(f" {bench.CARRY}\n") == 4 and text.count(f" {bench.KIT_ADDER}\n") == 4

@@ -29,7 +29,7 @@ module ifr_carry (AT, AF, BT, BF, CIT, CIF, PC, PCA, XT, XF, COT, COF, S);
         (AF => COT) = 0.794;
         (AF => S) = 1.041;
         (AF => XF) = 0.621;
-        (AF => XT) = 0.611;
+        (AF => XT) = 0.612;
         (AT => COF) = 0.786;
         (AT => COT) = 0.834;
         (AT => S) = 1.040;
@@ -39,21 +39,21 @@ module ifr_carry (AT, AF, BT, BF, CIT, CIF, PC, PCA, XT, XF, COT, COF, S);
         (BF => COT) = 0.746;
         (BF => S) = 1.006;
         (BF => XF) = 0.588;
-        (BF => XT) = 0.564;
+        (BF => XT) = 0.565;
         (BT => COF) = 0.751;
         (BT => COT) = 0.806;
         (BT => S) = 1.013;
         (BT => XF) = 0.595;
-        (BT => XT) = 0.566;
+        (BT => XT) = 0.567;
         (CIF => COF) = 0.283;
         (CIF => S) = 0.507;
         (CIT => COT) = 0.280;
-        (CIT => S) = 0.508;
+        (CIT => S) = 0.509;
         (PC => S) = (1.055, 0.454);
         (PC => XF) = (0.638, 0.484);
         (PC => XT) = (0.624, 0.478);
-        (PCA => COF) = (0.355, 0.650);
-        (PCA => COT) = (0.354, 0.645);
+        (PCA => COF) = (0.355, 0.651);
+        (PCA => COT) = (0.354, 0.646);
     endspecify
 endmodule
 

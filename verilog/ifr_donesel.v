@@ -11,8 +11,8 @@ module ifr_donesel (TREE, MD, DONE);
 
     // the middle entry of each table of the slow corner's Liberty
     specify
-        (MD => DONE) = (0.648, 0.739);
-        (TREE => DONE) = (0.667, 0.759);
+        (MD => DONE) = (0.648, 0.738);
+        (TREE => DONE) = (0.667, 0.758);
     endspecify
 endmodule
 

@@ -19,12 +19,12 @@ module ifr_instage (D, POS, NEG, ZERO, PC, T, F);
         (NEG => F) = 0.576;
         (NEG => T) = 0.528;
         (PC => F) = (0.714, 0.532);
-        (PC => T) = (0.716, 0.481);
+        (PC => T) = (0.717, 0.481);
         (POS => F) = 0.574;
         (POS => T) = 0.518;
         (ZERO => F) = 0.459;
         $hold(negedge PC, posedge D, -0.184);
-        $hold(negedge PC, negedge D, -0.342);
+        $hold(negedge PC, negedge D, -0.344);
         $setup(posedge D, posedge PC, -0.098);
         $setup(negedge D, posedge PC, 0.028);
     endspecify

@@ -10,7 +10,7 @@ module ifr_inv_4 (A, Y);
 
     // the middle entry of each table of the slow corner's Liberty
     specify
-        (A => Y) = (0.099, 0.071);
+        (A => Y) = (0.100, 0.071);
     endspecify
 endmodule
 

@@ -18,10 +18,10 @@ module ifr_logic (AT, BT, XT, FAND, FOR, FXOR, PC, L);
     specify
         (AT => L) = 0.773;
         (BT => L) = 0.803;
-        (FAND => L) = 0.794;
+        (FAND => L) = 0.793;
         (FOR => L) = 0.625;
         (FXOR => L) = 0.649;
-        (PC => L) = (0.833, 0.571);
+        (PC => L) = (0.833, 0.572);
         (XT => L) = 0.635;
     endspecify
 endmodule

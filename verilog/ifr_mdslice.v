@@ -11,8 +11,8 @@ module ifr_mdslice (PC, LOG, MD);
 
     // the middle entry of each table of the slow corner's Liberty
     specify
-        (LOG => MD) = 2.251;
-        (PC => MD) = (2.248, 1.533);
+        (LOG => MD) = 2.249;
+        (PC => MD) = (2.245, 1.531);
     endspecify
 endmodule
 

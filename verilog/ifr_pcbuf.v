@@ -13,9 +13,9 @@ module ifr_pcbuf (REQ, ADD, PC, PCA);
 
     // the middle entry of each table of the slow corner's Liberty
     specify
-        (ADD => PCA) = (0.394, 0.302);
-        (REQ => PC) = (0.254, 0.279);
-        (REQ => PCA) = (0.392, 0.292);
+        (ADD => PCA) = (0.393, 0.303);
+        (REQ => PC) = (0.255, 0.281);
+        (REQ => PCA) = (0.393, 0.293);
     endspecify
 endmodule
 

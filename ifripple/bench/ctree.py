@@ -22,6 +22,10 @@ HOLD_NS = 1000.0
 LOAD_FF = 5.0        # on Z, about one ifr_ctree input and its wire
 STEP_NS = 1.0        # largest step; the edges are breakpoints of the sources
 
+# ngspice's default chgtol is more than a few-fF node holds (plan, section 8); checked against a
+# finer run of one case (tests/test_ctree_bench.py)
+OPTIONS = ".options method=gear reltol=1e-3 chgtol=1e-17"
+
 # Z ends within this share of VDD of the level it holds
 RAIL_PCT = 10.0
 
@@ -59,7 +63,7 @@ def deck(netlist, corner, case):
         lines.append(f"V{pin} {pin} 0 PWL(" + " ".join(f"{t:g}n {{{v}*vdd}}" for t, v in points) + ")")
     lines.append(f"Cload Z 0 {LOAD_FF}f")
     lines.append(f"Xdut {PORTS} ifr_ctree")
-    lines += [".options method=gear reltol=1e-3", ".control", "set num_threads=1",
+    lines += [OPTIONS, ".control", "set num_threads=1",
               f"tran {EDGE / 10:g}n {stop():g}n 0 {STEP_NS:g}n", "wrdata wave.txt v(z)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -18,6 +18,9 @@ EDGE = 0.05          # PC ramp, 0 to 100 %
 LOAD_FF = 2.0        # on each output
 STEP_PS = 2          # also the largest step: delays agree within 0.1 ps with a 0.5 ps, reltol 1e-5 run
 
+# ngspice's default chgtol is more than a few-fF node holds (plan, section 8)
+OPTIONS = ".options reltol=1e-3 chgtol=1e-17"
+
 # limits, as signoff's logic check: the rail that evaluates ends within 10 % of VDD before PC falls,
 # and the rail that must stay low never leaves its rail by more than 10 % of VDD
 SETTLED_MIN_PCT = 90.0
@@ -106,7 +109,7 @@ def deck(cell, netlist, corner, case):
         lines.append(f"Cload_{output} {output} 0 {LOAD_FF}f")
     lines.append(f"Xdut {spec['ports']} {cell}")
     names = ["pc"] + [output.lower() for output in spec["outputs"]]
-    lines += [".control", "set num_threads=1", f"tran {STEP_PS}p {stop}n 0 {STEP_PS}p",
+    lines += [OPTIONS, ".control", "set num_threads=1", f"tran {STEP_PS}p {stop}n 0 {STEP_PS}p",
               "wrdata wave.txt " + " ".join(f"v({name})" for name in names), ".endc", ".end"]
     return "\n".join(lines) + "\n", names
 

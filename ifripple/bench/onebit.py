@@ -39,8 +39,10 @@ class Timing:
 
 TIMING = {"tt": Timing(0.6, 2.1, 3.0), "ss": Timing(0.8, 3.6, 5.0)}
 
-# largest step, ps; the figures are checked against a finer run (tests/test_onebit_bench.py)
-STEP_PS = 10
+# largest step, ps: with the bench's chgtol the error control sets the step on the edges, and no figure
+# moves by more than 2 ps from a 10 ps step (reports/simulation_cost.md); one operation is checked against
+# a finer run (tests/test_onebit_bench.py)
+STEP_PS = 100
 
 # operations a deck: sixteen opcodes x eight operand states in this many decks a corner
 DECKS = 4

@@ -19,10 +19,12 @@ from ifripple.views.lef import LefError, read_size
 BITS = 8
 KIT_ADDER = "sky130_fd_sc_hd__fa_1"
 
-# ngspice's default chgtol is more than a few-fF node holds: the plan's section 8 setting, checked
-# against a 0.5 ps, reltol 1e-4 run of the same deck (tests/test_slice_bench.py)
+# ngspice's default chgtol is more than a few-fF node holds: the plan's section 8 setting. With it
+# the error control sets the step on every edge; a 50 ps largest step moves no figure of the bench by
+# more than 0.2 ps from a 2 ps one (reports/simulation_cost.md), and a two-bit chain is checked against
+# a 0.5 ps, reltol 1e-4 run (tests/test_slice_bench.py)
 OPTIONS = ".options reltol=2e-3 chgtol=1e-17 trtol=3"
-STEP_PS = 2
+STEP_PS = 50
 
 # sources, ns: PC and PCA rise, the operand rails follow as the input stage's would, the carry-in
 # comes once the X rails have settled, and everything falls back with PC
@@ -116,12 +118,14 @@ def rail(level_rises, start, stop):
 
 
 def slice_deck(corner, carry_netlist, done_netlist, adder_netlist, hop_ff, case):
-    """Both chains in one deck: BITS ifr_carry with ifr_cdone on every carry pair and a last carry as
-    the load of bit BITS-1; beside them BITS fa_1 and a last fa_1, on supplies of their own."""
+    """Both chains in one deck, as long as the case's operands: an ifr_carry a bit with ifr_cdone on
+    every carry pair and a last carry as the load of the last bit; beside them an fa_1 a bit and a last
+    fa_1, on supplies of their own."""
+    bits = len(case.a)
     carry_ports = ports_of(carry_netlist, CARRY)
     done_ports = ports_of(done_netlist, DONE)
     adder_ports = ports_of(adder_netlist, KIT_ADDER)
-    lines = [f"* ifr_carry and {KIT_ADDER} chains of {BITS} bits, case {case.name}, corner {corner}",
+    lines = [f"* ifr_carry and {KIT_ADDER} chains of {bits} bits, case {case.name}, corner {corner}",
              ngspice.header(corner).rstrip()]
     for netlist in (carry_netlist, done_netlist, adder_netlist):
         lines.append(f".include {os.path.abspath(netlist)}")
@@ -133,9 +137,9 @@ def slice_deck(corner, carry_netlist, done_netlist, adder_netlist, hop_ff, case)
 
     # the domino chain
     supplies = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vcarry", "VPWR": "vcarry"}
-    for bit in range(BITS + 1):
-        a, b = (case.a[bit], case.b[bit]) if bit < BITS else (0, 0)
-        live = bit < BITS
+    for bit in range(bits + 1):
+        a, b = (case.a[bit], case.b[bit]) if bit < bits else (0, 0)
+        live = bit < bits
         for name, level in (("at", a), ("af", 1 - a), ("bt", b), ("bf", 1 - b)):
             lines.append(f"V{name}{bit} {name}{bit} 0 {rail(live and level, OPERANDS, PC_FALL)}")
         nets = dict(supplies, AT=f"at{bit}", AF=f"af{bit}", BT=f"bt{bit}", BF=f"bf{bit}", CIT=f"c{bit}t",
@@ -154,20 +158,20 @@ def slice_deck(corner, carry_netlist, done_netlist, adder_netlist, hop_ff, case)
     # the kit's adder: operands and carry-in step at the same times as the rails; in an energy case
     # the operands go back with PC, in a ripple case they stay, so that the carry-in's fall ripples
     supplies = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vadder", "VPWR": "vadder"}
-    back = STOP + 1.0 if case in (PROPAGATE_ONES, PROPAGATE_ZEROS) else PC_FALL
-    for bit in range(BITS + 1):
-        a, b = (case.a[bit], case.b[bit]) if bit < BITS else (0, 0)
+    back = STOP + 1.0 if case.name.startswith("ripple") else PC_FALL
+    for bit in range(bits + 1):
+        a, b = (case.a[bit], case.b[bit]) if bit < bits else (0, 0)
         lines.append(f"Vfa{bit} fa{bit} 0 {rail(a, OPERANDS, back)}")
         lines.append(f"Vfb{bit} fb{bit} 0 {rail(b, OPERANDS, back)}")
         nets = dict(supplies, A=f"fa{bit}", B=f"fb{bit}", CIN=f"f{bit}", COUT=f"f{bit + 1}", SUM=f"fs{bit}")
         lines.append(instance(f"adder{bit}", KIT_ADDER, adder_ports, nets))
         lines.append(f"Cfs{bit} fs{bit} 0 {OUTPUT_LOAD_FF}f")
-        if bit < BITS:
+        if bit < bits:
             lines.append(f"Chopf{bit} f{bit + 1} 0 {hop_ff:.4g}f")
     lines.append(f"Vf0 f0 0 {rail(case.carry_in, CARRY_IN, PC_FALL)}")
 
-    names = ["v(pc)"] + [f"v(c{k}t)" for k in range(BITS + 1)] + [f"v(c{k}f)" for k in range(BITS + 1)]
-    names += [f"v(f{k})" for k in range(BITS + 1)]
+    names = ["v(pc)"] + [f"v(c{k}t)" for k in range(bits + 1)] + [f"v(c{k}f)" for k in range(bits + 1)]
+    names += [f"v(f{k})" for k in range(bits + 1)]
     names += ["i(vcarry)", "i(vdone)", "i(vadder)", "i(vpc)", "i(vpca)", "v(pca)"]
     lines += [OPTIONS, ".control", "set num_threads=1", f"tran {STEP_PS}p {STOP}n 0 {STEP_PS}p",
               "wrdata wave.txt " + " ".join(names), ".endc", ".end"]
@@ -175,11 +179,13 @@ def slice_deck(corner, carry_netlist, done_netlist, adder_netlist, hop_ff, case)
 
 
 def ripple(times, waves, rising, start, stop):
-    """ns a bit from the crossing at node 1 to the one at node BITS, half VDD."""
+    """ns a bit from the crossing at node 1 to the one at the last node, half VDD."""
+    if len(waves) < 3:
+        raise WaveError(f"a ripple needs nodes 1 and 2 at least, not {len(waves)} nodes")
     vdd_half = max(max(wave) for wave in waves) / 2
     first = crossing(times, waves[1], vdd_half, rising, start, stop)
-    last = crossing(times, waves[BITS], vdd_half, rising, start, stop)
-    return (last - first) / (BITS - 1)
+    last = crossing(times, waves[-1], vdd_half, rising, start, stop)
+    return (last - first) / (len(waves) - 2)
 
 
 def energy(times, current, voltage, start, stop):
@@ -197,25 +203,26 @@ def energy(times, current, voltage, start, stop):
 
 def measure(table, case, vdd):
     times = [t * 1e9 for t in table["time"]]
+    bits = len(case.a)
     figures = {}
     flat = [vdd] * len(times)
-    if case is PROPAGATE_ONES:
-        figures["ripple_true_ps"] = ripple(times, [table[f"v(c{k}t)"] for k in range(BITS + 1)], True,
+    if case.name == PROPAGATE_ONES.name:
+        figures["ripple_true_ps"] = ripple(times, [table[f"v(c{k}t)"] for k in range(bits + 1)], True,
                                            CARRY_IN, PC_FALL) * 1e3
-        figures["fa_rise_ps"] = ripple(times, [table[f"v(f{k})"] for k in range(BITS + 1)], True,
+        figures["fa_rise_ps"] = ripple(times, [table[f"v(f{k})"] for k in range(bits + 1)], True,
                                        CARRY_IN, PC_FALL) * 1e3
-        figures["fa_fall_ps"] = ripple(times, [table[f"v(f{k})"] for k in range(BITS + 1)], False,
+        figures["fa_fall_ps"] = ripple(times, [table[f"v(f{k})"] for k in range(bits + 1)], False,
                                        PC_FALL, STOP) * 1e3
-    elif case is PROPAGATE_ZEROS:
-        figures["ripple_false_ps"] = ripple(times, [table[f"v(c{k}f)"] for k in range(BITS + 1)], True,
+    elif case.name == PROPAGATE_ZEROS.name:
+        figures["ripple_false_ps"] = ripple(times, [table[f"v(c{k}f)"] for k in range(bits + 1)], True,
                                             CARRY_IN, PC_FALL) * 1e3
     else:
         carry = energy(times, table["i(vcarry)"], flat, 0, STOP)
         clocks = (energy(times, table["i(vpc)"], table["v(pc)"], 0, STOP)
                   + energy(times, table["i(vpca)"], table["v(pca)"], 0, STOP))
         kind = "add" if case.add else "logic"
-        figures[f"{kind}_fj_a_bit"] = (carry + clocks) / BITS
-        figures[f"fa_{kind}_fj_a_bit"] = energy(times, table["i(vadder)"], flat, 0, STOP) / BITS / 2
+        figures[f"{kind}_fj_a_bit"] = (carry + clocks) / bits
+        figures[f"fa_{kind}_fj_a_bit"] = energy(times, table["i(vadder)"], flat, 0, STOP) / bits / 2
     return figures
 
 

@@ -57,11 +57,19 @@ def sample(items, count):
     return [items[round(k * step)] for k in range(count)]
 
 
+# side states whose delays differ by less than the tables' accuracy, ns
+TIE = 0.001
+
+
 def slowest(candidates, results, edge):
-    """The candidate whose result has the longest delay on the edge."""
+    """The candidate whose result has the longest delay on the edge. States within TIE of it cannot be
+    told apart by delay, and an arc's table holds one state's energy: of those the one that draws the
+    most is taken, so that a rail which fires beside the measured one is not left out by chance."""
     if not candidates:
         raise ValueError("no side states to pick from")
-    return candidates[max(range(len(results)), key=lambda k: results[k][edge]["delay"])]
+    longest = max(result[edge]["delay"] for result in results)
+    tied = [k for k in range(len(results)) if results[k][edge]["delay"] >= longest - TIE]
+    return candidates[max(tied, key=lambda k: results[k][edge]["energy"])]
 
 
 def named(name, state):
@@ -126,14 +134,29 @@ class Runner:
         title = f"{name} at {self.corner}"
         loads = liberty.loads_of(name)
 
-        # probe every side state at one grid point
+        # Side states are probed at one grid point, in one deck a pin over the union of its arcs' states
+        # with every output at the probe load. An arc with one side state needs no probe; a
+        # state-holding cell's arcs, each with its own edge and start, have a deck each.
         found = arcs(name)
+        groups = {}
+        for arc in found:
+            if len(arc.states) > 1:
+                groups.setdefault(arc.pin if not arc.edge else arc, []).append(arc)
         probes = {}
-        for number, arc in enumerate(found):
-            points = [(simulate.SLEWS[PROBE], loads[PROBE], state) for state in arc.states]
-            probes[arc] = self.pool.submit(self.timed, name, simulate.run_points, name, netlist, ports, self.corner,
-                                           arc, points, outputs, os.path.join(work, f"probe{number}"),
-                                           f"{title}: {arc.pin} to {arc.output}, side states")
+        for number, (key, group) in enumerate(groups.items()):
+            folder = os.path.join(work, f"probe{number}")
+            if group[0].edge:
+                arc = group[0]
+                points = [(simulate.SLEWS[PROBE], loads[PROBE], state) for state in arc.states]
+                probes[arc] = self.pool.submit(self.timed, name, simulate.run_points, name, netlist, ports,
+                                               self.corner, arc, points, outputs, folder,
+                                               f"{title}: {arc.pin} to {arc.output}, side states")
+                continue
+            future = self.pool.submit(self.timed, name, simulate.probe_pin, name, netlist, ports, self.corner, group,
+                                      outputs, simulate.SLEWS[PROBE], loads[PROBE], folder,
+                                      f"{title}: {key}, side states")
+            for arc in group:
+                probes[arc] = (future, arc)
 
         # pin capacitance and leakage meanwhile
         all_states = list(states(name))
@@ -174,17 +197,24 @@ class Runner:
         grid = [(slew, load) for slew in simulate.SLEWS for load in loads]
         tables = {}
         for number, arc in enumerate(found):
-            results = probes[arc].result()
+            probe = probes.get(arc)
+            if isinstance(probe, tuple):
+                results = probe[0].result()[probe[1]]
+            elif probe is not None:
+                results = probe.result()
+
+            # a deck for each slowest state: both edges where one state is slowest for both
+            picks = {}
             for edge in output_edges(arc):
-                state = slowest(arc.states, results, edge)
-                key = (arc, state)
-                if key not in tables:
-                    points = [(slew, load, state) for slew, load in grid]
-                    tables[key] = self.pool.submit(self.timed, name, simulate.run_points, name, netlist, ports,
-                                                   self.corner, arc, points, outputs,
-                                                   os.path.join(work, f"table{number}_{edge}"),
-                                                   f"{title}: {arc.pin} to {arc.output} from {when(state)}")
-                tables[(arc, edge)] = tables[key]
+                state = slowest(arc.states, results, edge) if probe is not None else arc.states[0]
+                picks.setdefault(state, []).append(edge)
+            for state, edges in picks.items():
+                points = [(slew, load, state) for slew, load in grid]
+                future = self.pool.submit(self.timed, name, simulate.run_points, name, netlist, ports, self.corner,
+                                          arc, points, outputs, os.path.join(work, f"table{number}_{'_'.join(edges)}"),
+                                          f"{title}: {arc.pin} to {arc.output} from {when(state)}", edges)
+                for edge in edges:
+                    tables[(arc, edge)] = future
 
         arc_data = []
         columns = len(loads)

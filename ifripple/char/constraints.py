@@ -6,7 +6,7 @@ from ifripple.bench import ngspice
 from ifripple.bench.waves import WaveError, crossing, value_at
 from ifripple.char.arcs import HOLD, SETUP, evaluate
 from ifripple.char.kit import function_of
-from ifripple.char.simulate import DELAY_AT, LOADS, SLEWS, pwl, ramp, read_point
+from ifripple.char.simulate import DELAY_AT, LOADS, OPTIONS, SLEWS, pwl, ramp, read_point
 
 # both pins move at the grid's middle slew; every output carries the least load
 SLEW = SLEWS[2]
@@ -24,7 +24,7 @@ FINE_STEP = 0.002
 START = 0.2         # ns before the first edge
 EVALUATE = 2.0      # ns from the clock's rise to its fall, in a hold deck
 SETTLE = 2.0        # ns after the last edge
-STEP = 0.005        # ns, largest time step
+STEP = 0.1          # ns, largest time step; the error control sets it on the edges
 
 
 class ConstraintError(WaveError):
@@ -129,7 +129,7 @@ def deck(cell, netlist, ports, corner, pin, clock, kind, sweeps, extent, title):
     for output in function.outputs:
         lines.append(f"Cload_{output} {output} 0 {LOAD * 1e3:.6g}f")
     lines.append(f"Xdut {ports} {cell}")
-    lines.append(".options method=gear reltol=1e-3 trtol=1")
+    lines.append(OPTIONS)
     names = [f"v({clock.lower()})", f"v({pin.lower()})"] + [f"v({o.lower()})" for o in function.outputs]
     lines += [".control", "set num_threads=1", "set wr_singlescale"]
     for index, (state, rising, offset) in enumerate(sweeps):

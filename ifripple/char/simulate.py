@@ -18,7 +18,7 @@ SLEWS = (0.01, 0.05, 0.15, 0.4, 1.0)
 LOADS = (0.001, 0.004, 0.012, 0.03, 0.06)
 
 START = 0.2       # ns before the first edge
-STEP = 0.05       # ns, largest time step; the source's corners are breakpoints
+STEP = 0.1        # ns, largest time step; the source's corners are breakpoints
 OTHER_LOAD = 0.001  # pF on the outputs an arc does not measure
 SETTLED = 0.02    # of VDD: how far from its rail an output may end a window
 END_SLACK = 1e-6  # ns a table may end short of its last window: wrdata writes time to nine digits
@@ -33,11 +33,12 @@ def ramp(slew):
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
-def largest_step(load):
-    """ns: about a tenth of the fastest output slew seen at this load, so that the 20 and 80 %
-    crossings are interpolated between close points; ngspice's own error control lets steps grow
-    to tens of ps on an edge of 30 ps."""
-    return min(STEP, 0.003 + 0.6 * load)
+# A charge tolerance under the charge of a few-fF node: ngspice's default (1e-14 C) is more, so its
+# error control never acts on an edge and only a largest step of a few ps kept tables true. With
+# chgtol 1e-17 the error control sets the step on every edge, and a table lands within 1 % or 1 ps of
+# a Gear run at reltol 1e-4, chgtol 1e-18 and 1 ps (tests/test_char.py). Trapezoidal integration
+# takes about a fifth fewer points than Gear at the same trtol and lands as close.
+OPTIONS = ".options reltol=1e-3 trtol=0.3 chgtol=1e-17"
 
 
 def settle(slew, load):
@@ -59,13 +60,22 @@ def edges(slew, load):
     return START, START + ramp(slew) + settle(slew, load)
 
 
+def stop_of(slew, load, windows=2):
+    """ns at which a point's run ends: after its first window, or its second."""
+    points = pulse(0, 1, 1, slew, load)
+    return points[3][0] if windows == 1 else points[-1][0]
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
 
 
-def deck(cell, netlist, ports, corner, pin, points, outputs, title, measured=None, falling=False, start=None):
+def deck(cell, netlist, ports, corner, pin, points, outputs, title, measured=None, falling=False, start=None,
+         windows=2):
     """One deck: at each point (slew, load, state) the pin pulses up and back, the others held; with
-    falling, down and back. start gives outputs their level as each run begins, where no input sets it."""
+    falling, down and back. start gives outputs their level as each run begins, where no input sets it.
+    With one window a run ends before the pin moves back; with no measured output every output takes
+    the point's load."""
     vdd = ngspice.CORNERS[corner]["vdd"]
     lines = ngspice.opening(title, corner, netlist)
     held = dict(points[0][2])
@@ -74,8 +84,9 @@ def deck(cell, netlist, ports, corner, pin, points, outputs, title, measured=Non
     first_slew, first_load, _ = points[0]
     levels = (1, 0) if falling else (0, 1)
     lines.append(f"V{pin} {pin} 0 {pwl(pulse(*levels, vdd, first_slew, first_load))}")
+    loaded = [output for output in outputs if measured in (None, output)]
     for output in outputs:
-        load = first_load if output == measured else OTHER_LOAD
+        load = first_load if output in loaded else OTHER_LOAD
         lines.append(f"Cload_{output} {output} 0 {load * 1e3:.6g}f")
     lines.append(f"Xdut {ports} {cell}")
 
@@ -83,23 +94,21 @@ def deck(cell, netlist, ports, corner, pin, points, outputs, title, measured=Non
     for output, level in (start or {}).items():
         lines.append(f".ic v({output.lower()})={level * vdd:.6g}")
 
-    # Gear integration and a tight truncation-error limit; slews are read between saved points. The
-    # default chgtol (1e-14 C) is more than a few-fF node holds, so the step is bounded by largest_step,
-    # not by the error control: a 1 ps, reltol 1e-4, chgtol 1e-18 run agrees within 2 ps
-    lines.append(".options method=gear reltol=1e-3 trtol=1")
+    # slews are read between the points the error control chose
+    lines.append(OPTIONS)
     names = [f"v({pin.lower()})"] + [f"v({o.lower()})" for o in outputs] + ["i(vpwr)"]
     lines += [".control", "set num_threads=1", "set wr_singlescale"]
     for index, (slew, load, state) in enumerate(points):
-        stop = pulse(*levels, vdd, slew, load)[-1][0]
+        stop = stop_of(slew, load, windows)
         for port, level in state:
             lines.append(f"alter @V{port}[dc] = {level * vdd:.6g}")
         lines.append(f"alter @V{pin}[pwl] = [ " + " ".join(
             f"{t * 1e-9:.6g} {v:.6g}" for t, v in pulse(*levels, vdd, slew, load)) + " ]")
-        lines.append(f"alter Cload_{measured} = {load * 1e-12:.6g}")
-        largest = largest_step(load)
+        for output in loaded:
+            lines.append(f"alter Cload_{output} = {load * 1e-12:.6g}")
 
         # nine digits, as wrdata writes time: at a slew off the grid six would end the run short of its window
-        lines.append(f"tran {min(largest, ramp(slew) / 20):.6g}n {stop:.9g}n 0 {largest:.6g}n")
+        lines.append(f"tran {min(STEP, ramp(slew) / 20):.6g}n {stop:.9g}n 0 {STEP:.6g}n")
         lines.append(f"wrdata point{index}.txt " + " ".join(names))
         lines.append("destroy all")
     lines += [".endc", ".end"]
@@ -185,8 +194,25 @@ def _baseline(times, current, vdd, start, stop):
     return sum(tail) / len(tail) * (stop - start) * vdd * 1e3
 
 
-def run_points(cell, netlist, ports, corner, arc, points, outputs, folder, title):
-    """Measure the arc at each point (slew, load, state)."""
+def pin_moves(arc, edges):
+    """The pin's first edge (None: rising, and measured in each window it moves) and the windows a
+    run needs, for the output edges wanted of an arc."""
+    if set(edges) - set(output_edges(arc)) or len(set(edges)) != len(edges) or not edges:
+        raise ValueError(f"{arc.cell}: {arc.pin} to {arc.output} has no edges {', '.join(edges) or 'given'}")
+    if arc.edge:
+        return arc.edge, 1
+    if len(edges) == 2:
+        return None, 2
+    if arc.rise_only:
+        return None, 1
+    return ("rise" if (edges[0] == "rise") == (arc.sense == "positive_unate") else "fall"), 1
+
+
+def run_points(cell, netlist, ports, corner, arc, points, outputs, folder, title, edges=None):
+    """Measure the arc's output edges (default: all it has) at each point (slew, load, state). Both
+    edges take two windows, the pin up and back; one edge takes one window, with the pin moving the
+    way that gives it."""
+    edges = tuple(edges or output_edges(arc))
     start = None
     sources = points
     if arc.edge:
@@ -194,8 +220,9 @@ def run_points(cell, netlist, ports, corner, arc, points, outputs, folder, title
         node = FUNCTIONS[cell].state.node
         sources = [(slew, load, tuple((p, v) for p, v in state if p != node)) for slew, load, state in points]
         start = {arc.output: 0 if output_edges(arc) == ("rise",) else 1}
+    pin_edge, windows = pin_moves(arc, edges)
     text, names = deck(cell, netlist, ports, corner, arc.pin, sources, outputs, title, measured=arc.output,
-                       falling=arc.edge == "fall", start=start)
+                       falling=pin_edge == "fall", start=start, windows=windows)
     ngspice.run(text, folder)
     vdd = ngspice.CORNERS[corner]["vdd"]
     results = []
@@ -203,11 +230,37 @@ def run_points(cell, netlist, ports, corner, arc, points, outputs, folder, title
         columns = read_point(os.path.join(folder, f"point{index}.txt"), len(names))
         try:
             results.append(measure_point(columns, outputs, arc.output, arc.sense, vdd, slew, load,
-                                         arc.rise_only, arc.edge))
+                                         arc.rise_only, pin_edge))
         except WaveError as error:
             raise WaveError(f"{title}, slew {slew} ns, load {load} pF, {dict(state)}: {error}") from None
     return results
 
+
+
+def probe_pin(cell, netlist, ports, corner, found, outputs, slew, load, folder, title):
+    """Measure arcs of one pin at one grid point in each of their side states, from one deck over the
+    union of those states, every output at the load; results a state, in each arc's order."""
+    pins = {arc.pin for arc in found}
+    if len(pins) != 1 or any(arc.edge for arc in found):
+        raise ValueError(f"{cell}: a probe deck serves one pin of a cell that holds no state, not {sorted(pins)}")
+    union = list(dict.fromkeys(state for arc in found for state in arc.states))
+    windows = 2 if any(len(output_edges(arc)) == 2 for arc in found) else 1
+    points = [(slew, load, state) for state in union]
+    text, names = deck(cell, netlist, ports, corner, found[0].pin, points, outputs, title, windows=windows)
+    ngspice.run(text, folder)
+    vdd = ngspice.CORNERS[corner]["vdd"]
+    columns = {state: read_point(os.path.join(folder, f"point{index}.txt"), len(names))
+               for index, state in enumerate(union)}
+    results = {}
+    for arc in found:
+        results[arc] = []
+        for state in arc.states:
+            try:
+                results[arc].append(measure_point(columns[state], outputs, arc.output, arc.sense, vdd, slew, load,
+                                                  arc.rise_only or windows == 1))
+            except WaveError as error:
+                raise WaveError(f"{title}, {arc.output}, {dict(state)}: {error}") from None
+    return results
 
 
 # pin capacitance: charge over swing
@@ -227,8 +280,7 @@ def capacitance_deck(cell, netlist, ports, corner, pin, states, outputs, title):
     lines.append(f"V{pin} {pin} 0 {pwl(edge)}")
     for output in outputs:
         lines.append(f"Cload_{output} {output} 0 1f")
-    lines += [f"Xdut {ports} {cell}", ".options method=gear reltol=1e-3", ".control", "set num_threads=1",
-              "set wr_singlescale"]
+    lines += [f"Xdut {ports} {cell}", OPTIONS, ".control", "set num_threads=1", "set wr_singlescale"]
     names = [f"v({pin.lower()})", f"i(v{pin.lower()})"]
     for index, state in enumerate(states):
         for port, level in state:

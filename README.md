@@ -10,10 +10,10 @@ doc/sticks.md) that `ifripple.sticks` compiles to layout. LVS ties the two.
 | command | what it does |
 |---|---|
 | `make` | builds the library's views and rewrites the committed ones: netlists, layouts (build/gds), LEF, Liberty, Verilog, datasheets; it characterises, as `make lib` does |
-| `make lib` | extracts the layouts and characterises them at tt and ss (about 350 CPU minutes, two thirds of it ifr_opdec), rewriting lib/ |
+| `make lib` | extracts the layouts and characterises them at tt and ss (about 85 CPU minutes, four fifths of it ifr_opdec), rewriting lib/ |
 | `make pictures` | draws the datasheets' layout pictures with KLayout (`KLAYOUT_PY`, default `$PYTHON_EXE`) |
-| `make slice` | the slice bench on the extracted cells: carry ripple, one bit through the sixteen opcodes, delays, energy a bit and the matched delay's margin, beside the kit's fa_1 (about 50 CPU minutes); a wrong result fails it |
-| `make check` | runs the tests, rebuilds the committed views into build/, runs the slice bench on them, and runs the whole sign-off |
+| `make slice` | the slice bench on the extracted cells: carry ripple, one bit through the sixteen opcodes, delays, energy a bit and the matched delay's margin, beside the kit's fa_1 (about 11 CPU minutes); a wrong result fails it |
+| `make check` | runs the tests, rebuilds the committed views into build/, runs the slice bench on them, and runs the whole sign-off; each stage prints its wall and CPU time as it ends |
 
 `make venv` creates the two virtual environments that both commands need (`.venv` with gdstk, numpy and
 pytest; `.venv-hdl21` with hdl21 7.0.0 and sky130-hdl21 7.0.0). `.ci/run` does all of this on a clean
@@ -40,6 +40,10 @@ The project needs, on PATH: `signoff` (the sign-off command, a tool the machine 
 of this repository), Magic, Netgen, ngspice, KLayout, OpenROAD and Yosys (for the tests of tap and fill),
 Python 3.11 and GNU make, and the sky130A kit under `$PDK_ROOT`. A missing tool or venv stops `make` with
 a message.
+
+Our decks do not load the kit's combined library, which takes ngspice seconds to parse a run: on first
+use they cut the FET models the cells use (nfet_01v8, pfet_01v8, pfet_01v8_hvt, special_nfet_01v8, with
+the corner's parameters) from the kit's own files into `build/models/`, and include that.
 
 ## Sign-off
 

@@ -16,8 +16,10 @@ middle entries of the ss tables, and the datasheets in docs/datasheets quote the
 | delay and slew thresholds | 50 %; 20 and 80 %, as sky130_fd_sc_hd |
 | driver | a straight ramp |
 | load on the outputs not measured | 1 fF |
-| largest time step | 3 ps + 0.6 ps a fF of load, at most 50 ps |
+| ngspice options | `reltol=1e-3 trtol=0.3 chgtol=1e-17`, trapezoidal, one thread |
+| largest time step | 100 ps; the error control sets the step on every edge |
 | time after each edge | 2 ns + twice the ramp + 100 ns a pF of load |
+| device models | the FET models alone, cut from the kit's combined library at run time |
 
 The arcs come from the cell's function, its `precharge` and `legal` conditions, and its declaration in
 ifripple/cells.py, which puts every input of a domino cell but its clock in one of two lists.
@@ -27,8 +29,14 @@ domino cells, its ADD and ifr_mdslice's LOG): each gets a rise-only arc into eve
 not monotonic in the function): each gets a setup against PC rising and a hold against PC falling. A
 domino cell also has arcs from PC, both edges. Each arc is first simulated in every side state that its
 function allows at 150 ps and 12 fF, and the full table is then taken in the slowest state of each edge.
-One ngspice deck holds one whole table (25 points in a `.control` loop), runs on one thread, and the
-decks of all cells run side by side up to the cores.
+The probe runs one deck a pin over the union of its arcs' side states, every output at 12 fF; an arc
+with one side state needs none. States whose delays lie within 1 ps cannot be told apart by delay, and
+of those the one that draws the most energy is taken, so that a rail firing beside the measured one
+(ifr_carry's COF beside S when PCA is high) is not dropped by chance. One ngspice deck holds one whole
+table (25 points in a `.control` loop): where one state is slowest on both edges the pin moves up and
+back and both are measured; otherwise each edge has a deck of its own in which the pin moves once, the
+way that gives that edge, as does a rise-only arc's. Decks run on one thread each, those of all cells
+side by side up to the cores.
 
 ## Setup and hold
 

@@ -15,7 +15,7 @@ Buffer, drive strength 1.
 
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| A | input | 2.60 | 2.58 |
+| A | input | 2.68 | 2.64 |
 | Y | output | 60.00 | 60.00 |
 
 An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
@@ -32,7 +32,7 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A | Y | rise | 186.8 | 155.1 | 6.0 | 257.2 | 206.0 | 5.0 |
-| A | Y | fall | 176.3 | 76.8 | 14.6 | 237.0 | 117.0 | 11.7 |
+| A | Y | rise | 186.6 | 155.4 | 6.0 | 257.3 | 206.7 | 5.1 |
+| A | Y | fall | 176.2 | 76.1 | 14.7 | 237.0 | 116.9 | 11.8 |
 
 Leakage, the mean of the sampled states: 0.260 nW at tt, 1.705 nW at ss.

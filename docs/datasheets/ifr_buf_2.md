@@ -15,7 +15,7 @@ Buffer, drive strength 2.
 
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| A | input | 2.89 | 2.85 |
+| A | input | 2.93 | 2.89 |
 | Y | output | 60.00 | 60.00 |
 
 An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
@@ -32,7 +32,7 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A | Y | rise | 142.3 | 72.1 | 12.0 | 193.4 | 94.2 | 10.2 |
-| A | Y | fall | 163.1 | 44.6 | 22.6 | 211.7 | 64.3 | 18.0 |
+| A | Y | rise | 141.9 | 71.3 | 12.1 | 193.3 | 93.9 | 10.2 |
+| A | Y | fall | 163.1 | 43.6 | 22.6 | 211.5 | 63.5 | 18.0 |
 
 Leakage, the mean of the sampled states: 0.580 nW at tt, 3.358 nW at ss.

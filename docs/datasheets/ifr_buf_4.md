@@ -15,7 +15,7 @@ Buffer, drive strength 4.
 
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| A | input | 3.47 | 3.43 |
+| A | input | 3.50 | 3.45 |
 | Y | output | 60.00 | 60.00 |
 
 An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
@@ -32,7 +32,7 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A | Y | rise | 130.4 | 47.8 | 25.7 | 175.4 | 61.7 | 21.9 |
-| A | Y | fall | 164.6 | 35.6 | 36.0 | 210.3 | 49.7 | 28.4 |
+| A | Y | rise | 130.2 | 46.4 | 25.9 | 175.3 | 61.0 | 21.9 |
+| A | Y | fall | 164.6 | 34.7 | 35.9 | 210.3 | 48.7 | 28.4 |
 
 Leakage, the mean of the sampled states: 1.055 nW at tt, 5.679 nW at ss.

@@ -15,7 +15,7 @@ Completion OR node of one carry rail pair.
 
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| CT | input | 2.34 | 2.29 |
+| CT | input | 2.35 | 2.30 |
 | CF | input | 1.95 | 1.89 |
 | D | output | 60.00 | 60.00 |
 
@@ -33,9 +33,9 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| CT | D | rise | 188.9 | 129.7 | 5.6 | 287.0 | 170.7 | 4.8 |
-| CT | D | fall | 239.0 | 102.1 | 18.3 | 377.5 | 191.5 | 15.0 |
-| CF | D | rise | 175.1 | 129.4 | 6.1 | 264.6 | 169.6 | 5.1 |
-| CF | D | fall | 226.3 | 102.4 | 14.2 | 354.9 | 191.4 | 11.2 |
+| CT | D | rise | 188.8 | 129.8 | 5.6 | 286.8 | 171.2 | 4.8 |
+| CT | D | fall | 238.7 | 102.1 | 18.4 | 377.5 | 191.8 | 15.0 |
+| CF | D | rise | 174.9 | 129.8 | 6.1 | 264.5 | 170.0 | 5.0 |
+| CF | D | fall | 226.3 | 102.2 | 14.2 | 355.0 | 191.5 | 11.3 |
 
 Leakage, the mean of the sampled states: 0.244 nW at tt, 1.532 nW at ss.

@@ -17,10 +17,10 @@ C-element node of the completion tree: Z rises when every input is high, falls w
 
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| D0 | input | 4.58 | 4.50 |
-| D1 | input | 4.60 | 4.55 |
-| D2 | input | 4.61 | 4.56 |
-| D3 | input | 4.26 | 4.22 |
+| D0 | input | 4.56 | 4.49 |
+| D1 | input | 4.60 | 4.54 |
+| D2 | input | 4.60 | 4.55 |
+| D3 | input | 4.25 | 4.20 |
 | Z | output | 60.00 | 60.00 |
 
 An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
@@ -37,13 +37,13 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | when | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| D0 | Z | rise | `D1 & D2 & D3` | 374.6 | 174.7 | 13.9 | 634.1 | 247.4 | 11.3 |
-| D0 | Z | fall | `!D1 & !D2 & !D3` | 556.8 | 166.0 | 39.0 | 825.4 | 262.5 | 31.7 |
-| D1 | Z | rise | `D0 & D2 & D3` | 366.3 | 174.6 | 15.7 | 611.3 | 247.4 | 12.7 |
-| D1 | Z | fall | `!D0 & !D2 & !D3` | 533.7 | 166.1 | 34.2 | 789.0 | 262.5 | 27.6 |
-| D2 | Z | rise | `D0 & D1 & D3` | 367.0 | 175.9 | 16.3 | 604.8 | 249.4 | 13.2 |
-| D2 | Z | fall | `!D0 & !D1 & !D3` | 510.8 | 166.5 | 30.9 | 751.8 | 263.0 | 24.8 |
-| D3 | Z | rise | `D0 & D1 & D2` | 374.3 | 174.6 | 15.6 | 613.7 | 247.7 | 12.7 |
-| D3 | Z | fall | `!D0 & !D1 & !D2` | 476.4 | 166.0 | 28.6 | 709.5 | 262.6 | 23.1 |
+| D0 | Z | rise | `D1 & D2 & D3` | 374.3 | 174.4 | 13.9 | 634.0 | 247.7 | 11.4 |
+| D0 | Z | fall | `!D1 & !D2 & !D3` | 556.5 | 166.0 | 39.1 | 825.1 | 263.2 | 31.7 |
+| D1 | Z | rise | `D0 & D2 & D3` | 366.1 | 174.3 | 15.7 | 611.3 | 247.5 | 12.7 |
+| D1 | Z | fall | `!D0 & !D2 & !D3` | 533.6 | 166.0 | 34.2 | 788.9 | 263.2 | 27.7 |
+| D2 | Z | rise | `D0 & D1 & D3` | 366.9 | 175.6 | 16.2 | 604.9 | 249.7 | 13.2 |
+| D2 | Z | fall | `!D0 & !D1 & !D3` | 510.8 | 166.5 | 30.9 | 751.8 | 263.6 | 24.8 |
+| D3 | Z | rise | `D0 & D1 & D2` | 374.3 | 174.4 | 15.6 | 614.0 | 248.0 | 12.7 |
+| D3 | Z | fall | `!D0 & !D1 & !D2` | 476.4 | 166.0 | 28.6 | 709.4 | 263.4 | 23.1 |
 
 Leakage, the mean of the sampled states: 0.214 nW at tt, 1.294 nW at ss.

@@ -15,9 +15,9 @@ Done select: the completion tree or the matched delay, each edge delayed by a ch
 
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| TREE | input | 4.02 | 4.00 |
-| MD | input | 3.98 | 3.95 |
-| DONE | output | 60.00 | 55.40 |
+| TREE | input | 4.16 | 4.09 |
+| MD | input | 4.11 | 4.04 |
+| DONE | output | 60.00 | 55.30 |
 
 An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
 
@@ -33,9 +33,9 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| TREE | DONE | rise | 427.1 | 138.4 | 49.5 | 667.4 | 209.0 | 40.4 |
-| TREE | DONE | fall | 498.5 | 167.4 | 59.6 | 758.8 | 285.0 | 47.5 |
-| MD | DONE | rise | 416.7 | 137.0 | 48.4 | 648.2 | 203.6 | 39.4 |
-| MD | DONE | fall | 482.5 | 165.7 | 56.6 | 738.8 | 284.2 | 44.9 |
+| TREE | DONE | rise | 426.7 | 137.4 | 49.4 | 667.4 | 208.4 | 40.4 |
+| TREE | DONE | fall | 497.6 | 167.6 | 59.6 | 758.4 | 285.2 | 47.6 |
+| MD | DONE | rise | 416.3 | 136.0 | 48.3 | 648.2 | 202.9 | 39.4 |
+| MD | DONE | fall | 481.7 | 165.9 | 56.6 | 738.3 | 284.2 | 45.0 |
 
 Leakage, the mean of the sampled states: 0.559 nW at tt, 3.438 nW at ss.

@@ -18,11 +18,11 @@ Precharged while `!PC`: the outputs are low, and the data inputs may move only t
 
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| D | input | 4.27 | 4.25 |
+| D | input | 4.37 | 4.31 |
 | POS | input | 0.82 | 0.81 |
 | NEG | input | 0.83 | 0.82 |
-| ZERO | input | 0.78 | 0.76 |
-| PC | input | 3.19 | 3.14 |
+| ZERO | input | 0.77 | 0.76 |
+| PC | input | 3.20 | 3.14 |
 | T | output | 60.00 | 60.00 |
 | F | output | 60.00 | 60.00 |
 
@@ -40,15 +40,15 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| POS | T | rise | 324.7 | 165.6 | 17.4 | 517.7 | 231.0 | 14.1 |
-| NEG | T | rise | 330.4 | 166.1 | 19.2 | 527.9 | 231.5 | 15.5 |
-| PC | T | rise | 432.8 | 169.9 | 39.7 | 716.5 | 236.8 | 32.3 |
-| PC | T | fall | 332.8 | 126.8 | 28.8 | 480.7 | 207.3 | 22.8 |
-| POS | F | rise | 354.7 | 176.4 | 23.6 | 573.6 | 247.6 | 19.0 |
-| NEG | F | rise | 356.7 | 177.2 | 21.7 | 575.5 | 249.2 | 17.6 |
-| ZERO | F | rise | 305.9 | 172.3 | 21.8 | 458.6 | 244.0 | 17.3 |
-| PC | F | rise | 429.1 | 186.4 | 40.4 | 714.0 | 266.7 | 33.1 |
-| PC | F | fall | 366.4 | 135.4 | 34.2 | 532.3 | 220.8 | 27.0 |
+| POS | T | rise | 324.6 | 165.5 | 17.3 | 517.8 | 231.4 | 14.1 |
+| NEG | T | rise | 330.2 | 165.9 | 19.2 | 528.0 | 231.6 | 15.6 |
+| PC | T | rise | 432.8 | 169.7 | 39.7 | 716.7 | 236.8 | 32.3 |
+| PC | T | fall | 332.8 | 126.6 | 28.8 | 480.9 | 207.9 | 22.8 |
+| POS | F | rise | 354.6 | 176.2 | 23.6 | 573.6 | 248.1 | 19.0 |
+| NEG | F | rise | 356.5 | 177.0 | 21.7 | 575.7 | 249.4 | 17.6 |
+| ZERO | F | rise | 305.9 | 172.1 | 21.7 | 458.9 | 244.0 | 17.3 |
+| PC | F | rise | 429.0 | 186.2 | 40.4 | 714.0 | 266.5 | 33.1 |
+| PC | F | fall | 366.5 | 135.2 | 34.2 | 532.5 | 221.3 | 27.1 |
 
 ## Setup and hold
 
@@ -57,7 +57,7 @@ Inputs that settle while the clock is low: setup before it rises, hold after it 
 | input | clock | check | edge | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|
 | D | PC | hold | rise | -114 | -184 |
-| D | PC | hold | fall | -230 | -342 |
+| D | PC | hold | fall | -230 | -344 |
 | D | PC | setup | rise | -36 | -98 |
 | D | PC | setup | fall | 50 | 28 |
 

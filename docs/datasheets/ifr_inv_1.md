@@ -15,7 +15,7 @@ Inverter, drive strength 1.
 
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| A | input | 2.67 | 2.62 |
+| A | input | 2.72 | 2.68 |
 | Y | output | 60.00 | 60.00 |
 
 An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
@@ -32,7 +32,7 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A | Y | rise | 151.8 | 134.2 | 8.6 | 183.0 | 169.0 | 7.2 |
-| A | Y | fall | 98.4 | 71.6 | -1.6 | 131.6 | 90.0 | -1.2 |
+| A | Y | rise | 152.2 | 134.8 | 8.6 | 183.4 | 169.7 | 7.2 |
+| A | Y | fall | 98.4 | 71.4 | -1.6 | 131.8 | 89.6 | -1.2 |
 
 Leakage, the mean of the sampled states: 0.202 nW at tt, 1.153 nW at ss.

@@ -15,7 +15,7 @@ Inverter, drive strength 2.
 
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| A | input | 4.52 | 4.41 |
+| A | input | 4.59 | 4.51 |
 | Y | output | 60.00 | 60.00 |
 
 An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
@@ -32,7 +32,7 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A | Y | rise | 110.3 | 84.7 | 15.0 | 129.2 | 98.1 | 12.4 |
-| A | Y | fall | 66.6 | 52.7 | -3.4 | 93.8 | 60.3 | -2.7 |
+| A | Y | rise | 110.4 | 84.6 | 15.1 | 129.4 | 98.1 | 12.5 |
+| A | Y | fall | 66.7 | 52.0 | -3.4 | 93.8 | 59.4 | -2.7 |
 
 Leakage, the mean of the sampled states: 0.316 nW at tt, 1.519 nW at ss.

@@ -15,7 +15,7 @@ Inverter, drive strength 4.
 
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| A | input | 9.11 | 8.82 |
+| A | input | 9.19 | 9.02 |
 | Y | output | 60.00 | 60.00 |
 
 An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
@@ -32,7 +32,7 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A | Y | rise | 83.7 | 64.7 | 25.5 | 99.5 | 71.2 | 20.5 |
-| A | Y | fall | 46.4 | 40.1 | -7.2 | 70.5 | 45.7 | -5.9 |
+| A | Y | rise | 83.7 | 63.9 | 25.5 | 99.6 | 70.6 | 20.6 |
+| A | Y | fall | 46.8 | 39.4 | -7.2 | 70.8 | 44.9 | -5.9 |
 
 Leakage, the mean of the sampled states: 0.622 nW at tt, 3.004 nW at ss.

@@ -18,13 +18,13 @@ Legal inputs: `!(FAND & FOR) & !(FAND & FXOR) & !(FOR & FXOR)`.
 
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| AT | input | 1.88 | 1.88 |
-| BT | input | 2.03 | 2.02 |
-| XT | input | 1.08 | 1.08 |
+| AT | input | 1.88 | 1.87 |
+| BT | input | 2.02 | 2.02 |
+| XT | input | 1.08 | 1.07 |
 | FAND | input | 0.82 | 0.81 |
 | FOR | input | 1.16 | 1.15 |
 | FXOR | input | 1.21 | 1.20 |
-| PC | input | 1.90 | 1.86 |
+| PC | input | 1.89 | 1.86 |
 | L | output | 60.00 | 60.00 |
 
 An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
@@ -41,13 +41,13 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| AT | L | rise | 454.1 | 202.7 | 18.9 | 773.2 | 317.0 | 15.7 |
-| BT | L | rise | 466.4 | 203.1 | 19.0 | 802.6 | 318.5 | 15.7 |
-| XT | L | rise | 388.4 | 189.5 | 18.2 | 634.7 | 291.2 | 14.9 |
-| FAND | L | rise | 455.2 | 202.4 | 19.0 | 793.6 | 315.8 | 15.8 |
-| FOR | L | rise | 375.4 | 180.9 | 17.8 | 624.8 | 271.5 | 14.7 |
-| FXOR | L | rise | 391.4 | 189.4 | 18.2 | 649.2 | 291.2 | 14.9 |
-| PC | L | rise | 475.9 | 202.2 | 17.5 | 833.4 | 315.0 | 14.7 |
-| PC | L | fall | 395.3 | 134.3 | 39.2 | 571.4 | 218.4 | 30.9 |
+| AT | L | rise | 454.3 | 203.1 | 18.9 | 773.5 | 318.7 | 15.7 |
+| BT | L | rise | 466.6 | 203.6 | 19.0 | 802.7 | 320.0 | 15.7 |
+| XT | L | rise | 388.6 | 189.8 | 18.3 | 635.0 | 292.0 | 14.9 |
+| FAND | L | rise | 455.2 | 202.9 | 19.0 | 793.5 | 316.4 | 15.8 |
+| FOR | L | rise | 375.5 | 181.3 | 17.8 | 624.9 | 272.4 | 14.7 |
+| FXOR | L | rise | 391.4 | 189.6 | 18.2 | 649.4 | 291.9 | 14.9 |
+| PC | L | rise | 475.7 | 203.0 | 17.5 | 833.2 | 316.1 | 14.7 |
+| PC | L | fall | 395.2 | 134.5 | 39.3 | 571.5 | 219.0 | 30.9 |
 
 Leakage, the mean of the sampled states: 0.068 nW at tt, 0.382 nW at ss.

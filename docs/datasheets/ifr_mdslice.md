@@ -18,8 +18,8 @@ Precharged while `!PC`: the outputs are low, and the data inputs may move only t
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
 | PC | input | 6.96 | 6.86 |
-| LOG | input | 4.40 | 4.34 |
-| MD | output | 50.50 | 36.20 |
+| LOG | input | 4.41 | 4.35 |
+| MD | output | 50.40 | 36.10 |
 
 An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
 
@@ -35,8 +35,8 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| PC | MD | rise | 1406.8 | 255.5 | 156.3 | 2247.9 | 354.9 | 124.3 |
-| PC | MD | fall | 998.4 | 97.4 | 167.2 | 1533.1 | 160.9 | 133.8 |
-| LOG | MD | rise | 1425.0 | 255.5 | 158.3 | 2251.5 | 355.0 | 125.7 |
+| PC | MD | rise | 1402.2 | 256.0 | 156.1 | 2245.4 | 355.7 | 124.3 |
+| PC | MD | fall | 995.4 | 96.9 | 167.1 | 1531.3 | 161.1 | 133.9 |
+| LOG | MD | rise | 1420.8 | 256.0 | 158.3 | 2249.4 | 355.9 | 125.7 |
 
 Leakage, the mean of the sampled states: 1.313 nW at tt, 7.591 nW at ss.

@@ -15,8 +15,8 @@ Result select and output driver: the sum in add, the logical result otherwise.
 
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| S | input | 3.31 | 3.28 |
-| L | input | 2.89 | 2.85 |
+| S | input | 3.32 | 3.28 |
+| L | input | 2.88 | 2.82 |
 | Y | output | 50.00 | 50.00 |
 
 An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
@@ -33,9 +33,9 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| S | Y | rise | 145.2 | 46.7 | 15.3 | 196.6 | 61.8 | 13.4 |
-| S | Y | fall | 201.7 | 51.9 | 34.1 | 270.9 | 75.4 | 27.6 |
-| L | Y | rise | 134.2 | 47.0 | 15.9 | 181.2 | 61.3 | 13.7 |
-| L | Y | fall | 191.2 | 52.0 | 27.8 | 254.5 | 75.2 | 22.1 |
+| S | Y | rise | 145.2 | 45.5 | 15.7 | 196.2 | 60.9 | 13.3 |
+| S | Y | fall | 201.5 | 51.1 | 34.1 | 270.9 | 74.7 | 27.6 |
+| L | Y | rise | 134.0 | 45.6 | 16.1 | 181.0 | 60.1 | 13.6 |
+| L | Y | fall | 191.1 | 51.1 | 27.7 | 254.5 | 74.7 | 22.1 |
 
 Leakage, the mean of the sampled states: 0.510 nW at tt, 2.690 nW at ss.

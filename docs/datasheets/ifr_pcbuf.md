@@ -16,8 +16,8 @@ Precharge buffer: PC for every slice, and PCA, high only in adds, for the carry 
 
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| REQ | input | 7.45 | 7.40 |
-| ADD | input | 2.46 | 2.43 |
+| REQ | input | 7.50 | 7.43 |
+| ADD | input | 2.46 | 2.42 |
 | PC | output | 146.60 | 146.60 |
 | PCA | output | 51.20 | 51.20 |
 
@@ -35,11 +35,11 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| REQ | PC | rise | 186.7 | 59.5 | 51.7 | 253.8 | 82.8 | 43.7 |
-| REQ | PC | fall | 214.7 | 55.0 | 68.2 | 279.3 | 78.5 | 53.8 |
-| REQ | PCA | rise | 278.3 | 182.7 | 73.6 | 392.4 | 239.4 | 61.2 |
-| REQ | PCA | fall | 218.2 | 80.7 | 91.0 | 292.4 | 119.3 | 71.0 |
-| ADD | PCA | rise | 274.7 | 182.7 | 16.1 | 393.9 | 238.7 | 13.6 |
-| ADD | PCA | fall | 227.1 | 82.1 | 29.5 | 302.3 | 119.8 | 23.4 |
+| REQ | PC | rise | 187.3 | 57.5 | 73.5 | 254.6 | 79.7 | 61.4 |
+| REQ | PC | fall | 215.2 | 53.2 | 91.0 | 280.5 | 75.3 | 71.7 |
+| REQ | PCA | rise | 278.9 | 181.4 | 74.0 | 392.6 | 238.0 | 61.2 |
+| REQ | PCA | fall | 219.0 | 79.4 | 91.1 | 292.9 | 117.2 | 71.3 |
+| ADD | PCA | rise | 274.9 | 181.3 | 15.9 | 393.3 | 238.0 | 13.4 |
+| ADD | PCA | fall | 226.8 | 79.8 | 29.6 | 302.8 | 117.6 | 23.6 |
 
 Leakage, the mean of the sampled states: 2.979 nW at tt, 15.419 nW at ss.
