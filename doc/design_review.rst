@@ -212,7 +212,7 @@ built so far.
        word in parallel, lean control and far columns, the first extracted ifr_alu4 timed first.
      - timing of the first extracted ifr_alu4; CI time of each landing
      - open: no macro yet; the slice bench costs about 11 CPU minutes at both corners and
-       characterisation about 85 (reports/simulation_cost.md, ``brief:budget:ci``)
+       characterisation about 78 (reports/simulation_cost.md, ``brief:budget:ci``)
 
 Verification tiers and budget revision
 --------------------------------------
@@ -237,7 +237,7 @@ measured on this library.
      - The landing tier is budgeted for 2 cores from measured figures; characterisation to 50 CPU
        minutes; CI prints each stage's time as it ends.
      - CI's stage times at every landing; ``brief:budget:ci``
-     - open: stage times printed; characterisation about 85 CPU minutes, ifr_opdec about 70 of them
+     - open: stage times printed; characterisation 77.6 CPU minutes, ifr_opdec 63.6 of them
        (reports/simulation_cost.md)
    * - 19
      - The keeper evaluates give every bit the same X, so half of ifr_alu4's X nodes are never probed.

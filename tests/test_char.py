@@ -50,11 +50,22 @@ def test_crossing_just_after_the_window_fails():
         simulate.measure_point(columns, ["Y"], "Y", "positive_unate", 1.8, 0.05, 0.001, rise_only=True)
 
 
-def test_crossing_just_inside_the_window_measures():
-    inside = simulate.ramp(0.05) / 2 + simulate.settle(0.05, 0.001) - 0.05
+def test_crossing_just_before_the_leakage_baseline_measures():
+    window = simulate.ramp(0.05) + simulate.settle(0.05, 0.001)
+    inside = 0.9 * window - simulate.ramp(0.05) / 2 - 0.03
     columns = synthetic(delay=inside, rise_time=0.02, slew=0.05)
     result = simulate.measure_point(columns, ["Y"], "Y", "positive_unate", 1.8, 0.05, 0.001, rise_only=True)
     assert result["rise"]["delay"] == pytest.approx(inside, abs=0.002)
+
+
+def test_crossing_inside_the_leakage_baseline_fails():
+    """ifr_mdslice at ss with a 2 ns fixed settle: MD rose in the window's last tenth, and its current
+    was taken as leakage."""
+    window = simulate.ramp(0.05) + simulate.settle(0.05, 0.001)
+    late = 0.9 * window - simulate.ramp(0.05) / 2 + 0.03
+    columns = synthetic(delay=late, rise_time=0.02, slew=0.05)
+    with pytest.raises(WaveError, match="not settled"):
+        simulate.measure_point(columns, ["Y"], "Y", "positive_unate", 1.8, 0.05, 0.001, rise_only=True)
 
 
 def test_output_short_of_its_rail_fails():

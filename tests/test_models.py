@@ -55,17 +55,12 @@ def test_a_process_the_kit_has_not_fails(tmp_path):
         ngspice.fet_models("nokit", str(tmp_path))
 
 
-def test_a_kit_without_the_fet_file_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("body,message", [
+    (".include continuous/models_global.spice\n", "no models_fet.spice"),
+    ("M1 d g s b nfet\n", "unexpected line")])
+def test_a_kit_without_the_fet_file_or_with_a_garbled_section_fails(tmp_path, monkeypatch, body, message):
     library = tmp_path / "sky130.lib.spice"
-    library.write_text(".lib tt\n.param corner_factor=1\n.include continuous/models_global.spice\n.endl tt\n")
+    library.write_text(".lib tt\n.param corner_factor=1\n" + body + ".endl tt\n")
     monkeypatch.setattr(ngspice, "KIT_LIBRARY", str(library))
-    with pytest.raises(ngspice.SimulationError, match="no models_fet.spice"):
-        ngspice.fet_models("tt", str(tmp_path / "out"))
-
-
-def test_a_garbled_section_fails(tmp_path, monkeypatch):
-    library = tmp_path / "sky130.lib.spice"
-    library.write_text(".lib tt\n.param corner_factor=1\nM1 d g s b nfet\n.endl tt\n")
-    monkeypatch.setattr(ngspice, "KIT_LIBRARY", str(library))
-    with pytest.raises(ngspice.SimulationError, match="unexpected line"):
+    with pytest.raises(ngspice.SimulationError, match=message):
         ngspice.fet_models("tt", str(tmp_path / "out"))

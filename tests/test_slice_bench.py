@@ -105,9 +105,13 @@ def test_ripple_agrees_with_a_finer_run(tmp_path):
     paths = [str(netlists / f"{cell}.spice") for cell in (bench.CARRY, bench.DONE, bench.KIT_ADDER)]
     case = bench.Case(bench.PROPAGATE_ONES.name, True, (1, 1), (0, 0), 1)
     text, names = bench.slice_deck("tt", *paths, 2.0, case)
+
+    # both runs end once the fa_1's carry has fallen through two bits, 2.5 ns after PC falls
+    stop = bench.PC_FALL + 2.5
+    text = text.replace(f"tran {bench.STEP_PS}p {bench.STOP}n 0", f"tran {bench.STEP_PS}p {stop:g}n 0")
     finer = text.replace(bench.OPTIONS, ".options reltol=1e-4 chgtol=1e-18 trtol=1")
-    finer = finer.replace(f"tran {bench.STEP_PS}p {bench.STOP}n 0 {bench.STEP_PS}p", f"tran 0.5p {bench.STOP}n 0 1p")
-    assert finer.count(" 0 1p") == 1 and "reltol=1e-4" in finer
+    finer = finer.replace(f"tran {bench.STEP_PS}p {stop:g}n 0 {bench.STEP_PS}p", f"tran 0.5p {stop:g}n 0 1p")
+    assert finer.count(" 0 1p") == 1 and "reltol=1e-4" in finer and f" {stop:g}n 0 {bench.STEP_PS}p" in text
     figures = {}
     for variant, deck in (("plain", text), ("finer", finer)):
         bench.ngspice.run(deck, str(tmp_path / variant))

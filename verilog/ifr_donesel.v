@@ -11,7 +11,7 @@ module ifr_donesel (TREE, MD, DONE);
 
     // the middle entry of each table of the slow corner's Liberty
     specify
-        (MD => DONE) = (0.648, 0.738);
+        (MD => DONE) = (0.648, 0.739);
         (TREE => DONE) = (0.667, 0.758);
     endspecify
 endmodule

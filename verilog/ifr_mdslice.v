@@ -12,7 +12,7 @@ module ifr_mdslice (PC, LOG, MD);
     // the middle entry of each table of the slow corner's Liberty
     specify
         (LOG => MD) = 2.249;
-        (PC => MD) = (2.245, 1.531);
+        (PC => MD) = (2.245, 1.532);
     endspecify
 endmodule
 

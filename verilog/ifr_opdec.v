@@ -38,7 +38,7 @@ module ifr_opdec (OP0, OP1, OP2, OP3, CIN, APOS, ANEG, AZERO, BPOS, BNEG, ADD, L
         (OP0 => ANEG) = (1.247, 0.723);
         (OP0 => APOS) = (0.835, 1.414);
         (OP0 => AZERO) = (0.392, 0.440);
-        (OP0 => BNEG) = (0.891, 0.673);
+        (OP0 => BNEG) = (0.892, 0.673);
         (OP0 => BPOS) = (0.501, 0.883);
         (OP0 => CSEL) = (1.187, 1.238);
         (OP0 => FAND) = (1.018, 0.714);
@@ -49,7 +49,7 @@ module ifr_opdec (OP0, OP1, OP2, OP3, CIN, APOS, ANEG, AZERO, BPOS, BNEG, ADD, L
         (OP1 => APOS) = (0.925, 1.353);
         (OP1 => BNEG) = (0.963, 0.765);
         (OP1 => BPOS) = (0.598, 0.947);
-        (OP1 => CSEL) = (1.480, 1.345);
+        (OP1 => CSEL) = (1.480, 1.347);
         (OP1 => FAND) = (1.251, 1.147);
         (OP1 => FOR) = (0.741, 1.009);
         (OP1 => FXOR) = (0.999, 0.658);
@@ -66,7 +66,7 @@ module ifr_opdec (OP0, OP1, OP2, OP3, CIN, APOS, ANEG, AZERO, BPOS, BNEG, ADD, L
         (OP2 => LOG) = (0.943, 1.222);
         (OP3 => ADD) = (1.293, 1.177);
         (OP3 => ANEG) = (1.008, 0.556);
-        (OP3 => APOS) = (0.962, 1.176);
+        (OP3 => APOS) = (0.963, 1.176);
         (OP3 => AZERO) = (0.960, 0.854);
         (OP3 => BNEG) = (1.143, 0.928);
         (OP3 => BPOS) = (0.757, 1.128);

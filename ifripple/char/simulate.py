@@ -23,8 +23,9 @@ OTHER_LOAD = 0.001  # pF on the outputs an arc does not measure
 SETTLED = 0.02    # of VDD: how far from its rail an output may end a window
 END_SLACK = 1e-6  # ns a table may end short of its last window: wrdata writes time to nine digits
 
-# time after each edge: fixed, plus the input ramp twice and 100 ns a pF of load
-SETTLE_FIXED = 2.0
+# time after each edge: fixed, plus the input ramp twice and 100 ns a pF of load; ifr_mdslice's
+# output rises 2 ns after PC at ss, so the fixed part is 3 ns
+SETTLE_FIXED = 3.0
 SETTLE_PER_PF = 100.0
 
 
@@ -146,7 +147,8 @@ def measure_point(columns, outputs, output, sense, vdd, slew, load, rise_only=Fa
         if times[-1] < stop - END_SLACK:
             raise WaveError(f"samples end at {times[-1]:g} ns, before the window's end at {stop:g} ns")
         out_rising = pin_rising == rising_out
-        _settled(times, wave, vdd if out_rising else 0.0, vdd, stop)
+        for when in (baseline_start(start, stop), stop):
+            _settled(times, wave, vdd if out_rising else 0.0, vdd, when)
         t_in = crossing(times, pin, DELAY_AT * vdd, pin_rising, start, start + full)
         t_out = crossing(times, wave, DELAY_AT * vdd, out_rising, start, stop)
         low = crossing(times, wave, (SLEW_LOW if out_rising else SLEW_HIGH) * vdd, out_rising, start, stop)
@@ -159,8 +161,14 @@ def measure_point(columns, outputs, output, sense, vdd, slew, load, rise_only=Fa
     return result
 
 
+def baseline_start(start, stop):
+    """ns from which a window's current is taken as leakage: its last tenth."""
+    return stop - (stop - start) / 10
+
+
 def _settled(times, wave, rail, vdd, stop):
-    """The output must be near its rail at the window's end, or the window was too short."""
+    """The output must be near its rail once the leakage baseline starts and at the window's end, or
+    the window was too short and the baseline would hold the edge's own current."""
     index = max(k for k, t in enumerate(times) if t <= stop) if times[0] <= stop else None
     if index is None:
         raise WaveError(f"no samples before {stop:g} ns")
@@ -188,7 +196,7 @@ def _energy(times, current, vdd, start, stop):
 
 def _baseline(times, current, vdd, start, stop):
     """Leakage over the window, from the current in its last tenth, in pJ."""
-    tail = [-i for t, i in zip(times, current) if stop - (stop - start) / 10 <= t <= stop]
+    tail = [-i for t, i in zip(times, current) if baseline_start(start, stop) <= t <= stop]
     if not tail:
         raise WaveError(f"no samples to take leakage from before {stop:g} ns")
     return sum(tail) / len(tail) * (stop - start) * vdd * 1e3

@@ -10,7 +10,7 @@ doc/sticks.md) that `ifripple.sticks` compiles to layout. LVS ties the two.
 | command | what it does |
 |---|---|
 | `make` | builds the library's views and rewrites the committed ones: netlists, layouts (build/gds), LEF, Liberty, Verilog, datasheets; it characterises, as `make lib` does |
-| `make lib` | extracts the layouts and characterises them at tt and ss (about 85 CPU minutes, four fifths of it ifr_opdec), rewriting lib/ |
+| `make lib` | extracts the layouts and characterises them at tt and ss (about 78 CPU minutes, four fifths of it ifr_opdec), rewriting lib/ |
 | `make pictures` | draws the datasheets' layout pictures with KLayout (`KLAYOUT_PY`, default `$PYTHON_EXE`) |
 | `make slice` | the slice bench on the extracted cells: carry ripple, one bit through the sixteen opcodes, delays, energy a bit and the matched delay's margin, beside the kit's fa_1 (about 11 CPU minutes); a wrong result fails it |
 | `make check` | runs the tests, rebuilds the committed views into build/, runs the slice bench on them, and runs the whole sign-off; each stage prints its wall and CPU time as it ends |

@@ -18,7 +18,7 @@ middle entries of the ss tables, and the datasheets in docs/datasheets quote the
 | load on the outputs not measured | 1 fF |
 | ngspice options | `reltol=1e-3 trtol=0.3 chgtol=1e-17`, trapezoidal, one thread |
 | largest time step | 100 ps; the error control sets the step on every edge |
-| time after each edge | 2 ns + twice the ramp + 100 ns a pF of load |
+| time after each edge | 3 ns + twice the ramp + 100 ns a pF of load |
 | device models | the FET models alone, cut from the kit's combined library at run time |
 
 The arcs come from the cell's function, its `precharge` and `legal` conditions, and its declaration in
@@ -65,40 +65,23 @@ while PC is low. They were compared once with a second simulation instead:
 `meas` at 5 ps either side of it: outside, the outputs keep to the function and the delay is within
 10 % of the early one; inside, they do not. It passes in `make test`.
 
-Energy is drawn from VPWR over the edge's window, less leakage (from the window's last tenth) and, on a
-rising output, less the load's CV²; rise plus fall is then the cell's own energy of a cycle. Pin
+Energy is drawn from VPWR over the edge's window, less leakage (from the window's last tenth, by which
+the output must have settled, or the run fails) and, on a rising output, less the load's CV²; rise plus fall is then the cell's own energy of a cycle. Pin
 capacitance is charge over swing, averaged over up to six side states; leakage is given in up to six
 states and as their mean. The grid is the same for every table; no points
 were added at bends. The signoff arcs check, which compares each table with its own ngspice run at one
-grid point and at sharp bends within 5 % or 2 ps, passes for every arc of the four cells at both
-corners (`make check`, signoff 1.6c).
+grid point and at sharp bends within 5 % or 2 ps, passes for every arc of the 17 cells at both
+corners (`signoff run signoff/ifripple.toml --only liberty,arcs` on the committed Liberty, signoff 1.6c).
 
-The time step matters to slews: with a 50 ps step everywhere, ngspice's error control let steps grow
-across output edges of 30 to 100 ps and slews came out up to 33 % long at 1 fF, while delays agreed. The
-load-dependent limit above keeps about ten points on the fastest edge seen at each load.
-
-ngspice's default charge tolerance (chgtol 1e-14 C) is more than a few-fF node holds, so its step
-control does not act on such nodes (the plan's section 8 saw carry edges 240 ps late with a 200 ps
-step). The characteriser's decks keep it, because the largest step above bounds every step; they were
-checked against a finer run of the same deck (reltol 1e-4, chgtol 1e-18, 1 ps largest step):
-
-| netlist (tt) | arc | slew, load | delay rise, ours / finer (ps) | delay fall, ours / finer (ps) |
-|---|---|---|---|---|
-| ifr_instage, extracted | PC to T | 150 ps, 12 fF | 405.23 / 404.80 | 266.14 / 265.89 |
-| ifr_instage, extracted | PC to T | 10 ps, 1 fF | 213.35 / 213.65 | 142.76 / 143.14 |
-| ifr_instage, extracted | PC to T | 1 ns, 60 fF | 1209.87 / 1209.12 | 772.61 / 771.27 |
-| ifr_carry, extracted | CIT to COT | 150 ps, 12 fF | 417.21 / 416.93 | |
-| ifr_carry, extracted | CIT to COT | 10 ps, 1 fF | 213.74 / 214.02 | |
-| ifr_carry, extracted | CIT to COT | 1 ns, 60 fF | 1276.15 / 1275.57 | |
-
-These are the first-form cells' decks as `simulate.deck` writes them, the finer ones changed only in
-their options line and `tran`. The largest difference is 1.34 ps. The same comparison on the
-schematic of ifr_instage is `tests/test_char.py::test_options_agree_with_a_finer_run`, which holds it
-under 2 ps in `make test`. The domino bench (`python -m ifripple.bench.domino`) steps at 2 ps at most;
-against a 0.5 ps, reltol 1e-5, chgtol 1e-19 run of its deck, the extracted ifr_carry's generate case
-gave 693.07 / 693.07 ps evaluate and 173.27 / 173.28 ps precharge, the kill case 692.68 / 692.67 and
-171.96 / 171.97 ps; `tests/test_domino_bench.py::test_options_agree_with_a_finer_run` holds the same
-within 2 ps on the schematic of ifr_instage.
+ngspice's default charge tolerance (chgtol 1e-14 C) is more than a few-fF node holds, so its error
+control does not act on such nodes. The decks set chgtol 1e-17, under which the error control sets the
+step on every edge and a 100 ps largest step suffices: each table lands within 1 % or 1 ps of a
+converged run of the same deck (Gear, reltol 1e-4, chgtol 1e-18, 1 ps largest step), on the extracted
+netlists and on the schematics (reports/simulation_cost.md gives the comparison and what the change
+moved; `tests/test_char.py::test_table_corner_agrees_with_a_converged_run` holds it in `make test`).
+The domino bench (`python -m ifripple.bench.domino`) steps at 2 ps at most with chgtol 1e-17;
+`tests/test_domino_bench.py::test_options_agree_with_a_finer_run` holds its delays within 2 ps of a
+0.5 ps, reltol 1e-5, chgtol 1e-19 run on the schematic of ifr_instage.
 
 ## State-holding cells
 
@@ -138,31 +121,36 @@ capacitance is not met yet: no inverter cell is built to extract.
 
 ## CPU time
 
-The ngspice seconds of each cell (wall time of each one-thread run, summed), from the run of `python -m
-ifripple.char --jobs 4` at each corner that wrote the committed Liberty, the two corners side by side on
-this 8-core machine while other simulations shared the cores:
+The ngspice seconds of each cell (wall time of each one-thread run, summed), from the runs of `python -m
+ifripple.char --jobs 4` that wrote the committed Liberty, the two corners side by side on an 8-core
+machine:
 
 | cell | tt (s) | ss (s) |
 |---|---|---|
-| ifr_cdone | 56 | 57 |
-| ifr_instage | 564 | 572 |
-| ifr_mdslice | 84 | 74 |
-| ifr_carry | 1280 | 1259 |
-| ifr_logic | 219 | 226 |
-| ifr_outmux | 52 | 63 |
-| ifr_inv_1 | 28 | 28 |
-| ifr_inv_2 | 28 | 33 |
-| ifr_inv_4 | 30 | 32 |
-| ifr_buf_1 | 31 | 34 |
-| ifr_buf_2 | 38 | 36 |
-| ifr_buf_4 | 33 | 36 |
-| ifr_tie | 5 | 8 |
-| all | 2448 | 2458 |
+| ifr_cdone | 5 | 2 |
+| ifr_instage | 103 | 95 |
+| ifr_mdslice | 31 | 32 |
+| ifr_carry | 229 | 215 |
+| ifr_logic | 18 | 16 |
+| ifr_outmux | 3 | 3 |
+| ifr_ctree | 16 | 15 |
+| ifr_pcbuf | 15 | 15 |
+| ifr_opdec | 1925 | 1889 |
+| ifr_donesel | 15 | 14 |
+| ifr_inv_1 | 1 | 1 |
+| ifr_inv_2 | 1 | 1 |
+| ifr_inv_4 | 1 | 1 |
+| ifr_buf_1 | 1 | 1 |
+| ifr_buf_2 | 1 | 1 |
+| ifr_buf_4 | 2 | 1 |
+| ifr_tie | 0 | 0 |
+| all | 2367 | 2303 |
 
-Each corner took 10 to 11 minutes of wall time. ifr_ctree, characterised later alone with `--jobs 2`,
-one corner after the other, took 296 s at tt and 251 s at ss. ifr_carry has 29 arcs (its operand and carry-in rails
+Each corner took about 10 minutes of wall time and 39 CPU minutes with Python's own. ifr_opdec has 47
+arcs on 109 devices and takes four fifths of it; ifr_carry has 29 arcs (its operand and carry-in rails
 have theirs, and PCA both edges into COT and COF) and up to 12 side states an arc; ifr_instage's setup
 and hold sweeps of D take most of its time. `make check` runs all of it again, into build/lib.
+reports/simulation_cost.md compares these with the figures before the decks were changed.
 
 ## Against the kit
 

@@ -34,8 +34,8 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
 | TREE | DONE | rise | 426.7 | 137.4 | 49.4 | 667.4 | 208.4 | 40.4 |
-| TREE | DONE | fall | 497.6 | 167.6 | 59.6 | 758.4 | 285.2 | 47.6 |
+| TREE | DONE | fall | 497.6 | 167.6 | 59.6 | 758.4 | 285.1 | 47.6 |
 | MD | DONE | rise | 416.3 | 136.0 | 48.3 | 648.2 | 202.9 | 39.4 |
-| MD | DONE | fall | 481.7 | 165.9 | 56.6 | 738.3 | 284.2 | 45.0 |
+| MD | DONE | fall | 481.7 | 165.9 | 56.6 | 738.6 | 284.9 | 45.0 |
 
 Leakage, the mean of the sampled states: 0.559 nW at tt, 3.438 nW at ss.

@@ -35,8 +35,8 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| PC | MD | rise | 1402.2 | 256.0 | 156.1 | 2245.4 | 355.7 | 124.3 |
-| PC | MD | fall | 995.4 | 96.9 | 167.1 | 1531.3 | 161.1 | 133.9 |
-| LOG | MD | rise | 1420.8 | 256.0 | 158.3 | 2249.4 | 355.9 | 125.7 |
+| PC | MD | rise | 1402.2 | 256.0 | 156.2 | 2245.4 | 355.7 | 124.5 |
+| PC | MD | fall | 995.5 | 96.9 | 167.3 | 1531.7 | 160.9 | 133.9 |
+| LOG | MD | rise | 1420.8 | 256.0 | 158.2 | 2249.4 | 355.9 | 125.9 |
 
 Leakage, the mean of the sampled states: 1.313 nW at tt, 7.591 nW at ss.

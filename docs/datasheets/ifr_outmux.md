@@ -33,9 +33,9 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 
 | from | to | edge | delay tt (ps) | slew tt (ps) | energy tt (fJ) | delay ss (ps) | slew ss (ps) | energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| S | Y | rise | 145.2 | 45.5 | 15.7 | 196.2 | 60.9 | 13.3 |
-| S | Y | fall | 201.5 | 51.1 | 34.1 | 270.9 | 74.7 | 27.6 |
+| S | Y | rise | 145.2 | 45.5 | 15.6 | 196.2 | 60.9 | 13.2 |
+| S | Y | fall | 201.5 | 51.0 | 34.2 | 271.1 | 74.7 | 27.6 |
 | L | Y | rise | 134.0 | 45.6 | 16.1 | 181.0 | 60.1 | 13.6 |
-| L | Y | fall | 191.1 | 51.1 | 27.7 | 254.5 | 74.7 | 22.1 |
+| L | Y | fall | 191.1 | 51.1 | 27.8 | 254.5 | 74.7 | 22.1 |
 
 Leakage, the mean of the sampled states: 0.510 nW at tt, 2.690 nW at ss.
