@@ -23,6 +23,7 @@ class CellFunction:
     loads: tuple = None            # the cell's own load grid, pF, where it drives past the library's
     supplies: list = field(default_factory=lambda: ["VGND", "VNB", "VPB", "VPWR"])
     state: State = None            # a state-holding cell's node
+    dont_use: bool = False         # a static cell a synthesis tool must never pick; precharged cells never are
 
     # a precharged cell's inputs but its clock, each in one list: those that may rise in evaluate get
     # delay arcs from their rising edge; those that settle in precharge get setup and hold on the clock
@@ -98,6 +99,7 @@ FUNCTIONS = {
             "FXOR": "~OP2 & ~OP1 & OP0",
             "CSEL": "(~OP2 & OP1 & ~(OP3 & OP0)) | (CIN & ~OP3 & OP2 & (OP1 | OP0))",
         },
+        dont_use=True,
         about="opcode decoder: the operand, function and carry-in controls of Table 1 (ifripple.alu.controls)",
         max_load=DECODER_LOADS,
     ),
@@ -109,6 +111,7 @@ FUNCTIONS = {
     "ifr_pcbuf": CellFunction(
         inputs=["REQ", "ADD"],
         outputs={"PC": "REQ", "PCA": "REQ & ADD"},
+        dont_use=True,
         about="precharge buffer: PC for every slice, and PCA, high only in adds, for the carry pairs",
         max_load={"PC": 0.1466, "PCA": 0.0512},  # python -m ifripple.bench.pcbuf, loads of nine slices
         loads=(0.005, 0.015, 0.04, 0.08, 0.16),
@@ -116,12 +119,14 @@ FUNCTIONS = {
     "ifr_donesel": CellFunction(
         inputs=["TREE", "MD"],
         outputs={"DONE": "TREE | MD"},
+        dont_use=True,
         about="done select: the completion tree or the matched delay, each edge delayed by a chain of its own",
     ),
     "ifr_ctree": CellFunction(
         inputs=["D0", "D1", "D2", "D3"],
         outputs={"Z": "IQ"},
         state=State("IQ", rises="D0 & D1 & D2 & D3", falls="~D0 & ~D1 & ~D2 & ~D3"),
+        dont_use=True,
         about="C-element node of the completion tree: Z rises when every input is high, falls when every "
               "input is low, and holds otherwise",
     ),

@@ -458,8 +458,11 @@ def test_pin_that_draws_no_current_fails(tmp_path, monkeypatch):
 
 # the characteriser's failures leave no Liberty
 
-def characterise_case(tmp_path, out=None):
+def characterise_case(tmp_path, out=None, extracted=False):
     out = out or tmp_path / "lib" / "cells.lib"
+    if extracted:
+        (tmp_path / "extracted").mkdir(exist_ok=True)
+        (tmp_path / "extracted" / "ifr_cdone.spice").write_text(".subckt ifr_cdone CT CF VGND VNB VPB VPWR D\n.ends\n")
     return characterise(["--corner", "tt", "--netlists", str(tmp_path / "extracted"), "--lef",
                          os.path.join(HERE, "..", "lef"), "--work", str(tmp_path / "work"), "--jobs", "1",
                          "-o", str(out), "ifr_cdone"])
@@ -501,26 +504,53 @@ def test_failed_measurement_names_the_decks(tmp_path, monkeypatch, capsys):
     def failing(self, name):
         raise WaveError("no rising crossing")
     monkeypatch.setattr(Runner, "cell", failing)
-    assert characterise_case(tmp_path) == 1
+    assert characterise_case(tmp_path, extracted=True) == 1
     assert os.path.join(str(tmp_path / "work"), "tt") in capsys.readouterr().err
     assert not (tmp_path / "lib").exists()
 
 
 def test_liberty_written_whole(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(Runner, "cell", fake_cell)
-    assert characterise_case(tmp_path) == 0
+    assert characterise_case(tmp_path, extracted=True) == 0
     assert os.listdir(tmp_path / "lib") == ["cells.lib"]
     text = (tmp_path / "lib" / "cells.lib").read_text()
     assert 'cell ("ifr_cdone") {' in text and text.endswith("}\n")
 
 
-def test_liberty_that_cannot_be_written_leaves_no_part(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(Runner, "cell", fake_cell)
+def never_measured(self, name):
+    raise AssertionError("a cell was measured before the outputs were checked")
+
+
+def test_an_output_that_is_a_folder_fails_before_any_simulation(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(Runner, "cell", never_measured)
     out = tmp_path / "folder"
     out.mkdir()
-    assert characterise_case(tmp_path, out) == 1
-    assert "cannot write" in capsys.readouterr().err
-    assert [path for path in tmp_path.rglob("*") if path.is_file()] == []
+    assert characterise_case(tmp_path, out, extracted=True) == 1
+    assert "a folder, not a file" in capsys.readouterr().err
+    assert [path.name for path in tmp_path.rglob("*") if path.is_file()] == ["ifr_cdone.spice"]
+
+
+def test_an_output_under_a_plain_file_fails_before_any_simulation(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(Runner, "cell", never_measured)
+    (tmp_path / "plain").write_text("not a folder\n")
+    assert characterise_case(tmp_path, tmp_path / "plain" / "cells.lib", extracted=True) == 1
+    assert f"{tmp_path / 'plain'} is a file, not a folder" in capsys.readouterr().err
+
+
+def test_a_work_folder_that_is_a_file_fails_before_any_simulation(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(Runner, "cell", never_measured)
+    (tmp_path / "work").write_text("not a folder\n")
+    assert characterise_case(tmp_path, extracted=True) == 1
+    assert "--work" in capsys.readouterr().err and not (tmp_path / "lib").exists()
+
+
+def test_a_missing_lef_fails_before_any_simulation(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(Runner, "cell", never_measured)
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "ifr_cdone.spice").write_text(".subckt ifr_cdone CT CF VGND VNB VPB VPWR D\n.ends\n")
+    status = characterise(["--corner", "tt", "--netlists", str(tmp_path / "extracted"), "--lef", str(tmp_path / "nolef"),
+                           "--work", str(tmp_path / "work"), "-o", str(tmp_path / "cells.lib"), "ifr_cdone"])
+    assert status == 1 and "make lef" in capsys.readouterr().err
 
 
 # the deck's options against a converged run of the same deck

@@ -107,8 +107,11 @@ def fake_cell(self, name):
 def test_kit_cell_written_under_its_own_library(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(Runner, "cell", fake_cell)
     out = tmp_path / "kit.lib"
-    assert characterise(["--corner", "tt", "--work", str(tmp_path / "work"), "--jobs", "1", "-o", str(out),
-                         "--library", "kit_by_ifripple", "sky130_fd_sc_hd__inv_1"]) == 0
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "sky130_fd_sc_hd__inv_1.spice").write_text(
+        ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    assert characterise(["--corner", "tt", "--netlists", str(tmp_path / "extracted"), "--work", str(tmp_path / "work"),
+                         "--jobs", "1", "-o", str(out), "--library", "kit_by_ifripple", "sky130_fd_sc_hd__inv_1"]) == 0
     text = out.read_text()
     assert text.count('library ("kit_by_ifripple") {') == 1
     assert 'cell ("sky130_fd_sc_hd__inv_1") {' in text and 'function : "(!A)";' in text

@@ -68,3 +68,16 @@ def test_help_answers(module):
                             text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     assert result.stdout.startswith(f"usage: python -m {module} "), result.stdout[:200]
+
+
+@pytest.mark.parametrize("module", [m for m in tools() if m.startswith(("ifripple.bench.", "ifripple.char"))])
+def test_help_shows_the_jobs_default_and_the_corners(module):
+    result = subprocess.run([python_for(module), "-m", module, "--help"], cwd=ROOT, capture_output=True,
+                            text=True, timeout=120)
+    text = " ".join(result.stdout.split())
+    if "--jobs" in text:
+        assert f"(default: {len(os.sched_getaffinity(0))}, the cores" in text, text
+    if "--corners" in text:
+        assert "of tt, ss, ss_125 (default:" in text, text
+    if "--corner " in text:
+        assert "{ss,tt}" in text, text

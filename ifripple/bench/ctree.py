@@ -7,6 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
+from ifripple import options
 from ifripple.bench import ngspice
 from ifripple.bench.waves import WaveError, read_table, value_at
 
@@ -111,16 +112,18 @@ def main(argv=None):
     parser.add_argument("--netlist", default="build/extracted/ifr_ctree.spice",
                         help="extracted netlist, from signoff extract")
     parser.add_argument("--out", default="build/bench", help="run folders")
-    parser.add_argument("--corners", default="ss_125")
-    parser.add_argument("--jobs", type=int, default=2)
+    options.add_corners(parser, "ss_125")
+    options.add_jobs(parser)
     args = parser.parse_args(argv)
-    corners = args.corners.split(",")
-    unknown = [corner for corner in corners if corner not in ngspice.CORNERS]
-    if unknown:
-        parser.error(f"unknown corner {', '.join(unknown)}")
+    corners = options.corners_of(parser, args)
     if not os.path.isfile(args.netlist):
         print(f"error: {args.netlist}: no netlist; run `signoff extract signoff/ifripple.toml ifr_ctree`",
               file=sys.stderr)
+        return 1
+    try:
+        options.output_folder(args.out, "--out")
+    except options.PathError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"# python -m ifripple.bench.ctree --netlist {args.netlist}: ngspice, {LOAD_FF:g} fF on Z; all four "
           f"inputs flip Z at {SET:g} ns, two return at {MOVE:g} ns ({EDGE * 1e3:g} ps edges), Z read {HOLD_NS:g} ns "

@@ -6,6 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
+from ifripple import options
 from ifripple.bench import ngspice
 from ifripple.bench.waves import WaveError, crossing, read_table, value_at
 
@@ -165,13 +166,16 @@ def main(argv=None):
     parser.add_argument("cell", choices=sorted(CELLS))
     parser.add_argument("--netlist", required=True, help="extracted netlist, from signoff extract")
     parser.add_argument("--out", default="build/bench", help="run folders")
-    parser.add_argument("--corners", default="tt,ss,ss_125")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    options.add_corners(parser, "tt,ss,ss_125")
+    options.add_jobs(parser)
     args = parser.parse_args(argv)
-    corners = args.corners.split(",")
-    unknown = [corner for corner in corners if corner not in ngspice.CORNERS]
-    if unknown:
-        parser.error(f"unknown corner {', '.join(unknown)}")
+    corners = options.corners_of(parser, args)
+    try:
+        ngspice.ports_of(args.netlist, args.cell, "--netlist")
+        options.output_folder(args.out, "--out")
+    except (ngspice.SimulationError, options.PathError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     print(f"# python -m ifripple.bench.domino {args.cell} --netlist {args.netlist}: ngspice, "
           f"{LOAD_FF:g} fF on each output, PC edge {EDGE * 1e3:g} ps, delays 50 % to 50 %, "
           f"largest step {STEP_PS} ps; limits: settled_pct at least {SETTLED_MIN_PCT:g}, "

@@ -5,6 +5,7 @@ import os
 import sys
 from dataclasses import dataclass
 
+from ifripple import options
 from ifripple.bench import ngspice
 from ifripple.bench.slice import BenchError, ports_of
 from ifripple.bench.waves import WaveError, crossing, read_table
@@ -143,16 +144,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ifripple.bench.donesel")
     parser.add_argument("--netlist", default=f"build/extracted/{CELL}.spice", help="from signoff extract")
     parser.add_argument("--out", default="build/bench/donesel", help="run folders")
-    parser.add_argument("--corners", default="tt,ss")
-    parser.add_argument("--jobs", type=int, default=2)
+    options.add_corners(parser, "tt,ss")
+    options.add_jobs(parser)
     args = parser.parse_args(argv)
-    corners = args.corners.split(",")
-    unknown = [corner for corner in corners if corner not in ngspice.CORNERS]
-    if unknown:
-        parser.error(f"unknown corner {', '.join(unknown)}")
+    corners = options.corners_of(parser, args)
     try:
-        ports_of(args.netlist, CELL)
-    except BenchError as error:
+        ports_of(args.netlist, CELL, "--netlist")
+        options.output_folder(args.out, "--out")
+    except (BenchError, options.PathError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"# python -m ifripple.bench.donesel --netlist {args.netlist}: {', '.join(OPERATIONS)}; MD high "

@@ -128,6 +128,22 @@ def fet_models(process, folder=None):
     return path
 
 
+def ports_of(netlist, cell, option="--netlists"):
+    """The port names of a cell's .subckt, as one string; option names the command's netlist option."""
+    try:
+        with open(netlist) as handle:
+            for line in handle:
+                words = line.split()
+                if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+                    return " ".join(words[2:])
+    except FileNotFoundError:
+        raise SimulationError(f"{netlist}: no extracted netlist of {cell}; run `make extracted`, or give {option}") \
+            from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SimulationError(f"{netlist}: cannot read: {getattr(error, 'strerror', None) or error}") from None
+    raise SimulationError(f"{netlist}: no .subckt {cell}; run `make extracted` again, or give {option}")
+
+
 def opening(title, corner, netlist):
     """A deck's first lines around one cell: title, models, the cell's netlist and its supplies."""
     return [f"* {title}", header(corner).rstrip(), f".include {os.path.abspath(netlist)}",

@@ -5,6 +5,7 @@ import argparse
 import os
 import sys
 
+from ifripple import options
 from ifripple.bench import ngspice
 from ifripple.bench.slice import CARRY, DONE, MET1_FF_PER_UM, TAP, BenchError, ports_of
 from ifripple.bench.waves import WaveError, crossing, read_table
@@ -130,18 +131,16 @@ def main(argv=None):
     parser.add_argument("--lib", default="lib/ifripple__tt_025C_1v80.lib", help="Liberty of the clocked cells")
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--out", default="build/bench/pcbuf", help="run folders")
-    parser.add_argument("--corners", default="tt,ss")
+    options.add_corners(parser, "tt,ss")
     parser.add_argument("--slices", type=int, default=SLICES, help="slices on the clocks, N + 1")
-    parser.add_argument("--jobs", type=int, default=2)
+    options.add_jobs(parser)
     args = parser.parse_args(argv)
-    corners = args.corners.split(",")
-    unknown = [corner for corner in corners if corner not in ngspice.CORNERS]
-    if unknown:
-        parser.error(f"unknown corner {', '.join(unknown)}")
+    corners = options.corners_of(parser, args)
     try:
         loads = clock_loads(args.lib, args.lef, args.slices)
-        ports_of(args.netlist, CELL)
-    except BenchError as error:
+        ports_of(args.netlist, CELL, "--netlist")
+        options.output_folder(args.out, "--out")
+    except (BenchError, options.PathError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"# python -m ifripple.bench.pcbuf --netlist {args.netlist}: REQ slew {REQ_SLEW * 1e3:g} ps "

@@ -8,10 +8,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
+from ifripple import options
 from ifripple.bench import ngspice
 from ifripple.bench.waves import WaveError, crossing, read_table
-from ifripple.char.__main__ import CharError
-from ifripple.char.__main__ import ports_of as characterised_ports
 from ifripple.char.compare import interpolate
 from ifripple.char.liberty import LOADS, SLEWS, LibertyError, read_library
 from ifripple.views.lef import LefError, read_size
@@ -66,11 +65,11 @@ MIXED_LOGIC = Case("energy_logic", False, MIXED_ADD.a, MIXED_ADD.b, 0)
 CASES = (PROPAGATE_ONES, PROPAGATE_ZEROS, MIXED_ADD, MIXED_LOGIC)
 
 
-def ports_of(netlist, cell):
+def ports_of(netlist, cell, option="--netlists"):
     """Port names of the cell's .subckt, in order."""
     try:
-        return characterised_ports(netlist, cell).split()
-    except CharError as error:
+        return ngspice.ports_of(netlist, cell, option).split()
+    except ngspice.SimulationError as error:
         raise BenchError(str(error)) from None
 
 
@@ -292,17 +291,20 @@ def main(argv=None):
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--lib", default="lib", help="the cells' Liberty, for the delays they predict")
     parser.add_argument("--out", default="build/bench/slice", help="run folders")
-    parser.add_argument("--corners", default="tt,ss")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    options.add_corners(parser, "tt,ss")
+    options.add_jobs(parser)
     args = parser.parse_args(argv)
-    corners = args.corners.split(",")
+    corners = options.corners_of(parser, args)
     unknown = [corner for corner in corners if corner not in LIBERTY]
     if unknown:
-        parser.error(f"unknown corner {', '.join(unknown)}")
+        parser.error(f"no Liberty corner {', '.join(unknown)}; the bench runs at {', '.join(LIBERTY)}")
     try:
         length = hop_length(args.lef)
         count = onebit.transistors(args.schematics)
-    except BenchError as error:
+        for cell in set(onebit.CELLS) | {CARRY, DONE, KIT_ADDER}:
+            ports_of(os.path.join(args.netlists, cell + ".spice"), cell)
+        options.output_folder(args.out, "--out")
+    except (BenchError, options.PathError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     hop_ff = length * MET1_FF_PER_UM
@@ -384,4 +386,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run the module's own copy, whose BenchError is the one onebit raises
+    from ifripple.bench import slice as bench
+    sys.exit(bench.main())

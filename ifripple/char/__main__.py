@@ -7,6 +7,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+from ifripple import options
 from ifripple.bench import ngspice
 from ifripple.bench.waves import WaveError
 from ifripple.char import constraints, liberty, simulate
@@ -28,17 +29,9 @@ class CharError(Exception):
 
 def ports_of(netlist, cell):
     try:
-        with open(netlist) as handle:
-            for line in handle:
-                words = line.split()
-                if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-                    return " ".join(words[2:])
-    except FileNotFoundError:
-        raise CharError(f"{netlist}: no extracted netlist of {cell}; run `make extracted`, or give --netlists") \
-            from None
-    except OSError as error:
-        raise CharError(f"{netlist}: cannot read: {error.strerror}") from None
-    raise CharError(f"{netlist}: no .subckt {cell}; run `make extracted` again, or give --netlists")
+        return ngspice.ports_of(netlist, cell)
+    except ngspice.SimulationError as error:
+        raise CharError(str(error)) from None
 
 
 def area_of(name, lefs):
@@ -253,8 +246,8 @@ def main(argv=None):
     parser.add_argument("--corner", required=True, choices=sorted(LIBRARY))
     parser.add_argument("--netlists", default="build/extracted", help="netlists from signoff extract")
     parser.add_argument("--lef", default="lef")
-    parser.add_argument("--work", default="build/char")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--work", default="build/char", help="run folders")
+    options.add_jobs(parser)
     parser.add_argument("-o", "--out", required=True, help="Liberty file")
     parser.add_argument("--library", help="the Liberty's library name; default ifripple's of the corner")
     parser.add_argument("--reuse", action="store_true",
@@ -269,6 +262,22 @@ def main(argv=None):
             unknown.append(cell)
     if unknown:
         parser.error(f"no function for {', '.join(unknown)}")
+    if args.jobs < 1:
+        parser.error(f"--jobs {args.jobs}: at least one")
+
+    # every input and output checked before the first simulation
+    try:
+        for cell in args.cells:
+            area_of(cell, args.lef)
+            ports_of(os.path.join(args.netlists, cell + ".spice"), cell)
+        options.output_file(args.out, "-o")
+        options.output_folder(args.work, "--work")
+    except (options.PathError, CharError, KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    except LefError as error:
+        print(f"error: {error}; run `make lef`, or give --lef", file=sys.stderr)
+        return 1
     runner = Runner(args.corner, args.netlists, args.lef, args.work, args.jobs, args.reuse)
 
     # cells side by side; their decks share the runner's pool

@@ -150,8 +150,10 @@ def _cell(name, data):
     function = function_of(name)
     loads = tuple(data.get("loads", LOADS))
     lines = [f"cell (\"{name}\") {{",
-             f"    area : {data['area']:.4f};",
-             f"    cell_leakage_power : {_power(sum(v for _, v in data['leakage']) / len(data['leakage']))};"]
+             f"    area : {data['area']:.4f};"]
+    if function.precharge or function.dont_use:
+        lines.append("    dont_use : true;")
+    lines.append(f"    cell_leakage_power : {_power(sum(v for _, v in data['leakage']) / len(data['leakage']))};")
     for when, value in data["leakage"]:
         if not when:
             continue    # a cell with no inputs has its one state in cell_leakage_power

@@ -72,10 +72,13 @@ def is_gate_column(column):
 def read(path, values=None):
     """Parse a stick file; every fault stops with its file and line. values override its params."""
     try:
-        with open(path) as handle:
+        with open(path, encoding="utf-8") as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise StickError(path, 0, f"cannot read: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        line = error.object[:error.start].count(b"\n") + 1
+        raise StickError(path, line, f"not UTF-8 text (byte 0x{error.object[error.start]:02x})") from None
     numbered, params, renames = _expand(path, lines, values or {})
 
     stick = None

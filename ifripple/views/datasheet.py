@@ -4,6 +4,7 @@ import argparse
 import os
 import sys
 
+from ifripple import options
 from ifripple.cells import FUNCTIONS
 from ifripple.char.arcs import arcs as arcs_of, condition, output_edges
 from ifripple.char.constraints import SLEW as CONSTRAINT_SLEW
@@ -196,10 +197,10 @@ def main(argv=None):
             width, height = read_size(os.path.join(args.lef, name + ".lef"))
             devices = devices_of(os.path.join(args.netlists, name + ".spice"), name)
             pages[name] = page(name, width, height, site_width, devices, libraries)
-    except (DatasheetError, LefError, LibertyError) as error:
+        options.output_folder(args.out, "out")
+    except (DatasheetError, LefError, LibertyError, options.PathError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    os.makedirs(args.out, exist_ok=True)
     for name, text in pages.items():
         with open(os.path.join(args.out, name + ".md"), "w") as handle:
             handle.write(text)

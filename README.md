@@ -34,6 +34,12 @@ The domino cells (see doc/cells.md) precharge while `PC` is low: their data inpu
 precharge, with setup before `PC` rises and hold after it falls, or arrive during evaluate and may only
 rise; Liberty and the specify blocks carry both.
 
+Liberty marks `dont_use` every cell a synthesis tool must never pick: the domino cells, ifr_pcbuf,
+ifr_ctree, ifr_donesel and ifr_opdec. Yosys's `abc -liberty` maps plain logic onto the inverters,
+buffers, ifr_cdone and ifr_outmux (tests/test_synthesis.py). Yosys 0.69 keeps a parsed Liberty in
+`$TMPDIR/yosys-liberty-scl-cache-*` and finds it again by the file's path: after `make lib` rewrites a
+Liberty, remove that folder or give Yosys a fresh `TMPDIR`, or it maps onto the old file.
+
 ## Tools
 
 The project needs, on PATH: `signoff` (the sign-off command, a tool the machine provides; it is not part
