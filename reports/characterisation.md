@@ -116,8 +116,8 @@ COT and COF, 20 fF, doc/cells.md). The datasheets give it beside the input capac
 
 The inverter test in tests/test_char.py checks the energy convention: one cycle of a kit-device
 inverter with a lumped 1.5 fF at its output and 50 fF of load draws C·V² within 25 %. That netlist is
-a test case in tests/cases/char, not an extraction, so the issue's check against an extracted
-capacitance is not met yet: no inverter cell is built to extract.
+a test case in tests/cases/char, not an extraction; the same check on the extracted ifr_inv_1, against
+the capacitance of its extracted output node, is not made yet.
 
 ## CPU time
 

@@ -161,3 +161,29 @@ cell for the characteriser. With the FET-only models the suite takes 266 s of CP
 in `.venv-hdl21`, 4.7 minutes, measured while the slice bench ran beside it. The longest tests are the
 two-bit chain's finer run (49 s), the done select's finer run (27 s), ifr_opdec's converged runs (24 s
 a corner) and the one operation's finer run (23 s).
+
+## CI
+
+`.ci/run` on a clean clone with an empty HOME (`env -i` with PATH, PDK_ROOT, PDK, PYTHON_EXE and
+FLOW_HOME), each stage's wall time and CPU time (user and system) as `make check` prints them:
+
+| stage | 8 cores (ed0bb34) | 2 cores, `taskset -c 0,1` (ed0bb34) |
+|---|---|---|
+| venvs | 47 s; 45 s | 71 s; 68 s |
+| tests | 245 s; 266 s | 308 s; 313 s |
+| views | 21 s; 44 s | 28 s; 32 s |
+| characterisation | 889 s; 6890 s | 2848 s; 5656 s |
+| views from Liberty | 3 s; 4 s | 3 s; 3 s |
+| slice bench | 171 s; 1056 s | 492 s; 958 s |
+| sign-off | 155 s; 989 s | 371 s; 734 s |
+| whole run | 1530 s (25.5 min) | 4122 s (68.7 min) |
+
+Both ended SIGNOFF OPEN with rebuilt 86 of 86 and every failing item on signoff/pending. The last
+landing took 84.5 minutes on eight cores. The 2-core run shared the machine with another CI run on its
+other six cores for 30 of its minutes. The CPU time of the same simulations varies on this machine, a
+virtual one of eight cores: characterisation took 77.6 CPU minutes in the runs that wrote the Liberty
+(two corners side by side, four runs each), 94 in the 2-core CI run and 115 in the 8-core one (one
+corner at a time, eight runs); the figures above are the least of these. On two cores the landing tier is over the
+specification's 60 minutes and within the plan's 100 (`brief:budget:ci`); the test suite's 5 minutes
+is met on eight cores and missed on two (`brief:budget:tests`). The next commit, f9da774, passed
+`.ci/run` pinned to six cores beside the 2-core run in 1786 s.
