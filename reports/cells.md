@@ -169,15 +169,16 @@ Liberty states max_capacitance 50 fF, Y's load (doc/cells.md, Output loads).
 ## The slice bench
 
 `python -m ifripple.bench.slice` (`make slice`), on the netlists that `signoff extract` wrote from our
-layouts and from the kit's fa_1 layout (2026-12-20; output in reports/slice_bench.txt). One deck holds
+layouts and from the kit's fa_1 layout (the run of 2026-12-20; reports/slice_bench.txt now holds the
+CI run of 2026-12-21 at 50 and 100 ps steps, which reports/simulation_cost.md compares with it). One deck holds
 both chains of eight bits, each on its own supply: eight ifr_carry with an ifr_cdone on every carry pair,
 each carry rail also loaded by the next carry (a ninth cell after bit 7) and by one hop of met1 over
 ifr_cdone and the tap, 32.6 um from the cells' LEF at the kit's 0.085 fF a um, 2.76 fF; beside them
 nine fa_1, COUT to CIN, with the same hop. XT, XF, S and each fa_1's SUM carry 2 fF. Every bit
 propagates; PC and PCA rise, then the operand rails, then bit 0's carry-in; the ripple a bit is from
 bit 1's carry-in to bit 7's carry-out at 50 %, over seven stages. ngspice with `.options reltol=2e-3
-chgtol=1e-17 trtol=3` and a 2 ps largest step; `tests/test_slice_bench.py` holds the ripple within 2 ps
-of a reltol 1e-4, 0.5 ps run of the same deck on the schematics.
+chgtol=1e-17 trtol=3` and a 2 ps largest step in that run, 50 ps since; `tests/test_slice_bench.py`
+holds a two-bit chain within 2 ps of a reltol 1e-4, 1 ps run of the same deck on the schematics.
 
 | figure | tt, 1.80 V, 25 C | ss, 1.60 V, 100 C | target |
 |---|---|---|---|
@@ -223,8 +224,8 @@ share charge but do not swing whole, are left out of it.
 
 ### One bit through the sixteen opcodes
 
-The bench's second part (`python -m ifripple.bench.slice`, the run of 2026-12-20 whose output is
-reports/slice_bench.txt) wires one bit slice of extracted cells: two ifr_instage (A's with POS, NEG and
+The bench's second part (`python -m ifripple.bench.slice`, the run of 2026-12-20, before the step
+changes of reports/simulation_cost.md) wires one bit slice of extracted cells: two ifr_instage (A's with POS, NEG and
 ZERO, B's with ZERO tied low), ifr_carry, ifr_logic, ifr_outmux with 50 fF on Y, and ifr_cdone on the
 carry-out; around it, on a supply of its own, the carry-in ifr_instage clocked by PCA with D = CSEL, a
 second ifr_carry loading the carry-out with the hop's met1, and ifr_mdslice on PC and LOG with 2 fF on

@@ -185,5 +185,7 @@ virtual one of eight cores: characterisation took 77.6 CPU minutes in the runs t
 (two corners side by side, four runs each), 94 in the 2-core CI run and 115 in the 8-core one (one
 corner at a time, eight runs); the figures above are the least of these. On two cores the landing tier is over the
 specification's 60 minutes and within the plan's 100 (`brief:budget:ci`); the test suite's 5 minutes
-is met on eight cores and missed on two (`brief:budget:tests`). The next commit, f9da774, passed
-`.ci/run` pinned to six cores beside the 2-core run in 1786 s.
+is met on eight cores and missed on two (`brief:budget:tests`). Later commits passed `.ci/run` too:
+f9da774 pinned to six cores beside the 2-core run in 1786 s, and ac18aca on eight cores in 1333 s
+(tests 302 CPU-s, characterisation 704 s wall and 5449 CPU-s, slice bench 901 CPU-s, sign-off 800
+CPU-s).
