@@ -23,14 +23,19 @@ def add_corners(parser, default):
                         help=f"comma-separated, of {', '.join(CORNERS)} (default: %(default)s)")
 
 
+def check_jobs(parser, args):
+    """At least one job, or the command stops with usage."""
+    if args.jobs < 1:
+        parser.error(f"--jobs {args.jobs}: at least one")
+
+
 def corners_of(parser, args):
     """The corners asked for, and at least one job; anything else stops the command with usage."""
     corners = args.corners.split(",")
     unknown = [corner for corner in corners if corner not in CORNERS]
     if unknown:
         parser.error(f"unknown corner {', '.join(unknown)}; the corners are {', '.join(CORNERS)}")
-    if args.jobs < 1:
-        parser.error(f"--jobs {args.jobs}: at least one")
+    check_jobs(parser, args)
     return corners
 
 

@@ -64,3 +64,15 @@ def test_a_kit_without_the_fet_file_or_with_a_garbled_section_fails(tmp_path, mo
     monkeypatch.setattr(ngspice, "KIT_LIBRARY", str(library))
     with pytest.raises(ngspice.SimulationError, match=message):
         ngspice.fet_models("tt", str(tmp_path / "out"))
+
+
+def test_a_process_asked_again_reads_the_kit_no_more(tmp_path, monkeypatch):
+    path = ngspice.fet_models("ss", str(tmp_path))
+    monkeypatch.setattr(ngspice, "fet_model_text", lambda process: pytest.fail("the kit was read again"))
+    assert ngspice.fet_models("ss", str(tmp_path)) == path
+
+
+def test_a_model_file_removed_is_written_again(tmp_path):
+    path = ngspice.fet_models("tt", str(tmp_path))
+    os.remove(path)
+    assert ngspice.fet_models("tt", str(tmp_path)) == path and os.path.isfile(path)

@@ -22,6 +22,7 @@ MODEL_FOLDER = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.p
 FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
 SPECIAL_FET = "sky130_fd_pr__special_nfet_01v8"
 _models_lock = threading.Lock()
+_models_written = {}
 
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.8, "temp": 25},
@@ -109,14 +110,19 @@ def fet_model_text(process):
 
 
 def fet_models(process, folder=None):
-    """Path of the FET-only model file of a process, written once a process and replaced whole."""
+    """Path of the FET-only model file of a process, written once a process and replaced whole; later
+    decks of the same process take the path without reading the kit again."""
     folder = folder or MODEL_FOLDER
     path = os.path.join(folder, f"sky130_fets_{process}.spice")
+    key = (KIT_LIBRARY, process, path)
     with _models_lock:
+        if _models_written.get(key) and os.path.isfile(path):
+            return path
         text = fet_model_text(process)
         try:
             with open(path) as handle:
                 if handle.read() == text:
+                    _models_written[key] = True
                     return path
         except OSError:
             pass
@@ -125,6 +131,7 @@ def fet_models(process, folder=None):
         with os.fdopen(handle, "w") as out:
             out.write(text)
         os.replace(part, path)
+        _models_written[key] = True
     return path
 
 

@@ -21,7 +21,7 @@ KIT_ADDER = "sky130_fd_sc_hd__fa_1"
 # ngspice's default chgtol is more than a few-fF node holds: the plan's section 8 setting. With it
 # the error control sets the step on every edge; a 50 ps largest step moves no figure of the bench by
 # more than 0.2 ps from a 2 ps one (reports/simulation_cost.md), and a two-bit chain is checked against
-# a 0.5 ps, reltol 1e-4 run (tests/test_slice_bench.py)
+# a 1 ps, reltol 1e-4, chgtol 1e-18 run (tests/test_slice_bench.py)
 OPTIONS = ".options reltol=2e-3 chgtol=1e-17 trtol=3"
 STEP_PS = 50
 

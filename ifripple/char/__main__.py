@@ -262,8 +262,7 @@ def main(argv=None):
             unknown.append(cell)
     if unknown:
         parser.error(f"no function for {', '.join(unknown)}")
-    if args.jobs < 1:
-        parser.error(f"--jobs {args.jobs}: at least one")
+    options.check_jobs(parser, args)
 
     # every input and output checked before the first simulation
     try:
