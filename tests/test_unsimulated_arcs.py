@@ -384,6 +384,59 @@ def leakage(cell, netlist, ports, corner, folder):
     return measures(ngspice.run("\n".join(lines) + "\n", folder), ["leakage"])["leakage"]
 
 
+# a clock arc in one legal side state
+
+def clock_deck(cell, netlist, ports, corner, pin, output, state, slew, load):
+    """The clock rising once on the characteriser's straight ramp with the other inputs held at the state's
+    levels; the measured output takes the load and the others 1 fF. Its measures: delay, slew, and each
+    output's level before the edge and at the end."""
+    vdd = ngspice.CORNERS[corner]["vdd"]
+    full = simulate.ramp(slew)
+    edge = simulate.START
+    stop = edge + full + simulate.settle(slew, load)
+    lines = ngspice.opening(f"{cell}: {pin} rising to {output} with {state}, {slew * 1e3:g} ps, {load * 1e3:g} fF, "
+                            f"{corner}", corner, netlist)
+    lines.append(f"V{pin} {pin} 0 {simulate.pwl([(0, 0), (edge, 0), (edge + full, vdd), (stop, vdd)])}")
+    lines += [f"V{port} {port} 0 dc {state[port] * vdd:g}" for port in FUNCTIONS[cell].inputs if port != pin]
+    lines += [f"Cload_{name} {name} 0 {(load if name == output else simulate.OTHER_LOAD) * 1e3:g}f"
+              for name in FUNCTIONS[cell].outputs]
+    lines += [f"Xdut {ports} {cell}", OPTIONS, ".control", "set num_threads=1",
+              f"tran {LARGEST_STEP / 5:g}n {stop + 0.01:g}n 0 {LARGEST_STEP:g}n"]
+    pin_name, out = pin.lower(), output.lower()
+    lines += [f"meas tran delay trig v({pin_name}) val={vdd / 2:g} rise=1 targ v({out}) val={vdd / 2:g} rise=1",
+              f"meas tran slew trig v({out}) val={simulate.SLEW_LOW * vdd:g} rise=1 "
+              f"targ v({out}) val={simulate.SLEW_HIGH * vdd:g} rise=1"]
+    names = ["delay", "slew"]
+    for when, at in (("before", edge), ("after", stop)):
+        for name in FUNCTIONS[cell].outputs:
+            lines.append(f"meas tran {when}_{name.lower()} find v({name.lower()}) at={at:g}n")
+            names.append(f"{when}_{name.lower()}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def measure_clock_arc(extracted, cell, corner, pin, output, state, slew, load):
+    """Delay and slew (ns) of the clock arc in the state; the outputs must be low before the edge and
+    keep to the function after it."""
+    netlist = str(extracted / f"{cell}.spice")
+    function = FUNCTIONS[cell]
+    values = dict(state, **{pin: 1})
+    if function.legal and not evaluate(function.legal, values):
+        raise ValueError(f"{cell}: {state} is not a legal state")
+    if not evaluate(function.outputs[output], values):
+        raise ValueError(f"{cell}: {output} does not rise with {pin} in {state}")
+    vdd = ngspice.CORNERS[corner]["vdd"]
+    text, names = clock_deck(cell, netlist, ngspice.ports_of(netlist, cell), corner, pin, output, state, slew, load)
+    label = "_".join(f"{port}{level}" for port, level in sorted(state.items()))
+    found = measures(ngspice.run(text, str(extracted / "work" / f"{pin}_{output}_{label}_{corner}")), names)
+    for name, expression in function.outputs.items():
+        for when, level in (("before", 0), ("after", evaluate(expression, values))):
+            value = found[f"{when}_{name.lower()}"]
+            if abs(value - level * vdd) > MARGIN * vdd:
+                raise MeasureError(f"{cell}, {state}: {name} at {value:.3f} V {when} {pin} rises, not {level * vdd:g} V")
+    return found["delay"] * 1e9, found["slew"] * 1e9
+
+
 # the cells extracted by signoff into the test's own folder
 
 @pytest.fixture(scope="module")
@@ -547,3 +600,21 @@ def test_tie_leakage_agrees_with_a_plain_deck(extracted):
     stated = read_library(LIBRARIES["ss"])[TIE]["leakage"]
     print(f"{TIE} leakage, ss: Liberty {stated:.6f} nW, ngspice {measured:.3g} nW")
     assert leakage_agrees(stated, measured)
+
+
+def test_clock_arc_state_just_past_its_rule_fails(extracted):
+    """POS and NEG high together break ifr_instage's one-hot controls: no deck is run for it."""
+    with pytest.raises(ValueError, match="not a legal state"):
+        measure_clock_arc(extracted, STAGE, "tt", "PC", "T", {"D": 0, "POS": 1, "NEG": 1, "ZERO": 0},
+                          simulate.SLEWS[2], 0.012)
+
+
+def test_instage_clock_arc_agrees_in_a_legal_state(extracted):
+    """ifr_instage's PC rising to T at tt, 150 ps and 12 fF, with D low and NEG high: the slowest state the
+    cell's controls allow for this arc, within 5 % or 2 ps of the committed table."""
+    table = table_entry(LIBRARIES["tt"], STAGE, "PC", "T", "cell_rise", simulate.SLEWS[2], 0.012)
+    delay, slew = measure_clock_arc(extracted, STAGE, "tt", "PC", "T", {"D": 0, "POS": 0, "NEG": 1, "ZERO": 0},
+                                    simulate.SLEWS[2], 0.012)
+    print(f"{STAGE} PC rising to T, tt, 150 ps, 12 fF, D low and NEG high: Liberty {table * 1e3:.1f} ps, "
+          f"ngspice {delay * 1e3:.1f} ps, slew {slew * 1e3:.1f} ps")
+    assert agrees(table, delay)
