@@ -328,3 +328,26 @@ The findings of the review of the decoder as RTL synthesised onto six static gat
      - The wrapper places one of each static gate, inputs through ifr_tie.
      - signoff's routed check
      - open: the wrapper is not written (``brief:wrapper:ifr_alu8_top``)
+
+The built cells
+---------------
+
+Faults found in the views of cells that had passed their checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 28
+     - ifr_instage's Liberty timed PC with POS, NEG and ZERO all high, an illegal state: its rising arcs
+       15 to 35 % slow.
+     - serious
+     - Its legal condition allows at most one of POS, NEG and ZERO high.
+     - ``test_instage_clock_arc_agrees_in_a_legal_state``
+     - closed

@@ -61,6 +61,7 @@ FUNCTIONS = {
         inputs=["D", "POS", "NEG", "ZERO", "PC"],
         outputs={"T": "PC & ((D & POS) | (~D & NEG))", "F": "PC & ((~D & POS) | (D & NEG) | ZERO)"},
         precharge="!PC",
+        legal="!(POS & NEG) & !(POS & ZERO) & !(NEG & ZERO)",
         evaluate_inputs=["POS", "NEG", "ZERO"],
         precharge_inputs=["D"],
         about="operand to dual rail: as is, inverted or zero, by the one-hot POS, NEG, ZERO",
@@ -89,7 +90,7 @@ FUNCTIONS = {
         outputs={"PC": "REQ", "PCA": "REQ & ADD"},
         dont_use=True,
         about="precharge buffer: PC for every slice, and PCA, high only in adds, for the carry pairs",
-        max_load={"PC": 0.1764, "PCA": 0.0591},  # python -m ifripple.bench.pcbuf, loads of nine slices
+        max_load={"PC": 0.1745, "PCA": 0.0590},  # python -m ifripple.bench.pcbuf, loads of nine slices
         loads=(0.005, 0.015, 0.04, 0.08, 0.2),
     ),
     "ifr_donesel": CellFunction(

@@ -18,17 +18,17 @@ module ifr_instage (D, POS, NEG, ZERO, PC, T, F);
     specify
         (NEG => F) = 0.592;
         (NEG => T) = 0.544;
-        (PC => F) = (0.741, 0.552);
-        (PC => T) = (0.745, 0.498);
+        (PC => F) = (0.626, 0.545);
+        (PC => T) = (0.581, 0.498);
         (POS => F) = 0.611;
         (POS => T) = 0.555;
         (ZERO => F) = 0.468;
-        $hold(negedge PC, posedge D, -0.188);
+        $hold(negedge PC, posedge D, -0.194);
         $hold(negedge PC, negedge D, -0.360);
         $setup(posedge D, posedge PC, -0.112);
         $setup(negedge D, posedge PC, 0.020);
-        $width(posedge PC, 0.569);
-        $width(negedge PC, 0.407);
+        $width(posedge PC, 0.454);
+        $width(negedge PC, 0.402);
     endspecify
 endmodule
 

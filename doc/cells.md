@@ -9,7 +9,7 @@ evaluates. Ports follow sky130_fd_sc_hd: inputs, then VGND VNB VPB VPWR, then ou
 | `ifr_tap` | VGND VPWR | nwell tie to VPWR, substrate tie to VGND | yes |
 | `ifr_fill_1/2/4/8` | VGND VNB VPB VPWR | fill, 1 to 8 sites | yes |
 | `ifr_cdone` | CT CF -> D | D = CT \| CF, static (NOR2 and inverter) | yes |
-| `ifr_instage` | D POS NEG ZERO PC -> T F | T = D&POS \| !D&NEG, F = !D&POS \| D&NEG \| ZERO; POS, NEG, ZERO one-hot | yes |
+| `ifr_instage` | D POS NEG ZERO PC -> T F | T = D&POS \| !D&NEG, F = !D&POS \| D&NEG \| ZERO; at most one of POS, NEG, ZERO high | yes |
 | `ifr_carry` | AT AF BT BF CIT CIF PC PCA -> XT XF COT COF S | X = A ^ B and S = XT&CIF \| XF&CIT on PC; COT = A&B \| XT&CIT, COF = !A&!B \| XT&CIF on PCA | yes |
 | `ifr_mdslice` | PC LOG -> MD | matched delay of the logical path, k equal stages | yes, k = 4 |
 | `ifr_logic` | AT BT XT FAND FOR FXOR PC -> L | L = FAND & AT & BT \| FOR & (AT \| BT) \| FXOR & XT, one footed rail; FAND, FOR, FXOR one-hot or all low | yes |
@@ -64,10 +64,10 @@ the kit's met1 at 0.0847 fF a um, as the slice bench takes it:
 
 | output | pins in each slice | pins once | wire | load |
 |---|---|---|---|---|
-| PC | two ifr_instage PC, ifr_carry PC, ifr_logic PC: 16.56 fF | ifr_mdslice PC: 6.99 fF | 20.35 fF | 176.4 fF |
-| PCA | ifr_carry PCA: 3.79 fF | the carry-in ifr_instage's PC: 4.60 fF | 20.35 fF | 59.1 fF |
+| PC | two ifr_instage PC, ifr_carry PC, ifr_logic PC: 16.35 fF | ifr_mdslice PC: 6.99 fF | 20.35 fF | 174.4 fF |
+| PCA | ifr_carry PCA: 3.79 fF | the carry-in ifr_instage's PC: 4.49 fF | 20.35 fF | 59.0 fF |
 
-The Liberty states these loads as max_capacitance, 176.4 and 59.1 fF. The cell's tables run to 200 fF,
+The Liberty states these loads as max_capacitance, rounded up: 174.5 and 59.0 fF. The cell's tables run to 200 fF,
 past the library's 60 fF grid, from the `loads` of its entry in ifripple/cells.py.
 
 PCA rises after PC and falls before it, so that it is high only while PC is. The carry pair's inputs
@@ -88,13 +88,13 @@ or if PCA passes 10 % of VDD in the logical operation (output in reports/ifr_pcb
 
 | corner | REQ rise to PC (ps) | REQ rise to PCA (ps) | rise skew (ps) | REQ fall to PC (ps) | REQ fall to PCA (ps) | fall skew (ps) |
 |---|---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 275.2 | 335.3 | 60.0 | 293.0 | 245.8 | 47.2 |
-| ss, 1.60 V, 100 C | 371.3 | 467.0 | 95.7 | 393.8 | 332.5 | 61.2 |
+| tt, 1.80 V, 25 C | 274.0 | 335.0 | 61.0 | 292.0 | 245.7 | 46.3 |
+| ss, 1.60 V, 100 C | 369.7 | 466.6 | 96.9 | 392.3 | 332.3 | 60.0 |
 
-PC's 20 to 80 % slews are 172 ps rising and 128 ps falling at tt, 224 and 191 ps at ss; PCA's are 259 and
-105 ps at tt, 336 and 157 ps at ss. In the logical operation PCA peaks at 0.02 % of VDD. At the loads of
-five slices (`--slices 5`, ifr_alu4: PC 101.1 fF, PCA 34.9 fF) the skews are 38.9 and 39.3 ps at tt, 68.7
-and 49.6 ps at ss. The loads sit at the cell's pins: the routed wires' resistance, which delays the far
+PC's 20 to 80 % slews are 171 ps rising and 127 ps falling at tt, 222 and 189 ps at ss; PCA's are 258 and
+105 ps at tt, 335 and 156 ps at ss. In the logical operation PCA peaks at 0.02 % of VDD. At the loads of
+five slices (`--slices 5`, ifr_alu4: PC 100.0 fF, PCA 34.8 fF) the skews are 39.3 and 38.8 ps at tt, 69.2
+and 48.9 ps at ss. The loads sit at the cell's pins: the routed wires' resistance, which delays the far
 end of PC more than that of PCA, is not in these figures.
 
 ## The done select
@@ -214,17 +214,17 @@ The wire is one lumped capacitance, without its resistance.
 
 | line | receivers | pins at N = 4 / 8 / 32 (fF) | load, pins and wire, at N = 4 / 8 / 32 (fF) |
 |---|---|---|---|
-| APOS | N ifr_instage POS, the A operand's | 9.2 / 18.4 / 73.5 | 20.5 / 38.7 / 148.1 |
-| ANEG | N ifr_instage NEG, the A operand's | 7.6 / 15.1 / 60.5 | 18.9 / 35.5 / 135.1 |
+| APOS | N ifr_instage POS, the A operand's | 9.3 / 18.6 / 74.6 | 20.6 / 39.0 / 149.2 |
+| ANEG | N ifr_instage NEG, the A operand's | 7.7 / 15.3 / 61.4 | 19.0 / 35.7 / 136.0 |
 | AZERO | N ifr_instage ZERO, the A operand's | 4.5 / 8.9 / 35.7 | 15.8 / 29.3 / 110.3 |
-| BPOS | N ifr_instage POS, the B operand's | 9.2 / 18.4 / 73.5 | 20.5 / 38.7 / 148.1 |
-| BNEG | N ifr_instage NEG, the B operand's | 7.6 / 15.1 / 60.5 | 18.9 / 35.5 / 135.1 |
+| BPOS | N ifr_instage POS, the B operand's | 9.3 / 18.6 / 74.6 | 20.6 / 39.0 / 149.2 |
+| BNEG | N ifr_instage NEG, the B operand's | 7.7 / 15.3 / 61.4 | 19.0 / 35.7 / 136.0 |
 | ADD | ifr_pcbuf ADD | 3.1 / 3.1 / 3.1 | 14.4 / 23.4 / 77.7 |
 | LOG | ifr_mdslice LOG, in the far column | 4.8 / 4.8 / 4.8 | 16.1 / 25.1 / 79.4 |
 | FAND | N ifr_logic FAND | 4.7 / 9.3 / 37.2 | 16.0 / 29.6 / 111.8 |
 | FOR | N ifr_logic FOR | 5.8 / 11.5 / 46.1 | 17.1 / 31.9 / 120.7 |
 | FXOR | N ifr_logic FXOR | 3.8 / 7.5 / 30.2 | 15.1 / 27.9 / 104.8 |
-| CSEL | the carry-in ifr_instage's D | 5.4 / 5.4 / 5.4 | 16.7 / 25.8 / 80.0 |
+| CSEL | the carry-in ifr_instage's D | 5.4 / 5.4 / 5.4 | 16.7 / 25.7 / 80.0 |
 
 The pins are the tt Liberty's; the ss Liberty's give loads at most 0.4 fF less. ifr_instage's POS, 2.3 fF,
 is the heaviest pin: its li1 runs on past the channel to a met1 track, where the router can reach it
@@ -243,9 +243,9 @@ the Liberty's 20 and 80 % thresholds. From the run in reports/decoder_bench.txt 
 
 | N | slowest settle, tt (ps) | largest slew, tt (ps) | slowest settle, ss (ps) | largest slew, ss (ps) |
 |---|---|---|---|---|
-| 4 | 551 | 66 | 767 | 87 |
-| 8 | 607 | 110 | 836 | 143 |
-| 32 | 1023 | 379 | 1353 | 484 |
+| 4 | 551 | 66 | 767 | 88 |
+| 8 | 606 | 111 | 836 | 143 |
+| 32 | 1029 | 382 | 1358 | 487 |
 
 Every output met its level in every state at both corners and all three widths. The slowest settle is
 FAND rising, into TST with CIN = 1 as OP[0] falls, at N = 4 and 8; at N = 32 it is APOS rising, into BIC
@@ -255,8 +255,8 @@ tests/test_decoder_bench.py compares OpenSTA's slowest path through the same net
 loads and input slew on the tt Liberty, with the bench's slowest 50 % delay of the same output and edge
 at tt and N = 8, within 5 % or 10 ps.
 
-At N = 32 every line passes ifr_buf_4's max_capacitance of 60 fF, with 77.7 fF (ADD) to 148.1 fF (APOS
-and BPOS) at tt, though no slew reaches the Liberty's max_transition of 1.0 ns. APOS and BPOS add 2.30 fF
+At N = 32 every line passes ifr_buf_4's max_capacitance of 60 fF, with 77.7 fF (ADD) to 149.2 fF (APOS
+and BPOS) at tt, though no slew reaches the Liberty's max_transition of 1.0 ns. APOS and BPOS add 2.33 fF
 of pins and 2.26 fF of wire a column, so one driver carries them within 60 fF up to N = 12: the tiler's
 repeaters (architecture, section 4) are needed at N = 32 and not at N = 4 or 8.
 

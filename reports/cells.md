@@ -179,8 +179,8 @@ Liberty states max_capacitance 50 fF, Y's load (doc/cells.md, Output loads).
 `python -m ifripple.bench.slice` (`make slice`), on the netlists that `signoff extract` wrote from our
 layouts and from the kit's layouts of fa_1 and of the static slice's cells. Every figure in this section
 and the two below is from one run, whose whole output is reports/slice_bench.txt: `make slice` on
-2026-12-21 at 11:08 UTC, on the cells and Liberty committed at b2e2f83, after the pin mends of the
-routing test.
+2026-12-21 at 18:01 UTC, on the cells committed at b2e2f83, after the pin mends of the routing test,
+and the Liberty committed with this report.
 
 One deck holds both chains of eight bits: eight ifr_carry with an ifr_cdone on every carry pair, each
 carry rail also loaded by the next carry (a ninth cell after bit 7) and by one hop of met1 over
@@ -296,7 +296,7 @@ do the static slice's Y, and its carry-out in an add; a mismatch would fail the 
 | evaluate, PC rise to Y at 90 %, worst (ps) | 1201 | 1947 |
 | reset, PC fall to Y at 10 %, worst (ps) | 624.9 | 938.6 |
 | EOR (a = 1, b = 0), PC to Y at 50 % (ps) | 1055 | 1750 |
-| the same path from the cells' Liberty (ps) | 1141 | 1928 |
+| the same path from the cells' Liberty (ps) | 1058 | 1766 |
 | least time from Y settled (within 10 %) to MD rising, logical operations (ps) | 40.8 | 74.4 |
 | energy an operation, add / AND and OR / XOR (fJ) | 527.9 / 386.7 / 403.6 | 419.8 / 307.1 / 320.6 |
 | of it, PC and PCA (fJ) | 63.0 / 52.2 / 52.2 | 49.0 / 40.7 / 40.6 |
@@ -314,8 +314,8 @@ after an RSB with a = 1 and b = 0; EOR with the same operands right after an AND
 SBC) take 51.7 ps (95.9 at ss). The operation before thus moves the margin by about 11 ps at tt and 21 ps
 at ss; the cause was not analysed. The Liberty path is PC to T of A's ifr_instage (loaded by the carry's
 and the logic cell's AT), AT to XT of ifr_carry, XT to L of ifr_logic and L to Y of ifr_outmux at 50 fF,
-each at the slew of the stage before, from the smallest slew of the tables; it is 8 % over the bench at
-tt and 10 % at ss, as each arc is the slowest side state its `when` allows and the bench's stages see one.
+each at the slew of the stage before, from the smallest slew of the tables; it is 0.3 % over the bench at
+tt and 0.9 % at ss, as each arc is the slowest side state its `when` allows and the bench's stages see one.
 
 The margin at tt is below the 50 ps that smoke4's done_margin_ps must reach in the macro (architecture,
 section 7); it stays open as `brief:mdslice:margin`. The pin mends' larger input loads cost it. On the
@@ -324,19 +324,19 @@ was 91.0 ps at tt and 155.6 ps at ss. MD rises as it did then: in the logical op
 low, 1240 to 1242 ps after PC at tt and 2018 to 2022 ps at ss, against 1241 to 1242 and 2019 to 2023 in
 that run. Y settles later. A's true rail now drives 6.64 fF of the carry's and the logic cell's AT pins
 and XT 1.90 fF of the logic cell's, against 5.65 and 1.08 fF (the cells' tt Liberty at b2e2f83 and at
-95507bd), and EOR's PC to Y went from 995.8 to 1055 ps, its Liberty path from 1084 to 1141 ps.
+95507bd), and EOR's PC to Y went from 995.8 to 1055 ps.
 
 The clocks cost about 52 fJ an operation at the slice's PC pins (52.2 over the AND and OR class, 52.0
 over the eight ANDs) and about 11 fJ more at PCA in an add (63.0 over the adds). The cells' Liberty pin
-capacitances at tt, PC 16.56 fF over the two ifr_instage, ifr_carry and ifr_logic and PCA 3.79 fF, give
-53.7 and 12.3 fJ at (1.8 V)^2. The second simulation of issue 18 (item 4) gives about 55 fJ at the PC
+capacitances at tt, PC 16.35 fF over the two ifr_instage, ifr_carry and ifr_logic and PCA 3.79 fF, give
+53.0 and 12.3 fJ at (1.8 V)^2. The second simulation of issue 18 (item 4) gives about 55 fJ at the PC
 pins and 13 fJ at PCA, and with clocks, without inputs, 487.7 fJ for an add and 309.3 fJ for AND at tt.
 The same count here, from the run's table of operations (tt_operations.txt in its folder, energy less
 inputs), is 513.9 fJ over the 64 adds (5.4 % over) and 323.3 fJ over the eight ANDs (4.5 % over); on the
 cells before the pin mends (the run of 09:39) it was 477.8 and 296.5 fJ. A falling edge taken for the
 rising one would put these totals 20 and 29 % under the second simulation's, and a clock counted twice
 18 and 21 % over. The clocks themselves are 5.4 % (PC) and 17 % (PCA) under the second simulation's,
-and 3.0 and 12 % under the pin capacitances' figures; how the second simulation counted the PC pins is
+and 1.6 and 12 % under the pin capacitances' figures; how the second simulation counted the PC pins is
 not known here.
 
 The static slice's energy depends on the operations before. A trial run of this bench the same day

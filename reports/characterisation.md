@@ -29,7 +29,7 @@ come from other domino cells; ifr_instage's POS, NEG and ZERO; ifr_mdslice's LOG
 arc into every output it raises. `precharge_inputs` must settle while PC is low (ifr_instage's D, a static
 signal not monotonic in the function): it gets a setup against PC rising and a hold against PC falling. A
 domino cell also has arcs from PC, both edges. Each arc is first simulated in every side state that its
-function allows at 150 ps and 12 fF, and the full table is then taken in the slowest state of each edge.
+function and legal condition allow at 150 ps and 12 fF, and the full table is then taken in the slowest state of each edge.
 The probe runs one deck a pin over the union of its arcs' side states, every output at 12 fF; an arc
 with one side state needs none. States whose delays lie within 1 ps cannot be told apart by delay, and
 of those the one that draws the most energy is taken, so that a rail firing beside the measured one
@@ -198,27 +198,31 @@ characteriser's definition of working (Setup and hold, above).
 |---|---|---|---|
 | operand to carry | the eight arcs from AT, AF, BT and BF | `test_operand_to_carry_agrees_with_a_plain_deck` | AT to COT, tt, 50 ps, 4 fF, four side states |
 | carry in to carry | CIT to COT, CIF to COF | `test_carry_in_to_carry_agrees_with_a_plain_deck` | CIF to COF, ss, 400 ps, 12 fF, two side states |
-| setup | D's setup on PC, both edges | `test_instage_constraint_holds_in_a_plain_deck[setup_rising]` | tt, four side states |
-| hold | D's hold on PC, both edges | `test_instage_constraint_holds_in_a_plain_deck[hold_falling]` | tt, four side states |
+| setup | D's setup on PC, both edges | `test_instage_constraint_holds_in_a_plain_deck[setup_rising]` | tt, two side states |
+| hold | D's hold on PC, both edges | `test_instage_constraint_holds_in_a_plain_deck[hold_falling]` | tt, two side states |
 | leakage of a cell with no arc | ifr_tie | `test_tie_leakage_agrees_with_a_plain_deck` | ss, operating point; within half the Liberty's last digit (0.5 fW) |
 | pulse width | the least high and low pulse on PC of the four domino cells | tests/test_pulse_widths.py, against the domino bench's deck | ifr_logic, AND case, schematic, tt |
 
-All pass (`.venv/bin/python -m pytest -q -s tests/test_unsimulated_arcs.py`, about 34 CPU seconds with the
-extraction):
+All pass (`.venv/bin/python -m pytest -q -s tests/test_unsimulated_arcs.py` on the committed Liberty, about
+17 CPU seconds with the extraction):
 
 | case | Liberty | plain decks |
 |---|---|---|
-| AT to COT, delay | 459.2 ps | 453.2 ps (the four states: 416.9, 441.6, 441.6, 453.2) |
-| AT to COT, slew | 64.6 ps | 62.6 ps |
-| AT to COT, energy | 83.7 fJ | 84.5 fJ |
-| CIF to COF, delay | 377.3 ps | 377.3 ps (377.1 in the other state) |
-| CIF to COF, slew | 124.1 ps | 124.4 ps |
-| CIF to COF, energy | 33.8 fJ | 33.9 fJ |
-| setup, D rising | -36.0 ps | works in 4 of 4 states; at -46.8 ps, in 3 |
-| setup, D falling | 50.0 ps | works in 4 of 4; at 35.0 ps, in 2 |
-| hold, D rising | -114.0 ps | works in 4 of 4; at -148.2 ps, in 1 |
-| hold, D falling | -230.0 ps | works in 4 of 4; at -299.0 ps, in 1 |
+| AT to COT, delay | 468.8 ps | 462.4 ps (the four states: 426.4, 450.7, 450.7, 462.4) |
+| AT to COT, slew | 66.0 ps | 63.9 ps |
+| AT to COT, energy | 85.0 fJ | 85.8 fJ |
+| CIF to COF, delay | 379.2 ps | 379.2 ps (379.1 in the other state) |
+| CIF to COF, slew | 124.8 ps | 125.1 ps |
+| CIF to COF, energy | 34.1 fJ | 34.2 fJ |
+| setup, D rising | -46.0 ps | works in 2 of 2 states; at -59.8 ps, in 1 |
+| setup, D falling | 46.0 ps | works in 2 of 2; at 32.2 ps, in 0 |
+| hold, D rising | -124.0 ps | works in 2 of 2; at -161.2 ps, in 0 |
+| hold, D falling | -242.0 ps | works in 2 of 2; at -314.6 ps, in 0 |
 | ifr_tie leakage, ss | 0.000000 nW | 0.067 fW |
+
+The same file holds `test_instage_clock_arc_agrees_in_a_legal_state`, an arc that signoff does simulate:
+ifr_instage's PC rising to T at tt, 150 ps and 12 fF, with D low and NEG high, the slowest state that
+the cell's legal condition allows for it, is 356.7 ps in the Liberty and 356.8 ps in the plain deck.
 
 AT to COT is slowest with BT and CIT high: through the generate stack, with XF and S firing beside COT.
 Each kind is compared at one point and one corner: the other seven operand arcs, CIT to COT, and the
@@ -233,16 +237,16 @@ rise plus fall of one arc.
 
 | cell | area (µm²) | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | cycle energy (fJ) |
 |---|---|---|---|---|---|---|
-| ifr_instage | 49.27 | 432.8 | 366.4 | 186.4 | 135.4 | 74.6 |
+| ifr_instage | 61.00 | 379.9 | 373.0 | 179.8 | 137.8 | 57.2 |
 | sky130_fd_sc_hd__xor2_1 | 8.76 | 309.3 | 233.8 | 284.6 | 108.4 | 16.6 |
 | sky130_fd_sc_hd__xnor2_1 | 8.76 | 325.1 | 217.3 | 305.2 | 113.8 | 25.7 |
-| ifr_cdone | 11.73 | 188.9 | 239.0 | 129.7 | 102.4 | 23.9 |
+| ifr_cdone | 11.73 | 188.8 | 238.8 | 129.8 | 102.2 | 24.0 |
 | sky130_fd_sc_hd__or2_1 | 6.26 | 181.3 | 309.4 | 123.3 | 90.7 | 19.6 |
 
 ifr_instage makes both rails of an operand that may be passed, inverted or forced to zero, which takes
-an xor2_1 and an xnor2_1 (and more) in static logic; against the pair its area is 2.8 times. Its worst
-rising arc at this load is 40 % slower than xor2_1's, and its cycle energy, which includes its one foot
-and both precharge pfets on PC, is 1.8 times the pair's.
+an xor2_1 and an xnor2_1 (and more) in static logic; against the pair its area is 3.5 times. Its worst
+rising arc at this load is 23 % slower than xor2_1's, and its cycle energy, which includes its one foot
+and both precharge pfets on PC, is 1.35 times the pair's.
 
 ### Static cells
 

@@ -13,16 +13,17 @@ Operand to dual rail: as is, inverted or zero, by the one-hot POS, NEG, ZERO.
 | F | `PC & ((~D & POS) \| (D & NEG) \| ZERO)` |
 
 Precharged while `!PC`: the outputs are low, and the data inputs may move only then; in evaluate they may only rise.
+Legal inputs: `!(POS & NEG) & !(POS & ZERO) & !(NEG & ZERO)`.
 
 ## Pins
 
 | pin | direction | capacitance or max load tt (fF) | capacitance or max load ss (fF) |
 |---|---|---|---|
-| D | input | 5.42 | 5.36 |
-| POS | input | 2.30 | 2.28 |
-| NEG | input | 1.89 | 1.88 |
+| D | input | 5.36 | 5.31 |
+| POS | input | 2.33 | 2.32 |
+| NEG | input | 1.92 | 1.91 |
 | ZERO | input | 1.12 | 1.10 |
-| PC | input | 4.59 | 4.54 |
+| PC | input | 4.49 | 4.44 |
 | T | output | 60.00 | 60.00 |
 | F | output | 60.00 | 60.00 |
 
@@ -42,13 +43,13 @@ ss is lib/ifripple__ss_100C_1v60.lib (ss, 100 °C, 1.60 V).
 |---|---|---|---|---|---|---|---|---|
 | POS | T | rise | 346.0 | 171.2 | 19.0 | 555.2 | 239.6 | 15.5 |
 | NEG | T | rise | 339.0 | 171.0 | 20.7 | 544.0 | 239.4 | 16.8 |
-| PC | T | rise | 447.7 | 175.2 | 42.4 | 744.8 | 244.7 | 34.6 |
-| PC | T | fall | 343.8 | 130.9 | 30.1 | 498.0 | 214.8 | 23.9 |
+| PC | T | rise | 356.7 | 170.9 | 18.4 | 581.5 | 239.1 | 15.0 |
+| PC | T | fall | 343.8 | 131.0 | 30.1 | 498.1 | 215.2 | 23.9 |
 | POS | F | rise | 375.2 | 179.4 | 24.1 | 610.6 | 253.4 | 19.5 |
 | NEG | F | rise | 365.0 | 179.8 | 22.1 | 592.0 | 253.8 | 18.0 |
 | ZERO | F | rise | 310.8 | 175.0 | 22.6 | 467.8 | 249.1 | 18.1 |
-| PC | F | rise | 443.1 | 189.5 | 43.0 | 741.0 | 272.0 | 35.3 |
-| PC | F | fall | 378.6 | 137.8 | 36.8 | 551.8 | 225.5 | 29.2 |
+| PC | F | rise | 379.9 | 179.5 | 21.2 | 625.7 | 253.1 | 17.3 |
+| PC | F | fall | 373.0 | 137.8 | 36.0 | 544.6 | 225.2 | 28.6 |
 
 ## Setup and hold
 
@@ -56,7 +57,7 @@ Inputs that settle while the clock is low: setup before it rises, hold after it 
 
 | input | clock | check | edge | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|
-| D | PC | hold | rise | -114 | -188 |
+| D | PC | hold | rise | -124 | -194 |
 | D | PC | hold | fall | -242 | -360 |
 | D | PC | setup | rise | -46 | -112 |
 | D | PC | setup | fall | 46 | 20 |
@@ -67,8 +68,8 @@ Drive `PC` from ifr_pcbuf's PC output, the library's precharge buffer; its edges
 
 | clock | pulse | least tt (ps) | least ss (ps) |
 |---|---|---|---|
-| PC | high, evaluate | 317.6 | 569.4 |
-| PC | low, precharge | 280.9 | 406.9 |
+| PC | high, evaluate | 258.8 | 453.6 |
+| PC | low, precharge | 276.6 | 401.5 |
 
 Liberty's min_pulse_width_high and min_pulse_width_low, from half VDD to half VDD: the least evaluate after which every output that the clock raises comes within 10 % of VDD, in the pulse or after it, and the least precharge after which each falls within 10 % of ground, in the slowest side state. They were found by a bisection of 6 steps with the clock's edges at 50 ps (20 to 80 %) and 1 fF on each output; slower edges and heavier loads were not measured.
 
@@ -79,9 +80,9 @@ At DC, from the supplies, the nwell and the inputs held high, in each state that
 | state | tt (pW) | ss (pW) |
 |---|---|---|
 | `!D & !POS & !NEG & !ZERO & !PC` | 800.96 | 4508.78 |
-| `!D & !POS & NEG & ZERO & !PC` | 810.64 | 4521.22 |
-| `!D & POS & NEG & !ZERO & !PC` | 810.26 | 4520.86 |
-| `D & !POS & !NEG & ZERO & PC` | 456.92 | 2651.33 |
+| `!D & !POS & !NEG & ZERO & PC` | 434.25 | 2461.87 |
+| `!D & POS & !NEG & !ZERO & !PC` | 810.18 | 4520.78 |
+| `D & !POS & !NEG & !ZERO & PC` | 823.67 | 4700.25 |
+| `D & !POS & NEG & !ZERO & !PC` | 832.84 | 4712.19 |
 | `D & POS & !NEG & !ZERO & PC` | 460.22 | 2658.09 |
-| `D & POS & NEG & ZERO & PC` | 93.29 | 608.66 |
-| mean | 572.05 | 3244.82 |
+| mean | 693.69 | 3926.99 |

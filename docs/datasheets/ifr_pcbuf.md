@@ -18,8 +18,8 @@ Precharge buffer: PC for every slice, and PCA, high only in adds, for the carry 
 |---|---|---|---|
 | REQ | input | 7.71 | 7.64 |
 | ADD | input | 3.05 | 3.02 |
-| PC | output | 176.40 | 176.40 |
-| PCA | output | 59.10 | 59.10 |
+| PC | output | 174.50 | 174.50 |
+| PCA | output | 59.00 | 59.00 |
 
 An input's figure is its capacitance; an output's is its max_capacitance, the load at which its slowest edge reaches the library's max_transition of 1000 ps at every input slew, or less where the cell's loads say so. Supplies VGND, VNB, VPB and VPWR, as in sky130_fd_sc_hd.
 
