@@ -332,7 +332,7 @@ The findings of the review of the decoder as RTL synthesised onto six static gat
 The built cells
 ---------------
 
-Faults found in the views of cells that had passed their checks.
+Faults found in the views and documents of cells that had passed their checks.
 
 .. list-table::
    :header-rows: 1
@@ -350,4 +350,11 @@ Faults found in the views of cells that had passed their checks.
      - serious
      - Its legal condition allows at most one of POS, NEG and ZERO high.
      - ``test_instage_clock_arc_agrees_in_a_legal_state``
+     - closed
+   * - 29
+     - The precharge buffer's section stated that PCA rises after PC with no condition; with REQ at its
+       max_transition, mismatch can make PCA rise first.
+     - minor
+     - The section states the REQ slew it holds at.
+     - none; documents only
      - closed

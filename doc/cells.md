@@ -67,19 +67,20 @@ the kit's met1 at 0.0847 fF a um, as the slice bench takes it:
 | PC | two ifr_instage PC, ifr_carry PC, ifr_logic PC: 16.35 fF | ifr_mdslice PC: 6.99 fF | 20.35 fF | 174.4 fF |
 | PCA | ifr_carry PCA: 3.79 fF | the carry-in ifr_instage's PC: 4.49 fF | 20.35 fF | 59.0 fF |
 
-The Liberty states these loads as max_capacitance, rounded up: 174.5 and 59.0 fF. The cell's tables run to 200 fF,
-past the library's 60 fF grid, from the `loads` of its entry in ifripple/cells.py.
+The Liberty states these loads as max_capacitance, rounded up: 174.5 and 59.0 fF. The cell's tables run
+to 200 fF, past the library's 60 fF grid, from the `loads` of its entry in ifripple/cells.py.
 
-PCA rises after PC and falls before it, so that it is high only while PC is. The carry pair's inputs
-come from PC-clocked cells, the operand rails and its own X pair. When PCA rises after PC, those inputs
-are already in evaluate, null or rising, and the pair's delay is ifr_carry's PCA arc, which its Liberty
-takes with PC high. When PCA falls first, the pair precharges before its inputs reset, which its foot
-makes safe. A PCA still high after PC falls would leave the pair evaluating while its X pair precharges,
-the state that ifr_carry's legal condition (`PC | !PCA`) rules out of its logic check and Liberty. The
-order is set by sizing: the NAND's narrow series nfets delay PCA's rise, and its driver's wide nfet
-brings its fall early. Gating the NAND with PC as well would make the rising order certain by
-construction, but in a schematic sketch (a hand-written ngspice deck, not kept) it put PCA's rise about
-225 ps after PC's at tt.
+With REQ slews of 150 ps, PCA rises after PC and falls before it, so that it is high only while PC is.
+With a slower REQ, up to its max_transition, the rising order is not held: device mismatch can make PCA
+rise first. The carry pair's other inputs are then still null, since they come from PC-clocked cells, the
+operand rails and its own X pair. When PCA rises after PC, those inputs are already in evaluate, null or
+rising, and the pair's delay is ifr_carry's PCA arc, which its Liberty takes with PC high. When PCA falls
+first, the pair precharges before its inputs reset, which its foot makes safe. A PCA still high after PC
+falls would leave the pair evaluating while its X pair precharges, the state that ifr_carry's legal
+condition (`PC | !PCA`) rules out of its logic check and Liberty. The order is set by sizing: the NAND's
+narrow series nfets delay PCA's rise, and its driver's wide nfet brings its fall early. Gating the NAND
+with PC as well would make the rising order certain by construction, but in a schematic sketch (a
+hand-written ngspice deck, not kept) it put PCA's rise about 225 ps after PC's at tt.
 
 `python -m ifripple.bench.pcbuf` on the extracted cell puts the loads above on PC and PCA as single
 capacitors and drives REQ with 150 ps slews (20 to 80 %) through an add and then a logical operation.
