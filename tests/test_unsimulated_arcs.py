@@ -138,11 +138,11 @@ def carry_arc(pin, output):
 
 
 def arc_steps(cell, arc, state):
-    """The input groups that rise in turn from precharge, all low: each clock, then the side inputs that
-    are high in the state, then the pin; with the input levels after each, every one legal."""
+    """The input groups that rise in turn from precharge, all low: each clock but the pin, then the side
+    inputs that are high in the state, then the pin; with the input levels after each, every one legal."""
     function = FUNCTIONS[cell]
     levels = dict(state)
-    clocks = clocks_of(cell)
+    clocks = [clock for clock in clocks_of(cell) if clock != arc.pin]
     if any(levels.get(clock) != 1 for clock in clocks):
         raise ValueError(f"{cell}: side state {levels} has a clock low; no evaluate sequence shows it")
     side = [port for port in function.inputs if port not in clocks and port != arc.pin and levels[port]]
@@ -165,18 +165,26 @@ def arc_deck(cell, netlist, ports, corner, arc, state, slew, load):
     vdd = ngspice.CORNERS[corner]["vdd"]
     full = simulate.ramp(slew)
     steps = arc_steps(cell, arc, state)
+    final = steps[-1][1]
     starts = {}
     start = simulate.START
+
+    # A clock arc's side inputs are held from the start, as the characteriser and signoff hold them. Raised
+    # in precharge instead, they leave the stack's inner nodes otherwise charged, and ifr_instage's PC to T
+    # is then 3 % faster.
+    if arc.pin in clocks_of(cell):
+        steps = steps[-1:]
     for number, (group, _) in enumerate(steps):
-        if number == len(steps) - 1:
+        if number and number == len(steps) - 1:
             start += SIDE_WAIT - GAP
         starts.update({port: start for port in group})
         edge = start
         start += full + GAP
     stop = edge + full + simulate.settle(slew, load)
     outputs = FUNCTIONS[cell].outputs
-    want = {"before": {output: evaluate(expression, steps[-2][1]) for output, expression in outputs.items()},
-            "after": {output: evaluate(expression, steps[-1][1]) for output, expression in outputs.items()}}
+    before = dict(final, **{arc.pin: 0})
+    want = {"before": {output: evaluate(expression, before) for output, expression in outputs.items()},
+            "after": {output: evaluate(expression, final) for output, expression in outputs.items()}}
 
     lines = ngspice.opening(f"{cell}: {arc.pin} rising to {arc.output}, {slew * 1e3:g} ps, {load * 1e3:g} fF, "
                             f"{corner}", corner, netlist)
@@ -185,7 +193,7 @@ def arc_deck(cell, netlist, ports, corner, arc, state, slew, load):
             ramp = [(0, 0), (starts[port], 0), (starts[port] + full, vdd), (stop, vdd)]
             lines.append(f"V{port} {port} 0 {simulate.pwl(ramp)}")
         else:
-            lines.append(f"V{port} {port} 0 dc 0")
+            lines.append(f"V{port} {port} 0 dc {final[port] * vdd:g}")
     for output in outputs:
         lines.append(f"Cload_{output} {output} 0 {(load if output == arc.output else simulate.OTHER_LOAD) * 1e3:g}f")
     lines += [f"Xdut {ports} {cell}", OPTIONS, ".control", "set num_threads=1",
@@ -384,59 +392,6 @@ def leakage(cell, netlist, ports, corner, folder):
     return measures(ngspice.run("\n".join(lines) + "\n", folder), ["leakage"])["leakage"]
 
 
-# a clock arc in one legal side state
-
-def clock_deck(cell, netlist, ports, corner, pin, output, state, slew, load):
-    """The clock rising once on the characteriser's straight ramp with the other inputs held at the state's
-    levels; the measured output takes the load and the others 1 fF. Its measures: delay, slew, and each
-    output's level before the edge and at the end."""
-    vdd = ngspice.CORNERS[corner]["vdd"]
-    full = simulate.ramp(slew)
-    edge = simulate.START
-    stop = edge + full + simulate.settle(slew, load)
-    lines = ngspice.opening(f"{cell}: {pin} rising to {output} with {state}, {slew * 1e3:g} ps, {load * 1e3:g} fF, "
-                            f"{corner}", corner, netlist)
-    lines.append(f"V{pin} {pin} 0 {simulate.pwl([(0, 0), (edge, 0), (edge + full, vdd), (stop, vdd)])}")
-    lines += [f"V{port} {port} 0 dc {state[port] * vdd:g}" for port in FUNCTIONS[cell].inputs if port != pin]
-    lines += [f"Cload_{name} {name} 0 {(load if name == output else simulate.OTHER_LOAD) * 1e3:g}f"
-              for name in FUNCTIONS[cell].outputs]
-    lines += [f"Xdut {ports} {cell}", OPTIONS, ".control", "set num_threads=1",
-              f"tran {LARGEST_STEP / 5:g}n {stop + 0.01:g}n 0 {LARGEST_STEP:g}n"]
-    pin_name, out = pin.lower(), output.lower()
-    lines += [f"meas tran delay trig v({pin_name}) val={vdd / 2:g} rise=1 targ v({out}) val={vdd / 2:g} rise=1",
-              f"meas tran slew trig v({out}) val={simulate.SLEW_LOW * vdd:g} rise=1 "
-              f"targ v({out}) val={simulate.SLEW_HIGH * vdd:g} rise=1"]
-    names = ["delay", "slew"]
-    for when, at in (("before", edge), ("after", stop)):
-        for name in FUNCTIONS[cell].outputs:
-            lines.append(f"meas tran {when}_{name.lower()} find v({name.lower()}) at={at:g}n")
-            names.append(f"{when}_{name.lower()}")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", names
-
-
-def measure_clock_arc(extracted, cell, corner, pin, output, state, slew, load):
-    """Delay and slew (ns) of the clock arc in the state; the outputs must be low before the edge and
-    keep to the function after it."""
-    netlist = str(extracted / f"{cell}.spice")
-    function = FUNCTIONS[cell]
-    values = dict(state, **{pin: 1})
-    if function.legal and not evaluate(function.legal, values):
-        raise ValueError(f"{cell}: {state} is not a legal state")
-    if not evaluate(function.outputs[output], values):
-        raise ValueError(f"{cell}: {output} does not rise with {pin} in {state}")
-    vdd = ngspice.CORNERS[corner]["vdd"]
-    text, names = clock_deck(cell, netlist, ngspice.ports_of(netlist, cell), corner, pin, output, state, slew, load)
-    label = "_".join(f"{port}{level}" for port, level in sorted(state.items()))
-    found = measures(ngspice.run(text, str(extracted / "work" / f"{pin}_{output}_{label}_{corner}")), names)
-    for name, expression in function.outputs.items():
-        for when, level in (("before", 0), ("after", evaluate(expression, values))):
-            value = found[f"{when}_{name.lower()}"]
-            if abs(value - level * vdd) > MARGIN * vdd:
-                raise MeasureError(f"{cell}, {state}: {name} at {value:.3f} V {when} {pin} rises, not {level * vdd:g} V")
-    return found["delay"] * 1e9, found["slew"] * 1e9
-
-
 # the cells extracted by signoff into the test's own folder
 
 @pytest.fixture(scope="module")
@@ -602,19 +557,38 @@ def test_tie_leakage_agrees_with_a_plain_deck(extracted):
     assert leakage_agrees(stated, measured)
 
 
-def test_clock_arc_state_just_past_its_rule_fails(extracted):
-    """POS and NEG high together break ifr_instage's one-hot controls: no deck is run for it."""
-    with pytest.raises(ValueError, match="not a legal state"):
-        measure_clock_arc(extracted, STAGE, "tt", "PC", "T", {"D": 0, "POS": 1, "NEG": 1, "ZERO": 0},
-                          simulate.SLEWS[2], 0.012)
+def test_clock_sequence_sets_the_side_state_in_precharge():
+    arc = Arc(STAGE, "PC", "T", "positive_unate", ())
+    state = (("D", 0), ("POS", 0), ("NEG", 1), ("ZERO", 0))
+    assert [group for group, _ in arc_steps(STAGE, arc, state)] == [["NEG"], ["PC"]]
+
+
+def test_clock_arc_deck_holds_its_side_state():
+    state = (("D", 0), ("POS", 0), ("NEG", 1), ("ZERO", 0))
+    arc = Arc(STAGE, "PC", "T", "positive_unate", (state,))
+    text, _, want, _ = arc_deck(STAGE, "ifr_instage.spice", "D POS NEG ZERO PC VGND VNB VPB VPWR T F", "tt", arc,
+                                state, simulate.SLEWS[2], 0.012)
+    assert "VNEG NEG 0 dc 1.8" in text and "VPOS POS 0 dc 0" in text
+    assert text.count("VPC PC 0 pwl(") == 1
+    assert want == {"before": {"T": 0, "F": 0}, "after": {"T": 1, "F": 0}}
+
+
+def test_clock_arc_state_just_past_its_rule_fails():
+    """POS and NEG high together break ifr_instage's one-hot controls."""
+    arc = Arc(STAGE, "PC", "T", "positive_unate", ())
+    with pytest.raises(ValueError, match="illegal"):
+        arc_steps(STAGE, arc, (("D", 0), ("POS", 1), ("NEG", 1), ("ZERO", 0)))
 
 
 def test_instage_clock_arc_agrees_in_a_legal_state(extracted):
     """ifr_instage's PC rising to T at tt, 150 ps and 12 fF, with D low and NEG high: the slowest state the
     cell's controls allow for this arc, within 5 % or 2 ps of the committed table."""
+    state = (("D", 0), ("POS", 0), ("NEG", 1), ("ZERO", 0))
+    arc = Arc(STAGE, "PC", "T", "positive_unate", (state,))
+    netlist = str(extracted / f"{STAGE}.spice")
     table = table_entry(LIBRARIES["tt"], STAGE, "PC", "T", "cell_rise", simulate.SLEWS[2], 0.012)
-    delay, slew = measure_clock_arc(extracted, STAGE, "tt", "PC", "T", {"D": 0, "POS": 0, "NEG": 1, "ZERO": 0},
-                                    simulate.SLEWS[2], 0.012)
+    result, = measure_arc(STAGE, netlist, ngspice.ports_of(netlist, STAGE), "tt", arc, simulate.SLEWS[2], 0.012,
+                          str(extracted / "work" / "PC_T_tt"))
     print(f"{STAGE} PC rising to T, tt, 150 ps, 12 fF, D low and NEG high: Liberty {table * 1e3:.1f} ps, "
-          f"ngspice {delay * 1e3:.1f} ps, slew {slew * 1e3:.1f} ps")
-    assert agrees(table, delay)
+          f"ngspice {result['delay'] * 1e3:.1f} ps, slew {result['slew'] * 1e3:.1f} ps")
+    assert agrees(table, result["delay"])
