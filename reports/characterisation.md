@@ -24,20 +24,20 @@ middle entries of the ss tables, and the datasheets in docs/datasheets quote the
 
 The arcs come from the cell's function, its `precharge` and `legal` conditions, and its declaration in
 ifripple/cells.py, which puts every input of a domino cell but its clock in one of two lists.
-`evaluate_inputs` may rise while PC is high (ifr_carry's operand and carry-in rails and ifr_logic's, which
-come from other domino cells; ifr_instage's POS, NEG and ZERO; ifr_mdslice's LOG): each gets a rise-only
-arc into every output it raises. `precharge_inputs` must settle while PC is low (ifr_instage's D, a static
-signal not monotonic in the function): it gets a setup against PC rising and a hold against PC falling. A
-domino cell also has arcs from PC, both edges. Each arc is first simulated in every side state that its
-function and legal condition allow at 150 ps and 12 fF, and the full table is then taken in the slowest state of each edge.
-The probe runs one deck a pin over the union of its arcs' side states, every output at 12 fF; an arc
-with one side state needs none. States whose delays lie within 1 ps cannot be told apart by delay, and
-of those the one that draws the most energy is taken, so that a rail firing beside the measured one
-(ifr_carry's COF beside S when PCA is high) is not dropped by chance. One ngspice deck holds one whole
-table (25 points in a `.control` loop): where one state is slowest on both edges the pin moves up and
-back and both are measured; otherwise each edge has a deck of its own in which the pin moves once, the
-way that gives that edge, as does a rise-only arc's. Decks run on one thread each, those of all cells
-side by side up to the cores.
+`evaluate_inputs` may rise while PC is high (ifr_carry's operand and carry-in rails and ifr_logic's,
+which come from other domino cells; ifr_instage's POS, NEG and ZERO; ifr_mdslice's LOG): each gets a
+rise-only arc into every output it raises. `precharge_inputs` must settle while PC is low (ifr_instage's
+D, a static signal not monotonic in the function): it gets a setup against PC rising and a hold against
+PC falling. A domino cell also has arcs from PC, both edges. Each arc is first simulated in every side
+state that its function and legal condition allow at 150 ps and 12 fF, and the full table is then taken
+in the slowest state of each edge. The probe runs one deck a pin over the union of its arcs' side states,
+every output at 12 fF; an arc with one side state needs none. States whose delays lie within 1 ps cannot
+be told apart by delay, and of those the one that draws the most energy is taken, so that a rail firing
+beside the measured one (ifr_carry's COF beside S when PCA is high) is not dropped by chance. One ngspice
+deck holds one whole table (25 points in a `.control` loop): where one state is slowest on both edges the
+pin moves up and back and both are measured; otherwise each edge has a deck of its own in which the pin
+moves once, the way that gives that edge, as does a rise-only arc's. Decks run on one thread each, those
+of all cells side by side up to the cores.
 
 ## Setup and hold
 
